@@ -1,0 +1,37 @@
+# bloom-tank 2.4 GHz tunable LNA on SKY130.
+#   make          the main job: every bench at the typical corner (tt, 1.8 V, 27 C, schematic),
+#                 then the table of their figures
+#   make check    the measurement tests, then `signoff run` on every configuration in signoff/
+#   make blocks   each block's own short bench (plain ngspice, tt)
+# Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
+
+BENCHES := ac noise iso txsig p1db tran stab
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all tt check test signoff blocks clean
+
+all: tt
+
+tt:
+	@mkdir -p build
+	@set -e; for b in $(BENCHES); do \
+	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
+	done
+	@python3 tools/results.py build/signoff
+
+check: test signoff
+
+test:
+	python3 tests/run.py
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+blocks:
+	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; ngspice -b $$d 2>&1 | grep ' = ' ; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,381 @@
+"""lnameas -- the measurements that the LNA's benches make from what ngspice wrote.
+
+Each function is one measurement of the specification or of the plan, written as its
+definition reads; benches/post.py calls them on the files a deck wrote, and tests/test_meas.py
+runs them on signals with known answers. Anything missing, garbled or out of range raises
+MeasureError: a measurement that cannot be made is never a zero or a pass.
+
+Pure Python (no numpy), so that it runs on any python3.
+"""
+
+import cmath
+import math
+
+K_BOLTZMANN = 1.380649e-23
+T0_KELVIN = 290.0          # the source noise temperature of the noise figure's definition
+F_CENTER = 2.44e9          # the channel centre, Hz
+
+
+class MeasureError(Exception):
+    """A measurement could not be made (missing, garbled or out-of-range data)."""
+
+
+# ---------------------------------------------------------------- reading ngspice's files
+
+def read_wrdata(path):
+    """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames.
+
+    Returns (names, rows): names from the header line, rows as lists of floats of equal length.
+    A complex vector takes two columns under one name (real, imaginary).
+    """
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{n}: {len(parts)} columns, header has {len(names)}")
+        try:
+            row = [float(p) for p in parts]
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number: {ln.strip()[:60]}")
+        if any(math.isnan(v) or math.isinf(v) for v in row):
+            raise MeasureError(f"{path}:{n}: nan or inf")
+        rows.append(row)
+    return names, rows
+
+
+def columns(path, want):
+    """Columns of a wrdata file by vector name: scale first, then each wanted vector.
+
+    A name that stands twice in the header is complex and comes back as complex numbers.
+    Returns (scale, {name: list}).
+    """
+    names, rows = read_wrdata(path)
+    out = {}
+    for w in want:
+        idx = [i for i, n in enumerate(names) if n == w]
+        if not idx:
+            raise MeasureError(f"{path}: no vector {w} (has {' '.join(names)})")
+        if len(idx) == 1:
+            out[w] = [r[idx[0]] for r in rows]
+        elif len(idx) == 2:
+            out[w] = [complex(r[idx[0]], r[idx[1]]) for r in rows]
+        else:
+            raise MeasureError(f"{path}: vector {w} stands {len(idx)} times")
+    scale = [r[0] for r in rows]
+    for a, b in zip(scale, scale[1:]):
+        if not b > a:
+            raise MeasureError(f"{path}: the scale does not rise ({a} then {b})")
+    return scale, out
+
+
+def db20(x):
+    if x <= 0:
+        raise MeasureError(f"20 log10 of {x}")
+    return 20.0 * math.log10(x)
+
+
+def value_at(scale, values, x, rel=1e-9):
+    """The value at a point of the scale, which must be a grid point."""
+    for s, v in zip(scale, values):
+        if abs(s - x) <= rel * abs(x):
+            return v
+    raise MeasureError(f"{x:g} is not a point of the sweep {scale[0]:g}..{scale[-1]:g}")
+
+
+# ---------------------------------------------------------------- gain peaks and tuning
+
+def peak(freqs, gains_db):
+    """The gain peak: the highest point refined by a parabola through it and its neighbours.
+
+    Returns (f_peak, g_peak). Fails where the highest point is an end of the sweep (the peak
+    lies outside it) or the sweep is too short to hold one.
+    """
+    n = len(freqs)
+    if n < 3 or len(gains_db) != n:
+        raise MeasureError("a peak needs at least three points")
+    i = max(range(n), key=lambda k: gains_db[k])
+    if i == 0 or i == n - 1:
+        raise MeasureError(f"no gain peak inside {freqs[0] / 1e9:.3f}-{freqs[-1] / 1e9:.3f} GHz "
+                           f"(highest at {freqs[i] / 1e9:.3f} GHz, an end of the sweep)")
+    x0, x1, x2 = freqs[i - 1], freqs[i], freqs[i + 1]
+    y0, y1, y2 = gains_db[i - 1], gains_db[i], gains_db[i + 1]
+    # vertex of the parabola through three points (unequal spacing allowed)
+    d = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / d
+    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / d
+    if a >= 0:
+        return x1, y1            # flat top: the grid point itself
+    xv = -b / (2 * a)
+    c = y1 - a * x1 * x1 - b * x1
+    return xv, a * xv * xv + b * xv + c
+
+
+def tuning(peaks_hz, f_center=F_CENTER):
+    """Tuning figures from the gain peaks of codes 0..N-1, in code order.
+
+    The peaks must be distinct and monotonic in the code (either direction); otherwise the
+    bank or its bit order is broken and the figures mean nothing.
+    Returns dict: f_low_ghz, f_high_ghz, step_max_mhz, center_err_mhz.
+    """
+    if len(peaks_hz) < 2:
+        raise MeasureError("tuning needs at least two codes")
+    steps = [b - a for a, b in zip(peaks_hz, peaks_hz[1:])]
+    if any(s == 0 for s in steps):
+        raise MeasureError("two codes give the same gain peak")
+    if not (all(s > 0 for s in steps) or all(s < 0 for s in steps)):
+        order = ", ".join(f"{p / 1e9:.4f}" for p in peaks_hz)
+        raise MeasureError(f"gain peaks are not monotonic in the code: {order} GHz")
+    return {
+        "f_low_ghz": min(peaks_hz) / 1e9,
+        "f_high_ghz": max(peaks_hz) / 1e9,
+        "step_max_mhz": max(abs(s) for s in steps) / 1e6,
+        "center_err_mhz": min(abs(p - f_center) for p in peaks_hz) / 1e6,
+    }
+
+
+def s11_db(v_ant, v_emf):
+    """S11 at the antenna port from the port voltage and the source EMF (50 ohm reference).
+
+    The incident wave is half the EMF, so S11 = v_ant / (v_emf / 2) - 1. A perfect match
+    reads -200 dB rather than minus infinity.
+    """
+    return db20(max(abs(2.0 * v_ant / v_emf - 1.0), 1e-10))
+
+
+def tank_resonance(freqs, z_tank):
+    """The tank's own resonance: where Im(Z) seen at the tank node falls through zero.
+
+    z_tank is the complex tank voltage for 1 A injected. Linear interpolation between the two
+    points around the crossing from inductive (+) to capacitive (-).
+    """
+    for k in range(len(freqs) - 1):
+        a, b = z_tank[k].imag, z_tank[k + 1].imag
+        if a > 0 >= b:
+            return freqs[k] + (freqs[k + 1] - freqs[k]) * a / (a - b)
+    raise MeasureError(f"no tank resonance inside {freqs[0] / 1e9:.3f}-{freqs[-1] / 1e9:.3f} GHz")
+
+
+def bank_c_q(y, f=F_CENTER):
+    """Capacitance (F) and Q of the bank from its admittance Y seen from the tank."""
+    if y.imag <= 0:
+        raise MeasureError(f"the bank is not capacitive (Y = {y})")
+    if y.real <= 0:
+        raise MeasureError(f"the bank shows no loss or negative loss (Y = {y})")
+    return y.imag / (2 * math.pi * f), y.imag / y.real
+
+
+# ---------------------------------------------------------------- noise
+
+def nf_db(inoise_v_rthz, r_source=50.0):
+    """Noise figure from .noise's input-referred density (V/rtHz at the source's EMF).
+
+    The source resistor is noiseless in the deck (noisy=0); its noise is taken at 290 K, as
+    the definition asks, whatever the simulation temperature (design review R6).
+    """
+    if not inoise_v_rthz > 0:
+        raise MeasureError(f"input noise {inoise_v_rthz} is not positive")
+    n_source = 4.0 * K_BOLTZMANN * T0_KELVIN * r_source
+    return 10.0 * math.log10(1.0 + inoise_v_rthz ** 2 / n_source)
+
+
+def noise_totals(named):
+    """Each noise generator's total from ngspice's per-generator vectors.
+
+    named maps vector names (onoise.m.x1.xm1.msky..., onoise.m.x1.xm1.msky....id,
+    onoise_r.x1.xr1.rbody, onoise_r.x1.xr1.rbody_thermal, ...) to V/rtHz. A name that
+    extends another by '.' or '_' is a part of that one; the totals are the names with no
+    parent among them.
+    """
+    names = sorted(named)
+    totals = {}
+    for n in names:
+        parent = any(n != p and (n.startswith(p + ".") or n.startswith(p + "_")) for p in names)
+        if not parent:
+            totals[n] = named[n]
+    return totals
+
+
+def device_path(noise_name):
+    """The element of a generator: onoise.m.xlna.xcore.xm1.msky130... -> xlna.xcore.xm1.msky130...,
+    onoise_r.xlna.xlg.r1 -> xlna.xlg.r1, onoise_rbond (a top-level element) -> rbond."""
+    for head in ("onoise.", "onoise_"):
+        if noise_name.startswith(head):
+            rest = noise_name[len(head):]
+            kind, dot, path = rest.partition(".")
+            if dot and len(kind) == 1 and path:
+                return path
+            if rest:
+                return rest
+    raise MeasureError(f"not a noise generator's name: {noise_name}")
+
+
+def noise_shares(named, onoise_total, inoise_total, groups, r_source=50.0):
+    """Each group's share of F-1.
+
+    groups: list of (group name, list of instance-path prefixes); a generator goes to the
+    first group whose prefix its path starts with, else to 'other'. The totals' squares must
+    add up to the output noise (within 1%), or a generator was missed.
+    Returns (dict group -> share of F-1, F-1).
+    """
+    totals = noise_totals(named)
+    s = sum(v * v for v in totals.values())
+    if not abs(s - onoise_total ** 2) <= 0.01 * onoise_total ** 2:
+        raise MeasureError(f"generators add up to {math.sqrt(s):.4g} V/rtHz, "
+                           f"the output noise is {onoise_total:.4g}")
+    f_minus_1 = inoise_total ** 2 / (4.0 * K_BOLTZMANN * T0_KELVIN * r_source)
+    shares = {g: 0.0 for g, _ in groups}
+    shares["other"] = 0.0
+    for n, v in totals.items():
+        path = device_path(n)
+        for g, prefixes in groups:
+            if any(path.startswith(p) for p in prefixes):
+                shares[g] += v * v / s * f_minus_1
+                break
+        else:
+            shares["other"] += v * v / s * f_minus_1
+    return shares, f_minus_1
+
+
+# ---------------------------------------------------------------- stability
+
+def rollett_mu(z11, z12, z21, z22, y_term1=0.0, y_term2=0.0, z01=50.0, z02=60.0):
+    """Edwards-Sinsky mu of the two-port, without its terminations.
+
+    The bench measures Z with the fixture's terminations in place; they are taken off in Y
+    (y_term1 at port 1, y_term2 at port 2) before S is formed, so that a negative conductance
+    the 50 ohm source or the 60 ohm load would hide still shows (design review of issue 3,
+    case 1). S is referred to z01 at port 1 and z02 at port 2.
+    mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21.
+    """
+    dz = z11 * z22 - z12 * z21
+    if abs(dz) == 0:
+        raise MeasureError("the Z matrix is singular")
+    y11, y12, y21, y22 = z22 / dz, -z12 / dz, -z21 / dz, z11 / dz
+    y11 -= y_term1
+    y22 -= y_term2
+    # normalised admittances, then S = (I - y)(I + y)^-1 with y_ij = Y_ij sqrt(z0i z0j)
+    a11, a12 = y11 * z01, y12 * math.sqrt(z01 * z02)
+    a21, a22 = y21 * math.sqrt(z01 * z02), y22 * z02
+    det = (1 + a11) * (1 + a22) - a12 * a21
+    if abs(det) == 0:
+        raise MeasureError("S is undefined (I + y singular)")
+    # (I + a)^-1
+    i11, i12, i21, i22 = (1 + a22) / det, -a12 / det, -a21 / det, (1 + a11) / det
+    # (I - a)(I + a)^-1
+    s11 = (1 - a11) * i11 + (-a12) * i21
+    s12 = (1 - a11) * i12 + (-a12) * i22
+    s21 = (-a21) * i11 + (1 - a22) * i21
+    s22 = (-a21) * i12 + (1 - a22) * i22
+    d = s11 * s22 - s12 * s21
+    den = abs(s22 - d * s11.conjugate()) + abs(s12 * s21)
+    if den == 0:
+        raise MeasureError("mu is undefined (zero denominator)")
+    return (1 - abs(s11) ** 2) / den
+
+
+# ---------------------------------------------------------------- transient
+
+def tone_amplitude(times, values, f, t_start, t_stop):
+    """Amplitude of the tone at f over [t_start, t_stop] by correlation with sin and cos.
+
+    times must be uniform (the deck linearizes before it writes); the window is cut to a
+    whole number of periods.
+    """
+    period = 1.0 / f
+    n_per = math.floor((t_stop - t_start) / period + 1e-9)
+    if n_per < 1:
+        raise MeasureError("the window is shorter than one period")
+    t_end = t_start + n_per * period
+    sel = [(t, v) for t, v in zip(times, values) if t_start <= t < t_end]
+    if len(sel) < 8 * n_per:
+        raise MeasureError(f"{len(sel)} samples for {n_per} periods: too few")
+    ssum = csum = 0.0
+    for t, v in sel:
+        w = 2 * math.pi * f * t
+        ssum += v * math.sin(w)
+        csum += v * math.cos(w)
+    return 2.0 * math.hypot(ssum, csum) / len(sel)
+
+
+def settle_time(times, values, f, window, t_from, tol_db=0.05):
+    """The first window edge after which the tone's amplitude stays within tol_db of its last
+    window's. Returns (t_settle, amplitude of the last window)."""
+    edges = []
+    t = t_from
+    while t + window <= times[-1] + 1e-15:
+        edges.append(t)
+        t += window
+    if len(edges) < 3:
+        raise MeasureError("too few windows to find a settle time")
+    amps = [tone_amplitude(times, values, f, e, e + window) for e in edges]
+    final = amps[-1]
+    if not final > 0:
+        raise MeasureError("no tone at the output")
+    settled = len(edges) - 1
+    for k in range(len(edges) - 1, -1, -1):
+        if abs(db20(amps[k] / final)) <= tol_db:
+            settled = k
+        else:
+            break
+    if settled >= len(edges) - 2:
+        raise MeasureError("the output had not settled by the end of the run")
+    return edges[settled], final
+
+
+def p1db(pin_dbm, gain_db, n_small=3):
+    """Input 1 dB compression point from a stepped-power run.
+
+    The small-signal gain is the mean of the first n_small steps; the point is interpolated
+    between the last step within 1 dB and the first beyond it. Returns (ip1db_dbm, gain_ss_db).
+    """
+    if len(pin_dbm) != len(gain_db) or len(pin_dbm) < n_small + 1:
+        raise MeasureError("too few power steps")
+    if any(b <= a for a, b in zip(pin_dbm, pin_dbm[1:])):
+        raise MeasureError("the power steps do not rise")
+    g_ss = sum(gain_db[:n_small]) / n_small
+    for k in range(1, len(pin_dbm)):
+        if gain_db[k] <= g_ss - 1.0:
+            c0, c1 = g_ss - gain_db[k - 1], g_ss - gain_db[k]
+            x = pin_dbm[k - 1] + (pin_dbm[k] - pin_dbm[k - 1]) * (1.0 - c0) / (c1 - c0)
+            return x, g_ss
+    raise MeasureError(f"the gain did not compress by 1 dB up to {pin_dbm[-1]:g} dBm")
+
+
+def dbm_to_emf_peak(p_dbm, r_source=50.0):
+    """Peak EMF of the antenna source for an available power (P = Vemf_rms^2 / (4 R))."""
+    p = 1e-3 * 10 ** (p_dbm / 10.0)
+    return math.sqrt(p * 4.0 * r_source) * math.sqrt(2.0)
+
+
+def read_print(path):
+    """Read 'name = value' lines that ngspice's print wrote to a file (one point each)."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    out = {}
+    for n, ln in enumerate(text.splitlines(), start=1):
+        if not ln.strip():
+            continue
+        name, eq, val = ln.partition("=")
+        if not eq:
+            raise MeasureError(f"{path}:{n}: not 'name = value': {ln.strip()[:60]}")
+        try:
+            v = float(val.split(",")[0])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number: {ln.strip()[:60]}")
+        if math.isnan(v) or math.isinf(v):
+            raise MeasureError(f"{path}:{n}: nan or inf")
+        out[name.strip()] = v
+    if not out:
+        raise MeasureError(f"{path}: empty")
+    return out

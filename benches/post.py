@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""post.py BENCH [DIR] -- the figures of one bench run, from the files its deck wrote.
+
+signoff runs it after each run of the deck (post = "python3 benches/post.py ac"), in the
+project's root, with SIGNOFF_DIR set to the run's folder; DIR overrides that (tests).
+It prints each figure as 'name = value'. When a measurement cannot be made it prints
+'Error: ...', which voids the run, and exits 1.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lnameas as m  # noqa: E402
+
+CODES = [(k >> 2 & 1, k >> 1 & 1, k & 1) for k in range(8)]   # (tune2, tune1, tune0)
+EMF_AC = 2.0            # the decks' antenna EMF in ac: incident 1 V
+F0 = m.F_CENTER
+
+
+def bits(k):
+    b2, b1, b0 = CODES[k]
+    return f"{b2}{b1}{b0}"
+
+
+def say(name, value, fmt="{:.4f}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+# ---------------------------------------------------------------- ac
+
+def post_ac(d):
+    fpk, gpk, g244, per = [], [], [], []
+    for k in range(8):
+        f, c = m.columns(os.path.join(d, f"ac_main_{bits(k)}.txt"),
+                         ["gd", "v(ant)", "v(outp)", "v(outn)", "v(vdd)"])
+        gdb = [m.db20(abs(x)) for x in c["gd"]]
+        try:
+            fp, gp = m.peak(f, gdb)
+        except m.MeasureError as e:
+            raise m.MeasureError(f"code {k}: {e}")
+        fpk.append(fp)
+        gpk.append(gp)
+        g244.append(m.db20(abs(m.value_at(f, c["gd"], F0))))
+        per.append((f, c))
+        ft, ct = m.columns(os.path.join(d, f"ac_tank_{bits(k)}.txt"), ["v(xlna.tank)", "ybank"])
+        cb, qb = m.bank_c_q(m.value_at(ft, ct["ybank"], F0))
+        f_tank = m.tank_resonance(ft, ct["v(xlna.tank)"])
+        c_tank = tank_capacitance(ft, ct["v(xlna.tank)"], f_tank)
+        say(f"fpk_c{k}_ghz", fp / 1e9, "{:.5f}")
+        say(f"gain_c{k}_db", g244[-1])
+        say(f"gpk_c{k}_db", gp)
+        say(f"qbank_c{k}", qb, "{:.2f}")
+        say(f"cbank_c{k}_ff", cb * 1e15, "{:.2f}")
+        say(f"ftank_c{k}_ghz", f_tank / 1e9, "{:.5f}")
+        say(f"ctank_c{k}_ff", c_tank * 1e15, "{:.1f}")
+
+    # one die for all codes: code 0 run again after the others repeats exactly
+    f, c = m.columns(os.path.join(d, "ac_repeat_000.txt"), ["gd"])
+    f0, c0 = per[0]
+    worst = max(abs(a - b) / abs(b) for a, b in zip(c["gd"], c0["gd"]))
+    if len(f) != len(f0) or worst > 1e-9:
+        raise m.MeasureError(f"code 0 run again differs from its first run by {worst:.3g}: "
+                             "the codes were not simulated on one circuit")
+
+    best = max(range(8), key=lambda k: g244[k])
+    tun = m.tuning(fpk)
+    f, c = per[best]
+    band = [(fi, va) for fi, va in zip(f, c["v(ant)"]) if 2.40e9 * (1 - 1e-9) <= fi <= 2.48e9 * (1 + 1e-9)]
+    if len(band) < 40:
+        raise m.MeasureError("the sweep does not cover 2.40-2.48 GHz in 2 MHz steps")
+    s11 = max(m.s11_db(va, EMF_AC) for _, va in band)
+    vp, vn = m.value_at(f, c["v(outp)"], F0), m.value_at(f, c["v(outn)"], F0)
+    imb_db = m.db20(abs(vp) / abs(vn))
+    imb_deg = math.degrees(math.atan2((vp / -vn).imag, (vp / -vn).real))
+    # supply ripple on chip at 2.44 GHz for an antenna tone at the -25 dBm compression target
+    scale = m.dbm_to_emf_peak(-25.0) / EMF_AC
+    ripple_mv = abs(m.value_at(f, c["v(vdd)"], F0)) * scale * 1e3
+
+    say("best_code", best, "{:d}")
+    say("gain_db", g244[best])
+    say("s11_db", s11)
+    say("center_err_mhz", tun["center_err_mhz"], "{:.3f}")
+    say("f_low_ghz", tun["f_low_ghz"], "{:.5f}")
+    say("f_high_ghz", tun["f_high_ghz"], "{:.5f}")
+    say("step_max_mhz", tun["step_max_mhz"], "{:.3f}")
+    say("imbalance_db", imb_db)
+    say("imbalance_deg", imb_deg, "{:.3f}")
+    say("vdd_ripple_mv", ripple_mv)
+
+
+def tank_capacitance(f, z, f_res):
+    """Tank capacitance at its resonance from the slope of Im(Y): d Im(Y)/d omega = 2 C there."""
+    k = min(range(1, len(f) - 1), key=lambda i: abs(f[i] - f_res))
+    y0, y1 = 1 / z[k - 1], 1 / z[k + 1]
+    slope = (y1.imag - y0.imag) / (2 * math.pi * (f[k + 1] - f[k - 1]))
+    if not slope > 0:
+        raise m.MeasureError("the tank's susceptance does not rise through its resonance")
+    return slope / 2
+
+
+# ---------------------------------------------------------------- noise
+
+NOISE_GROUPS = [
+    ("lg", ["xlna.xlg."]),
+    ("rg", ["xlna.xcore.xcas.xrg"]),
+    ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2."]),
+    ("tank", ["xlna.xld.", "xlna.xcore.xcas.xm3.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
+    ("sf", ["xlna.xcore.xs2d.xmf", "xlna.xcore.xs2d.xms"]),
+    ("s2d", ["xlna.xcore.xs2d."]),
+    ("sw", ["xlna.xsw."]),
+    ("ls", ["xlna.xls."]),
+    ("bias", ["xlna.xcore.xbias."]),
+]
+
+
+def post_noise(d):
+    p = m.read_print(os.path.join(d, "noise_all.txt"))
+    for need in ("inoise_spectrum", "onoise_spectrum"):
+        if need not in p:
+            raise m.MeasureError(f"noise_all.txt has no {need}")
+    gens = {k: v for k, v in p.items() if k.startswith("onoise.") or k.startswith("onoise_")}
+    gens.pop("onoise_spectrum", None)
+    if not gens:
+        raise m.MeasureError("noise_all.txt lists no noise generators")
+    nf = m.nf_db(p["inoise_spectrum"])
+    shares, fm1 = m.noise_shares(gens, p["onoise_spectrum"], p["inoise_spectrum"], NOISE_GROUPS)
+    say("nf_db", nf)
+    say("f_minus_1", fm1)
+    for g, v in shares.items():
+        say(f"share_{g}", v, "{:.4f}")
+
+
+# ---------------------------------------------------------------- iso
+
+def post_iso(d):
+    _, rx = m.columns(os.path.join(d, "iso_rx.txt"), ["gd", "v(ant)"])
+    _, tx = m.columns(os.path.join(d, "iso_tx.txt"), ["gd", "v(ant)"])
+    g_rx, g_tx = abs(rx["gd"][0]), abs(tx["gd"][0])
+    va = tx["v(ant)"][0]
+    i_in = (EMF_AC - va) / 50.0
+    if abs(i_in) == 0:
+        raise m.MeasureError("no current into the antenna port in transmit mode")
+    z = va / i_in
+    say("gain_rx_db", m.db20(g_rx))
+    say("gain_tx_db", m.db20(g_tx))
+    say("rx_tx_db", m.db20(g_rx / g_tx))
+    say("ztx_re_ohm", z.real, "{:.2f}")
+    say("ztx_im_ohm", z.imag, "{:.2f}")
+
+
+# ---------------------------------------------------------------- txsig
+
+def post_txsig(d):
+    t, c = m.columns(os.path.join(d, "txsig.txt"), ["vg", "vgs1", "vgd1", "vswg"])
+    late = [i for i, ti in enumerate(t) if ti >= 6e-9]
+    if len(late) < 100:
+        raise m.MeasureError("the run is too short for the last 6 ns")
+    say("vg_peak_v", max(abs(c["vg"][i]) for i in late))
+    say("vdev_max_v", max(max(abs(x) for x in c[k]) for k in ("vg", "vgs1", "vgd1", "vswg")))
+
+
+# ---------------------------------------------------------------- p1db
+
+P1DB_START_DBM, P1DB_STEPS, P1DB_STEP_NS = -40, 31, 10.0
+
+
+def post_p1db(d):
+    t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
+    pins, gains = [], []
+    for k in range(P1DB_STEPS):
+        pin = P1DB_START_DBM + k
+        t0 = k * P1DB_STEP_NS * 1e-9
+        amp = m.tone_amplitude(t, c["vd"], F0, t0 + 5e-9, t0 + P1DB_STEP_NS * 1e-9)
+        inc = m.dbm_to_emf_peak(pin) / 2
+        pins.append(pin)
+        gains.append(m.db20(amp / inc))
+    ip1, gss = m.p1db(pins, gains)
+    say("ip1db_dbm", ip1, "{:.3f}")
+    say("gain_ss_db", gss)
+
+
+# ---------------------------------------------------------------- tran
+
+TRAN_TONE_DBM, TRAN_TONE_ON_NS, TRAN_WINDOW_NS = -40.0, 22.0, 5.0
+
+
+def post_tran(d):
+    t, c = m.columns(os.path.join(d, "tran.txt"), ["vd", "isup", "vsup", "vref"])
+    ts, amp = m.settle_time(t, c["vd"], F0, TRAN_WINDOW_NS * 1e-9, TRAN_TONE_ON_NS * 1e-9)
+    gain = m.db20(amp / (m.dbm_to_emf_peak(TRAN_TONE_DBM) / 2))
+    after = [i for i, ti in enumerate(t) if ti >= ts]
+    p = sum(c["vsup"][i] * c["isup"][i] for i in after) / len(after)
+    head = min(c["vsup"][i] - c["vref"][i] for i in after)
+    say("settle_ns", ts * 1e9, "{:.1f}")
+    say("gain_db", gain)
+    say("pdc_mw", p * 1e3, "{:.3f}")
+    say("iref_headroom_v", head)
+
+
+# ---------------------------------------------------------------- stab
+
+def post_stab(d):
+    worst = None
+    for k in range(8):
+        f, a = m.columns(os.path.join(d, f"stab_p1_{bits(k)}.txt"), ["v(ant)", "vd"])
+        f2, b = m.columns(os.path.join(d, f"stab_p2_{bits(k)}.txt"), ["v(ant)", "vd"])
+        if f2 != f:
+            raise m.MeasureError("the two drives' sweeps differ")
+        for i, fi in enumerate(f):
+            w = 2 * math.pi * fi
+            mu = m.rollett_mu(a["v(ant)"][i], b["v(ant)"][i], a["vd"][i], b["vd"][i],
+                              y_term1=1 / 50.0, y_term2=1 / 60.0 + 1j * w * 50e-15)
+            if worst is None or mu < worst[0]:
+                worst = (mu, fi, k)
+    say("mu_min", worst[0])
+    say("mu_min_ghz", worst[1] / 1e9, "{:.3f}")
+    say("mu_min_code", worst[2], "{:d}")
+
+
+BENCHES = {"ac": post_ac, "noise": post_noise, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
+           "tran": post_tran, "stab": post_stab}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"Error: usage: post.py {{{'|'.join(BENCHES)}}} [DIR]")
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        print("Error: no run folder (SIGNOFF_DIR unset and no DIR given)")
+        return 2
+    try:
+        BENCHES[argv[1]](d)
+    except m.MeasureError as e:
+        print(f"Error: {argv[1]}: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

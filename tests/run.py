@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""run.py -- runs the measurement tests (tests/test_meas.py) and prints their tally.
+
+A case listed in KNOWN_MISSES that fails is printed as a listed miss and does not fail the run;
+any other failure does. The last line is 'N passed, N failed'.
+"""
+
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+
+# test id -> why it stays in though it fails (none at present)
+KNOWN_MISSES = {}
+
+
+def main():
+    suite = unittest.defaultTestLoader.loadTestsFromName("tests.test_meas")
+    result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
+    bad = result.failures + result.errors
+    listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]
+    unlisted = [(t, e) for t, e in bad if t.id() not in KNOWN_MISSES]
+    for t, _ in listed:
+        print(f"listed miss: {t.id()}: {KNOWN_MISSES[t.id()]}")
+    for t, _ in unlisted:
+        print(f"FAILED: {t.id()}")
+    passed = result.testsRun - len(bad)
+    print(f"meas: {passed} passed, {len(unlisted)} failed")
+    return 1 if unlisted or result.testsRun == 0 else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+"""Tests of the project's measurements (benches/lnameas.py, benches/post.py).
+
+Each takes a signal with a known answer: ngspice decks in tests/cases/ (a matched 3 dB pad,
+parallel RLC tanks) and signals made here from their definitions. They are tight enough to
+catch a factor of 2 or a swapped sign, give unequal values in both orders wherever a worst is
+picked, and feed missing or garbled input, which must fail. They test no check of signoff.
+"""
+
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lnameas as m  # noqa: E402
+import post  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+POST = os.path.join(ROOT, "benches", "post.py")
+
+
+def run_ngspice(deck_text, folder):
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(deck_text)
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=120)
+    if r.returncode != 0:
+        raise RuntimeError(f"ngspice failed: {r.stdout[-400:]} {r.stderr[-400:]}")
+
+
+def run_post(bench, folder):
+    r = subprocess.run([sys.executable, POST, bench, folder], capture_output=True, text=True,
+                       timeout=120)
+    figs = {}
+    for ln in r.stdout.splitlines():
+        name, eq, val = ln.partition(" = ")
+        if eq and not ln.startswith("Error:"):
+            figs[name] = float(val)
+    return r.returncode, figs, r.stdout
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp(prefix="lnameas-")
+
+    def tearDown(self):
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+
+class NoiseMethod(Folder):
+    """The noise bench's method on a matched 3 dB pad: 3.48 dB at 85 C, 2.55 dB at -40 C."""
+
+    def pad(self, temp_c):
+        with open(os.path.join(CASES, "pad3db.sp")) as f:
+            deck = f.read().replace("TEMP_C", str(temp_c))
+        run_ngspice(deck, self.dir)
+        rc, figs, out = run_post("noise", self.dir)
+        self.assertEqual(rc, 0, out)
+        return figs["nf_db"]
+
+    def test_pad_hot(self):
+        self.assertAlmostEqual(self.pad(85), 3.48, delta=0.01)
+
+    def test_pad_cold(self):
+        self.assertAlmostEqual(self.pad(-40), 2.55, delta=0.01)
+
+    def test_nf_definition(self):
+        n_source = 4 * m.K_BOLTZMANN * 290 * 50
+        self.assertAlmostEqual(m.nf_db(math.sqrt(n_source)), 3.0103, places=3)
+        self.assertAlmostEqual(m.nf_db(math.sqrt(3 * n_source)), 6.0206, places=3)
+
+    def test_missing_noise_file_fails(self):
+        rc, _, out = run_post("noise", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+    def test_garbled_noise_file_fails(self):
+        with open(os.path.join(self.dir, "noise_all.txt"), "w") as f:
+            f.write("inoise_spectrum = 1e-9\nonoise_spectrum = garbage\n")
+        rc, _, out = run_post("noise", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+    def test_shares_add_up_and_group(self):
+        named = {"onoise.m.xlna.xcore.xcas.xm1.msky": 3e-9,
+                 "onoise.m.xlna.xcore.xcas.xm1.msky.id": 3e-9,
+                 "onoise_r.xlna.xlg.r1": 4e-9,
+                 "onoise_rbond": 0.0}
+        onoise = 5e-9
+        shares, fm1 = m.noise_shares(named, onoise, 1e-9, post.NOISE_GROUPS)
+        self.assertAlmostEqual(shares["m1"], fm1 * 9 / 25, places=9)
+        self.assertAlmostEqual(shares["lg"], fm1 * 16 / 25, places=9)
+        with self.assertRaises(m.MeasureError):     # a generator missed: totals fall short
+            m.noise_shares({"onoise_r.xlna.xlg.r1": 4e-9}, onoise, 1e-9, post.NOISE_GROUPS)
+
+
+class PeakAndSteps(Folder):
+    """The ac bench's peak and step finder on parallel RLC tanks of known resonance."""
+
+    F = [2.30e9, 2.335e9, 2.37e9, 2.405e9, 2.44e9, 2.48e9, 2.52e9, 2.56e9]
+
+    def setUp(self):
+        super().setUp()
+        with open(os.path.join(CASES, "rlc_tanks.sp")) as f:
+            run_ngspice(f.read(), self.dir)
+        names = [f"v(n{k})" for k in range(9)]
+        self.freqs, cols = m.columns(os.path.join(self.dir, "tanks.txt"), names)
+        self.db = [[m.db20(abs(z)) for z in cols[n]] for n in names]
+
+    def test_peaks_within_1_mhz(self):
+        for k, f_true in enumerate(self.F):
+            fp, _ = m.peak(self.freqs, self.db[k])
+            self.assertLess(abs(fp - f_true), 1e6, f"tank {k}: {fp} vs {f_true}")
+
+    def test_rising_order(self):
+        peaks = [m.peak(self.freqs, self.db[k])[0] for k in range(8)]
+        t = m.tuning(peaks)
+        self.assertAlmostEqual(t["f_low_ghz"], 2.30, delta=0.001)
+        self.assertAlmostEqual(t["f_high_ghz"], 2.56, delta=0.001)
+        self.assertAlmostEqual(t["step_max_mhz"], 40.0, delta=1.0)
+        self.assertAlmostEqual(t["center_err_mhz"], 0.0, delta=1.0)
+
+    def test_falling_order(self):
+        peaks = [m.peak(self.freqs, self.db[k])[0] for k in reversed(range(8))]
+        t = m.tuning(peaks)
+        self.assertAlmostEqual(t["step_max_mhz"], 40.0, delta=1.0)
+        self.assertAlmostEqual(t["f_low_ghz"], 2.30, delta=0.001)
+        self.assertAlmostEqual(t["f_high_ghz"], 2.56, delta=0.001)
+
+    def test_center_error_both_orders(self):
+        peaks = [m.peak(self.freqs, self.db[k])[0] for k in (0, 1, 2, 3, 5, 6, 7)]
+        self.assertAlmostEqual(m.tuning(peaks)["center_err_mhz"], 35.0, delta=1.0)
+        self.assertAlmostEqual(m.tuning(peaks[::-1])["center_err_mhz"], 35.0, delta=1.0)
+
+    def test_peak_outside_sweep_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.peak(self.freqs, self.db[8])
+
+    def test_not_monotonic_fails(self):
+        peaks = [m.peak(self.freqs, self.db[k])[0] for k in (0, 2, 1, 3, 4, 5, 6, 7)]
+        with self.assertRaises(m.MeasureError):
+            m.tuning(peaks)
+
+    def test_equal_peaks_fail(self):
+        p = m.peak(self.freqs, self.db[3])[0]
+        with self.assertRaises(m.MeasureError):
+            m.tuning([p] * 8)
+
+    def test_tank_resonance(self):
+        # the same tanks seen as an impedance: Im(Z) falls through zero at resonance
+        _, cols = m.columns(os.path.join(self.dir, "tanks.txt"), ["v(n4)"])
+        self.assertLess(abs(m.tank_resonance(self.freqs, cols["v(n4)"]) - 2.44e9), 1e6)
+
+
+class AcPost(Folder):
+    """post.py ac on missing and garbled input."""
+
+    def test_missing_files_fail(self):
+        rc, _, out = run_post("ac", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+    def test_garbled_file_fails(self):
+        with open(os.path.join(self.dir, "ac_main_000.txt"), "w") as f:
+            f.write(" frequency gd gd\n 2.0e9 1.0 oops\n")
+        with self.assertRaises(m.MeasureError):
+            m.columns(os.path.join(self.dir, "ac_main_000.txt"), ["gd"])
+        rc, _, out = run_post("ac", self.dir)
+        self.assertEqual(rc, 1)
+
+    def test_s11(self):
+        # a 100 ohm load on the 50 ohm source: S11 = 1/3 (-9.54 dB); 25 ohm: -1/3, same size
+        self.assertAlmostEqual(m.s11_db(2.0 * 100 / 150, 2.0), -9.542, places=2)
+        self.assertAlmostEqual(m.s11_db(2.0 * 25 / 75, 2.0), -9.542, places=2)
+        self.assertAlmostEqual(m.s11_db(2.0 * 50 / 100, 2.0), -200.0, places=1)
+
+    def test_bank_c_q(self):
+        w = 2 * math.pi * m.F_CENTER
+        c, q = m.bank_c_q(complex(w * 100e-15 / 40, w * 100e-15))
+        self.assertAlmostEqual(c * 1e15, 100.0, places=6)
+        self.assertAlmostEqual(q, 40.0, places=6)
+        with self.assertRaises(m.MeasureError):
+            m.bank_c_q(complex(1e-4, -w * 100e-15))     # inductive: not a bank
+
+
+def two_port_z(y11, y12, y21, y22):
+    d = y11 * y22 - y12 * y21
+    return y22 / d, -y12 / d, -y21 / d, y11 / d
+
+
+class Stability(Folder):
+    """Rollett mu without the fixture's terminations (issue 3, case 1)."""
+
+    G1, G2 = 1 / 50.0, 1 / 60.0
+
+    def measured(self, y11, y22, y21=0.1, y12=0.0):
+        # what the bench sees: the LNA with the 50 ohm source and 60 ohm load across its ports
+        return two_port_z(y11 + self.G1, y12, y21, y22 + self.G2)
+
+    def test_negative_input_conductance_fails(self):
+        z = self.measured(-10e-3, 1 / 100.0)
+        self.assertLess(m.rollett_mu(*z, y_term1=self.G1, y_term2=self.G2), 1.0)
+        # the fixture alone hides it: the same data read with the terminations inside passes
+        self.assertGreater(m.rollett_mu(*z), 1.0)
+
+    def test_negative_output_conductance_fails(self):
+        z = self.measured(10e-3, -5e-3)
+        self.assertLess(m.rollett_mu(*z, y_term1=self.G1, y_term2=self.G2), 1.0)
+
+    def test_passive_unilateral_value(self):
+        # unilateral: mu = 1 / |S22|; Y22 = 1/100 S against 60 ohm: S22 = (1 - 0.6)/(1 + 0.6)
+        z = self.measured(10e-3, 1 / 100.0)
+        self.assertAlmostEqual(m.rollett_mu(*z, y_term1=self.G1, y_term2=self.G2), 4.0, places=6)
+
+    def write_stab(self, worst_code):
+        freqs = [1e8, 1e9, 1e10]
+        for k in range(8):
+            b = post.bits(k)
+            rows1, rows2 = [], []
+            for f in freqs:
+                y11 = 10e-3 if k != worst_code else 2e-3
+                y11 = y11 if f != 1e9 or k != worst_code else -2e-3
+                z11, z12, z21, z22 = self.measured(y11, 1 / 100.0, y21=0.05, y12=1e-4)
+                rows1.append((f, z11, z21))
+                rows2.append((f, z12, z22))
+            for name, rows in ((f"stab_p1_{b}.txt", rows1), (f"stab_p2_{b}.txt", rows2)):
+                with open(os.path.join(self.dir, name), "w") as fh:
+                    fh.write(" frequency v(ant) v(ant) vd vd\n")
+                    for f, a, d in rows:
+                        fh.write(f" {f:.8e} {a.real:.10e} {a.imag:.10e} {d.real:.10e} {d.imag:.10e}\n")
+
+    def test_worst_code_first_and_last(self):
+        for worst in (0, 7):
+            self.write_stab(worst)
+            rc, figs, out = run_post("stab", self.dir)
+            self.assertEqual(rc, 0, out)
+            self.assertLess(figs["mu_min"], 1.0)
+            self.assertEqual(figs["mu_min_code"], worst)
+            self.assertAlmostEqual(figs["mu_min_ghz"], 1.0, places=3)
+
+
+class Transient(unittest.TestCase):
+    """Tone amplitude, settle time and the compression point."""
+
+    FS = 2.44e9 * 16
+
+    def tone(self, amp_of_t, t_stop):
+        n = int(t_stop * self.FS)
+        t = [i / self.FS for i in range(n)]
+        return t, [amp_of_t(ti) * math.sin(2 * math.pi * 2.44e9 * ti + 0.3) + 0.1 for ti in t]
+
+    def test_amplitude(self):
+        t, v = self.tone(lambda ti: 0.3, 20e-9)
+        self.assertAlmostEqual(m.tone_amplitude(t, v, 2.44e9, 5e-9, 15e-9), 0.3, delta=0.001)
+
+    def test_settle_time(self):
+        # amplitude 0.2 (1 - exp(-t / 10 ns)): within 0.05 dB (0.57%) after about 51.6 ns
+        t, v = self.tone(lambda ti: 0.2 * (1 - math.exp(-ti / 10e-9)), 150e-9)
+        ts, amp = m.settle_time(t, v, 2.44e9, 5e-9, 0.0)
+        self.assertGreaterEqual(ts, 45e-9)
+        self.assertLessEqual(ts, 60e-9)
+        self.assertAlmostEqual(amp, 0.2, delta=0.002)
+
+    def test_unsettled_fails(self):
+        t, v = self.tone(lambda ti: 0.2 * (1 - math.exp(-ti / 100e-9)), 100e-9)
+        with self.assertRaises(m.MeasureError):
+            m.settle_time(t, v, 2.44e9, 5e-9, 0.0)
+
+    def test_p1db(self):
+        pins = list(range(-40, -9))
+        # a soft limiter: gain 16 dB until -20 dBm, then 0.25 dB less per dB: 1 dB down at -16
+        gains = [16.0 - max(0.0, (p + 20) * 0.25) for p in pins]
+        ip1, gss = m.p1db(pins, gains)
+        self.assertAlmostEqual(ip1, -16.0, places=6)
+        self.assertAlmostEqual(gss, 16.0, places=6)
+        with self.assertRaises(m.MeasureError):
+            m.p1db(pins, [16.0] * len(pins))        # never compresses: no figure
+
+    def test_dbm(self):
+        # 0 dBm into 50 ohm: EMF rms = sqrt(1 mW x 200 ohm) = 0.4472 V, peak 0.6325 V
+        self.assertAlmostEqual(m.dbm_to_emf_peak(0.0), 0.632456, places=5)
+        self.assertAlmostEqual(m.dbm_to_emf_peak(10.0), 2.0, places=5)
+
+
+if __name__ == "__main__":
+    unittest.main()
