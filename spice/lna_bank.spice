@@ -9,8 +9,8 @@
 .subckt lna_bank tank tune2 tune1 tune0 vdd vss
 
 * bit 0: one unit. Off: drain at vdd via the hold R (junctions reverse-biased), gate at vss
-XC0a tank d0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM, 50 fF: step = Con - Coff = 50 - 20 = 30 fF
-XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02 ; unit switch: 0.47 fF/um off at Vd 1.8 V -> ~34 fF at d0 in all, on/off 2.46; Ron ~11 ohm (770 ohm um) -> Q_on ~120; Ron x Coff 0.36 ps
+XC0a tank d0 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM, 50 fF: step = Con - Coff = 50 - 20 = 30 fF
+XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; unit switch: 0.47 fF/um off at Vd 1.8 V -> ~34 fF at d0 in all, on/off 2.46; Ron ~11 ohm (770 ohm um) -> Q_on ~120; Ron x Coff 0.36 ps
 XR0a d0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold, ~200 kohm (>= 20k): Q of R || 34 fF ~100, one a unit so its 3.5 fF scales with the bit
 XRG0a b0 g0 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; gate feed ~100 kohm: the gate floats at RF (a driver's ~1 kohm at the gate cut code-0 Q to 19)
 XP0a bb0 tune0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverted bit: drives only hold Rs and a gate, no DC, minimum size
@@ -27,9 +27,9 @@ Cw_b0 b0 vss 2f
 Cw_bb0 bb0 vss 2f
 
 * bit 1: two units, switch 2 x 72 um, two unit hold resistors
-XC1a tank d1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XC1b tank d1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=72 ad=20.88 as=21.46 pd=164.88 ps=169.46 ; 2 unit switches
+XC1a tank d1 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XC1b tank d1 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78 ; 2 unit switches
 XR1a d1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold
 XR1b d1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold
 XRG1a b1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; gate feed ~100 kohm
@@ -47,11 +47,11 @@ Cw_b1 b1 vss 2f
 Cw_bb1 bb1 vss 2f
 
 * bit 2: four units, switch 4 x 72 um, four unit hold resistors
-XC2a tank d2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XC2b tank d2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XC2c tank d2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XC2d tank d2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   ; unit MIM
-XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=144 ad=41.76 as=42.34 pd=329.76 ps=334.34 ; 4 unit switches
+XC2a tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XC2b tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XC2c tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XC2d tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
+XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98 ; 4 unit switches
 XR2a d2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold
 XR2b d2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold
 XR2c d2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold

@@ -10,8 +10,8 @@
 * ad = 0.29*wf*ceil(nf/2), as = 0.29*wf*(floor(nf/2)+1), pd/ps = 2*(wf+0.29) a strip.
 .subckt lna_cascode g s tank vg vcas vdd vss
 XM1  d1 g s vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; 40 x 5 um at 3.5 mA, gm 49 mS: 0.41 pF at g with Miller and switch -> input Q 1.75 with Lg 11.3 nH (320 um gave 0.7 pF, Q 1.25)
-XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; cascode to the tank: 9 of 25 um carries 0.36 of the signal (-8 dB, to +26 dB); 3 um fingers, 5 fF on the tank
-XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; steering cascode, same gate and Vds as XM2: the other 0.64 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
+XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; cascode to the tank: 9 of 25 um carries 0.36 of the signal (-8 dB, to +26 dB); 3 um fingers, 5 fF on the tank
+XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 ; steering cascode, same gate and Vds as XM2: the other 0.64 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
 XRG  vg g vss sky130_fd_pr__res_high_po w=0.35 l=110 ; 110 kohm (op run; >= 100 kohm, R3): its noise current sees |50 + j wLg|^2, F-1 about 0.005
 XCV  vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF bypass: 20 ohm at 2.44 GHz against the cascodes' ~40 fF of gate
 * wire: d1 2 fF

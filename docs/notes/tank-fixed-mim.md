@@ -1,0 +1,15 @@
+# lna_core: the blocks left the tank 0.75 pF short, filled for now by a fixed MIM (open)
+
+- Failed: the first whole-LNA ac run (signoff sim ... ac --corner tt, schematic) found no tank
+  resonance inside 1.8-3.4 GHz. The tank held 257 fF at code 0 and 467 fF at code 7 (bank
+  139-350 fF, s2d input 92 fF, cascode 5 fF, wire 40 fF), where Ld = 3.7 nH needs about 1.05 pF.
+- Cause: the plan's tank (1.1-1.3 pF, MIM <= 65%) counted on transistor capacitance at the tank,
+  but the cascodes are narrow on purpose (input-steering-noise.md: wide steering cascodes cost
+  3 dB of NF), and the s2d's coupling cap and degeneration hide most of its gate capacitance.
+- Fix for this first cut: a fixed 0.78 pF MIM (XCT, 19.53 um square) from the tank to vss; the
+  peaks then span 2.33-2.56 GHz at tt with a 36 MHz top step (ac, tt, schematic).
+- Still open (design review R1): MIM is now about 85-90% of the tank's capacitance, so the cap
+  corners move every peak by 6-7%, more than half the tuning span; tune_center misses at the
+  slow and fast corners. The specification allows only MIM capacitors, so the non-MIM share has
+  to come from working transistors at the tank (a wider tank cascode with its partition noise
+  handled, or a larger s2d input), or the span must grow within the 40 MHz step.
