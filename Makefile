@@ -20,7 +20,7 @@ tt:
 	@set -e; for b in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
 	done
-	@python3 tools/results.py build/signoff
+	@python3 tools/results.py $(addprefix build/signoff/lna.sim.,$(BENCHES))
 
 check: test signoff
 

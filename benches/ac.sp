@@ -3,7 +3,7 @@
 * voltage 1 V (EMF AC 2 V on the 50 ohm antenna source), so v(outp) - v(outn) is the gain.
 * Per code K (alter on the tune pin sources then run; no reset, so all eight codes share one
 * mismatch draw):
-*   main sweep 2.0-2.9 GHz in 2 MHz steps: gain, S11, outp/outn, on-chip vdd;
+*   main sweep 2.0-2.9 GHz in 2 MHz steps: gain, S11, outp/outn, on-chip vdd, the tank;
 *   tank sweep 1.8-3.4 GHz in 2 MHz steps with 1 A AC into the tank (antenna source at 0):
 *   the tank's own resonance; and, in the same run, the bank alone: a second lna_bank from its
 *   own 1.8 V-style supply, its tank pin at DC vdd with AC 1 V, on the same tune pins.
@@ -41,7 +41,7 @@ foreach b2 0 1
       alter @vbp[acmag] = 0
       ac lin 451 2.0e9 2.9e9
       let gd = v(outp) - v(outn)
-      wrdata ac_main_{$b2}{$b1}{$b0}.txt gd v(ant) v(outp) v(outn) v(vdd)
+      wrdata ac_main_{$b2}{$b1}{$b0}.txt gd v(ant) v(outp) v(outn) v(vdd) v(xlna.tank)
       alter @vsrc[acmag] = 0
       alter @itank[acmag] = 1
       alter @vbp[acmag] = 1

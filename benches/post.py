@@ -34,7 +34,7 @@ def post_ac(d):
     fpk, gpk, g244, per = [], [], [], []
     for k in range(8):
         f, c = m.columns(os.path.join(d, f"ac_main_{bits(k)}.txt"),
-                         ["gd", "v(ant)", "v(outp)", "v(outn)", "v(vdd)"])
+                         ["gd", "v(ant)", "v(outp)", "v(outn)", "v(vdd)", "v(xlna.tank)"])
         gdb = [m.db20(abs(x)) for x in c["gd"]]
         try:
             fp, gp = m.peak(f, gdb)
@@ -88,6 +88,10 @@ def post_ac(d):
     say("imbalance_db", imb_db)
     say("imbalance_deg", imb_deg, "{:.3f}")
     say("vdd_ripple_mv", ripple_mv)
+    # the gain split by stage at the best code (design review R9): incident -> tank -> output
+    vt = m.value_at(f, c["v(xlna.tank)"], F0)
+    say("gain_tank_db", m.db20(abs(vt)))
+    say("gain_s2d_db", m.db20(abs(m.value_at(f, c["gd"], F0)) / abs(vt)))
 
 
 def tank_capacitance(f, z, f_res):

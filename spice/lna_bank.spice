@@ -1,16 +1,18 @@
 * lna_bank -- 3-bit binary switched MIM bank on the LNA load tank (bit k = 2^k unit cells).
 * Ports: tank tune2 tune1 tune0 vdd vss. Tune pin high = bit on = its MIMs grounded by the switch.
-* Serves: tank (MIM <= 65% of tank C; this bank adds 139-350 fF), tuning (~30 fF a code step,
-* equal within 3% at tt), bank (on/off ~2.5, Q >= 25 at every code: 60 at code 0 at tt), current
-* (drivers and hold resistors draw no DC). Unit: one MIM w = l = 4.85 um (the model adds 0.15 um:
-* 5 x 5 um x 2 fF/um2 = 50 fF) and 72 um of nfet_01v8 switch (36 fingers of 2 um, L = 0.15).
+* Serves: tank (this bank adds 153-385 fF at tt), tuning (~33 fF a code step, sized on the gain
+* peaks of the whole LNA's ac run: 2.32-2.55 GHz, top step 36 MHz at tt), bank (on/off ~2.5,
+* Q >= 25 at every code: 57 at code 0 at tt), current (drivers and hold resistors draw no DC).
+* Unit: one MIM w = l = 5.09 um (the model adds 0.15 um: 5.24 x 5.24 um x 2 fF/um2 = 55 fF) and
+* 80 um of nfet_01v8 switch (40 fingers of 2 um, L = 0.15). The first cut had 50 fF and 72 um;
+* its peaks spanned 2.35-2.56 GHz, short of tune_low (docs/notes/bank-span.md).
 * MOS junctions, nf even, drain on the nf/2 inner strips: ad = 0.29*wf*nf/2, pd = nf*(wf+0.29),
 * as = 0.29*wf*(nf/2+1), ps = (nf+2)*(wf+0.29); nf = 1: ad = as = 0.29*w, pd = ps = 2*(w+0.29).
 .subckt lna_bank tank tune2 tune1 tune0 vdd vss
 
 * bit 0: one unit. Off: drain at vdd via the hold R (junctions reverse-biased), gate at vss
-XC0a tank d0 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM, 50 fF: step = Con - Coff = 50 - 20 = 30 fF
-XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; unit switch: 0.47 fF/um off at Vd 1.8 V -> ~34 fF at d0 in all, on/off 2.46; Ron ~11 ohm (770 ohm um) -> Q_on ~120; Ron x Coff 0.36 ps
+XC0a tank d0 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM, 55 fF: step = Con - Coff = 55 - 22 = 33 fF
+XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; unit switch: 0.47 fF/um off at Vd 1.8 V -> ~37 fF at d0 in all, on/off ~2.5; Ron ~10 ohm (770 ohm um / 80 um) -> Q_on ~120; Ron x Coff 0.36 ps
 XR0a d0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold, ~200 kohm (>= 20k): Q of R || 34 fF ~100, one a unit so its 3.5 fF scales with the bit
 XRG0a b0 g0 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; gate feed ~100 kohm: the gate floats at RF (a driver's ~1 kohm at the gate cut code-0 Q to 19)
 XP0a bb0 tune0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverted bit: drives only hold Rs and a gate, no DC, minimum size

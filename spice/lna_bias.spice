@@ -3,7 +3,8 @@
 * resistor in the diode link sets the bottom device's Vds): v(iref) = Vgs + ~0.25 V (R13).
 * Outputs are replicas: vg (one 5 um finger of M1, 200 um in 40), vcas (cascode Vgs + ~0.35 V; pulled
 * to vss when tx is high), vcm/vtail/vtailc/vsf for lna_s2d. Plain mirrors: currents are flat in
-* temperature (R9 not yet met here). Budget: <= 0.3 mA including the 50 uA reference.
+* temperature (no gm-holding bias for R9 yet; the LNA loses 1.6 dB from tt to ss_hot without it,
+* ac, schematic). Budget: <= 0.3 mA including the 50 uA reference.
 * Pin wire loads (10 fF each) stand in lna_core.spice; inner nets carry 2 fF here.
 .subckt lna_bias iref tx vg vcas vcm vtail vtailc vsf vdd vss
 * MOS junctions: ad = 0.29*wf*ceil(nf/2), as = 0.29*wf*(floor(nf/2)+1), pd/ps = 2*(wf+0.29)*strips

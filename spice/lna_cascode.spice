@@ -1,6 +1,7 @@
 * lna_cascode -- inductively degenerated cascode LNA core: M1 nfet_01v8_lvt, a cascode to the tank
-* and beside it a current-steering cascode to vdd on the same gate (vcas), which sends 16/25 of
-* the signal current to vdd so that incident -> tank is about +26 dB (about +35 dB unsteered, from the split).
+* and beside it a current-steering cascode to vdd on the same gate (vcas), which sends 13/25 of
+* the signal current to vdd so that incident -> tank is +26.0 dB in the whole LNA (ac, tt,
+* schematic: gain_tank_db), about +32 dB unsteered.
 * Ports: g (M1 gate, after Lg), s (M1 source; Ls to vss outside), tank, vg (bias from M1's replica),
 * vcas (cascode gate; lna_bias pulls it to vss in tx), vdd, vss.
 * Budget lines: cascode 3.5 mA; F-1 of M1 + cascode 0.45, gate resistor 0.01; gain split +26 dB;
@@ -10,8 +11,8 @@
 * ad = 0.29*wf*ceil(nf/2), as = 0.29*wf*(floor(nf/2)+1), pd/ps = 2*(wf+0.29) a strip.
 .subckt lna_cascode g s tank vg vcas vdd vss
 XM1  d1 g s vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; 40 x 5 um at 3.5 mA, gm 49 mS: 0.41 pF at g with Miller and switch -> input Q 1.75 with Lg 11.3 nH (320 um gave 0.7 pF, Q 1.25)
-XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; cascode to the tank: 9 of 25 um carries 0.36 of the signal (-8 dB, to +26 dB); 3 um fingers, 5 fF on the tank
-XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 ; steering cascode, same gate and Vds as XM2: the other 0.64 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
+XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; cascode to the tank: 12 of 25 um carries 0.48 of the signal (-6.4 dB, to +26 dB in the whole LNA); 3 um fingers, ~6 fF on the tank
+XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 ; steering cascode, same gate and Vds as XM2: the other 0.52 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
 XRG  vg g vss sky130_fd_pr__res_high_po w=0.35 l=110 ; 110 kohm (op run; >= 100 kohm, R3): its noise current sees |50 + j wLg|^2, F-1 about 0.005
 XCV  vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF bypass: 20 ohm at 2.44 GHz against the cascodes' ~40 fF of gate
 * wire: d1 2 fF

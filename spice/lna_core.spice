@@ -12,7 +12,7 @@ xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
 * cascode, wire) where Ld = 3.7 nH needs 1.03 pF for code 0 at 2.58 GHz; first cut, a MIM.
 * It raises the tank's MIM share to about 80-90%, against the plan's 65% (design review R1):
 * see docs/notes/tank-fixed-mim.md
-XCT tank vss sky130_fd_pr__cap_mim_m3_1 w=19.36 l=19.36
+XCT tank vss sky130_fd_pr__cap_mim_m3_1 w=19.39 l=19.39
 * decoupling at Ld's foot: 28 x 1.8 pF = 50.4 pF (R8 asks >= 50 pF); -j1.3 ohm at 2.44 GHz
 * against Ld's +j57 ohm, so it moves the tank by about 1%
 XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""results.py RUNDIR -- the table of every figure the benches printed, by corner.
+"""results.py RUNDIR [RUNDIR ...] -- the table of every figure the benches printed, by corner.
 
-Reads each run's post.log ('name = value' lines that benches/post.py wrote) under RUNDIR
-(build/signoff after `make` or `signoff run`), at folders .../spec/BENCH/CORNER/, and prints a
+Reads each run's post.log ('name = value' lines that benches/post.py wrote) and the figures
+the deck itself echoed into run.log (lines 'name = number' alone) under RUNDIR (build/signoff
+after `make` or `signoff run`), at folders .../spec/BENCH/CORNER/, and prints a
 Markdown table: one row a figure, one column a corner, plus the spread of the mismatch samples
 (CORNER_sample_N folders). A run whose post.log is missing or holds an Error line shows as
 'no figure' in its column, never as a number.
@@ -31,12 +32,27 @@ def read_log(path):
     return figs, err
 
 
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+def read_deck_figures(path):
+    """Figures a deck echoed itself: lines that are exactly 'name = number'."""
+    figs = {}
+    with open(path) as f:
+        for ln in f:
+            mt = FIGURE.match(ln.strip())
+            if mt:
+                figs[mt.group(1)] = float(mt.group(2))
+    return figs
+
+
 def main(argv):
-    top = argv[1] if len(argv) > 1 else "build/signoff"
+    tops = argv[1:] or ["build/signoff"]
     runs = {}          # (bench, corner) -> figs
     samples = {}       # bench -> list of figs
     order = []
-    for dirpath, _, files in sorted(os.walk(top)):
+    walked = [w for top in tops for w in sorted(os.walk(top))]
+    for dirpath, _, files in walked:
         parts = dirpath.split(os.sep)
         if "spec" not in parts or len(parts) < parts.index("spec") + 3:
             continue
@@ -46,6 +62,9 @@ def main(argv):
             read_log(os.path.join(dirpath, "post.log"))
         if err:
             figs = {}
+        elif "run.log" in files:
+            deck = read_deck_figures(os.path.join(dirpath, "run.log"))
+            figs = {**deck, **figs}
         m = re.match(r"(.+)_sample_(\d+)$", corner)
         if m:
             samples.setdefault(bench, []).append(figs)

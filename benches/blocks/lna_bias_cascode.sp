@@ -28,7 +28,7 @@ let vrep = @m.xb.xmr1.msky130_fd_pr__nfet_01v8_lvt[vds]
 let hr = v(vdd) - v(iref)
 let vgv = v(vg)
 let vcasv = v(vcas)
-echo "i_m1_ma = $&i_m1"
+echo "i_m1_a = $&i_m1"
 echo "m1_vds_v = $&vds_m1"
 echo "m1_vds_minus_vdsat_v = $&m_m1"
 echo "m1rep_vds_v = $&vrep"
@@ -40,6 +40,6 @@ op
 let i_m1 = @m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcasv = v(vcas)
 echo "vcas_tx_v = $&vcasv"
-echo "i_m1_tx_ma = $&i_m1"
+echo "i_m1_tx_a = $&i_m1"
 .endc
 .end

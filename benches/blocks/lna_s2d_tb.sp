@@ -73,21 +73,21 @@ let vtailv = v(vtail)
 let vtailcv = v(vtailc)
 let vsfv = v(vsf)
 let voutv = v(outp)
-echo "i_xm1_ma = $&i_xm1"
-echo "i_xm2_ma = $&i_xm2"
-echo "i_xmt_ma = $&i_xmt"
-echo "i_xmf1_ma = $&i_xmf1"
-echo "i_xmf2_ma = $&i_xmf2"
-echo "i_xms1_ma = $&i_xms1"
-echo "i_xms2_ma = $&i_xms2"
-echo "i_bias_vg_ua = $&i_vg"
-echo "i_bias_vcas_ua = $&i_vcas"
-echo "i_bias_vcm_ua = $&i_vcm"
-echo "i_bias_vtail_ua = $&i_vtail"
-echo "i_bias_master_ua = $&i_master"
-echo "i_bias_in_ua = $&i_in"
-echo "i_bias_total_ua = $&i_bias"
-echo "isup_ma = $&isup"
+echo "i_xm1_a = $&i_xm1"
+echo "i_xm2_a = $&i_xm2"
+echo "i_xmt_a = $&i_xmt"
+echo "i_xmf1_a = $&i_xmf1"
+echo "i_xmf2_a = $&i_xmf2"
+echo "i_xms1_a = $&i_xms1"
+echo "i_xms2_a = $&i_xms2"
+echo "i_bias_vg_a = $&i_vg"
+echo "i_bias_vcas_a = $&i_vcas"
+echo "i_bias_vcm_a = $&i_vcm"
+echo "i_bias_vtail_a = $&i_vtail"
+echo "i_bias_master_a = $&i_master"
+echo "i_bias_in_a = $&i_in"
+echo "i_bias_total_a = $&i_bias"
+echo "isup_a = $&isup"
 echo "xmt_vds_minus_vdsat_v = $&m_xmt"
 echo "xmtc_vds_minus_vdsat_v = $&m_xmtc"
 echo "xms1_vds_minus_vdsat_v = $&m_xms1"
@@ -157,6 +157,6 @@ let vg_tx = v(vg)
 let isup_tx = -i(Vsup)
 echo "vcas_tx_v = $&vcas_tx"
 echo "vg_tx_v = $&vg_tx"
-echo "isup_tx_ma = $&isup_tx"
+echo "isup_tx_a = $&isup_tx"
 .endc
 .end
