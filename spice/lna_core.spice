@@ -8,10 +8,11 @@ xbias iref tx vg vcas vcm vtail vtailc vsf vdd vss lna_bias
 xcas g s tank vg vcas vdd vss lna_cascode
 xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
-* fixed tank capacitance: the blocks put only 0.3 pF on the tank (bank code 0, s2d input,
-* cascode, wire) where Ld = 3.7 nH needs 1.03 pF for code 0 at 2.58 GHz; first cut, a MIM.
-* It raises the tank's MIM share to about 80-90%, against the plan's 65% (design review R1):
-* see docs/notes/tank-fixed-mim.md
+* fixed tank capacitance, 0.76 pF: the blocks put only 0.3 pF on the tank (bank code 0, s2d
+* input, cascode, wire) where Ld = 3.7 nH needs 1.05 pF for code 0 to peak at 2.55 GHz; first
+* cut, a MIM, trimmed so that the tuning range sits midway between the ss and ff corners'
+* shifts. It raises the tank's MIM share to 87-89% at tt, against the plan's 65% (design
+* review R1): see docs/notes/tank-fixed-mim.md
 XCT tank vss sky130_fd_pr__cap_mim_m3_1 w=19.39 l=19.39
 * decoupling at Ld's foot: 28 x 1.8 pF = 50.4 pF (R8 asks >= 50 pF); -j1.3 ohm at 2.44 GHz
 * against Ld's +j57 ohm, so it moves the tank by about 1%

@@ -6,10 +6,12 @@
 - Cause: the plan's tank (1.1-1.3 pF, MIM <= 65%) counted on transistor capacitance at the tank,
   but the cascodes are narrow on purpose (input-steering-noise.md: wide steering cascodes cost
   3 dB of NF), and the s2d's coupling cap and degeneration hide most of its gate capacitance.
-- Fix for this first cut: a fixed 0.78 pF MIM (XCT, 19.53 um square) from the tank to vss; the
-  peaks then span 2.33-2.56 GHz at tt with a 36 MHz top step (ac, tt, schematic).
-- Still open (design review R1): MIM is now about 85-90% of the tank's capacitance, so the cap
-  corners move every peak by 6-7%, more than half the tuning span; tune_center misses at the
-  slow and fast corners. The specification allows only MIM capacitors, so the non-MIM share has
+- Fix for this first cut: a fixed 0.76 pF MIM (XCT, 19.39 um square) from the tank to vss; the
+  peaks then span 2.322-2.548 GHz at tt with a 36.2 MHz top step (signoff run, tt, schematic).
+- Still open (design review R1): MIM is now 87-89% of the tank's capacitance at tt, so the cap
+  corners move every peak by about 5% (code 0: -4.9% at ss_hot, +5.3% at ff_cold), as much as
+  half the tuning span. tune_center holds at every corner (18.2 MHz worst, at ff_cold, limit
+  20) only because the range was centred between the corners' shifts; a first trim missed it
+  at ff_cold by 0.23 MHz. The specification allows only MIM capacitors, so the non-MIM share has
   to come from working transistors at the tank (a wider tank cascode with its partition noise
   handled, or a larger s2d input), or the span must grow within the 40 MHz step.
