@@ -307,7 +307,7 @@ def tone_amplitude(times, values, f, t_start, t_stop):
 
 def settle_time(times, values, f, window, t_from, tol_db=0.05):
     """The first window edge after which the tone's amplitude stays within tol_db of its last
-    window's. Returns (t_settle, amplitude of the last window)."""
+    window's. Returns (t_settle, the mean amplitude of the windows from t_settle on)."""
     edges = []
     t = t_from
     while t + window <= times[-1] + 1e-15:
@@ -327,7 +327,8 @@ def settle_time(times, values, f, window, t_from, tol_db=0.05):
             break
     if settled >= len(edges) - 2:
         raise MeasureError("the output had not settled by the end of the run")
-    return edges[settled], final
+    after = amps[settled:]
+    return edges[settled], sum(after) / len(after)
 
 
 def p1db(pin_dbm, gain_db, n_small=3):

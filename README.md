@@ -59,7 +59,7 @@ at tt alone. The model row has no figure yet.
 | isolation (dB) | >= 30 | 93.1 | 91.0 | 97.2 | 96.0 | iso |
 | p1db (dBm) | >= -25 | -21.4 | | | | p1db |
 | power (mW) | <= 32 | 28.4 | | | | tran |
-| main_tt, main (dB) | >= 12 | 16.03 | 14.17 | 16.85 | 17.71 | tran |
+| main_tt, main (dB) | >= 12 | 16.02 | 14.16 | 16.83 | 17.70 | tran |
 | stability (mu) | >= 1.0 | 4.30 | 5.45 | 3.84 | 2.76 | stab |
 | gain_mismatch (dB, 20 samples at tt) | >= 12 | 15.88 least, 16.60 greatest | | | | ac |
 | step_mismatch (MHz, 20 samples at tt) | <= 40 | 36.30 greatest | | | | ac |
