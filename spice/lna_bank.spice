@@ -13,7 +13,7 @@
 * bit 0: one unit. Off: drain at vdd via the hold R (junctions reverse-biased), gate at vss
 XC0a tank d0 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM, 55 fF: step = Con - Coff = 55 - 22 = 33 fF
 XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; unit switch: 0.47 fF/um off at Vd 1.8 V -> ~37 fF at d0 in all, on/off ~2.5; Ron ~10 ohm (770 ohm um / 80 um) -> Q_on ~120; Ron x Coff 0.36 ps
-XR0a d0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold, ~200 kohm (>= 20k): Q of R || 34 fF ~100, one a unit so its 3.5 fF scales with the bit
+XR0a d0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; unit hold, ~200 kohm (>= 20k): Q of R || 37 fF ~100, one a unit so its 3.5 fF scales with the bit
 XRG0a b0 g0 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; gate feed ~100 kohm: the gate floats at RF (a driver's ~1 kohm at the gate cut code-0 Q to 19)
 XP0a bb0 tune0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverted bit: drives only hold Rs and a gate, no DC, minimum size
 XN0a bb0 tune0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum size
@@ -28,7 +28,7 @@ Cw_b0 b0 vss 2f
 * wire: bb0 2 fF
 Cw_bb0 bb0 vss 2f
 
-* bit 1: two units, switch 2 x 72 um, two unit hold resistors
+* bit 1: two units, switch 2 x 80 um, two unit hold resistors
 XC1a tank d1 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
 XC1b tank d1 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
 XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78 ; 2 unit switches
@@ -48,7 +48,7 @@ Cw_b1 b1 vss 2f
 * wire: bb1 2 fF
 Cw_bb1 bb1 vss 2f
 
-* bit 2: four units, switch 4 x 72 um, four unit hold resistors
+* bit 2: four units, switch 4 x 80 um, four unit hold resistors
 XC2a tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
 XC2b tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
 XC2c tank d2 sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09   ; unit MIM
