@@ -2,16 +2,21 @@
 #   make          the main job: every bench at the typical corner (tt, 1.8 V, 27 C, schematic),
 #                 then the table of their figures
 #   make check    the measurement tests, then `signoff run` on every configuration in signoff/
-#   make blocks   each block's own short bench (plain ngspice, tt)
+#   make blocks   each block's own short bench at tt (signoff sim, schematic)
+#   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
+#                 specification's ranges that no locked corner covers (outside CI, recorded)
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
-BENCHES := ac noise iso txsig p1db tran stab
+BENCHES := ac noise iso p1db tran stab rxtx
+SCHEMATIC_BENCHES := txsig margins noiseshare
+BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(wildcard benches/blocks/*.sp))
+CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tt check test signoff blocks clean
+.PHONY: all tt check test signoff blocks crossings clean
 
 all: tt
 
@@ -20,7 +25,10 @@ tt:
 	@set -e; for b in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
 	done
-	@python3 tools/results.py $(addprefix build/signoff/lna.sim.,$(BENCHES))
+	@set -e; for b in $(SCHEMATIC_BENCHES); do \
+	  signoff sim signoff/lna.toml $$b --schematic --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
+	done
+	@python3 tools/results.py $(addprefix build/signoff/lna.sim.,$(BENCHES) $(SCHEMATIC_BENCHES))
 
 check: test signoff
 
@@ -31,7 +39,15 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 blocks:
-	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; ngspice -b $$d 2>&1 | grep ' = ' ; done
+	signoff sim signoff/lna.toml $(BLOCK_BENCHES) --corner tt --samples 0
+
+# fast transistors hot at the low supply (passives low), and fast transistors against high passives
+crossings:
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) ac noise $(BLOCK_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 \
+	  --samples 0 --out build/crossings/ff_hot_lowv | tee build/crossings/ff_hot_lowv.log
+	signoff sim $(CROSSINGS_CONFIG) ac noise $(BLOCK_BENCHES) --corner ff_cold_cap_high \
+	  --samples 0 --out build/crossings/ff_cold_cap_high | tee build/crossings/ff_cold_cap_high.log
 
 clean:
 	rm -rf build

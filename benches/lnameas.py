@@ -121,18 +121,17 @@ def peak(freqs, gains_db):
 def tuning(peaks_hz, f_center=F_CENTER):
     """Tuning figures from the gain peaks of codes 0..N-1, in code order.
 
-    The peaks must be distinct and monotonic in the code (either direction); otherwise the
-    bank or its bit order is broken and the figures mean nothing.
-    Returns dict: f_low_ghz, f_high_ghz, step_max_mhz, center_err_mhz.
+    step_max_mhz is the largest step between neighbouring codes in code order, whichever way
+    the peaks run: a bank whose bits are out of order (tune2 and tune0 swapped: peaks in the
+    order 0, 4, 2, 6, 1, 5, 3, 7) gives a large step, a measured miss (plan review P1), not a
+    void run. Two codes with the same peak mean the codes were not simulated apart (design
+    review R7) and fail. Returns dict: f_low_ghz, f_high_ghz, step_max_mhz, center_err_mhz.
     """
     if len(peaks_hz) < 2:
         raise MeasureError("tuning needs at least two codes")
-    steps = [b - a for a, b in zip(peaks_hz, peaks_hz[1:])]
-    if any(s == 0 for s in steps):
+    if len(set(peaks_hz)) != len(peaks_hz):
         raise MeasureError("two codes give the same gain peak")
-    if not (all(s > 0 for s in steps) or all(s < 0 for s in steps)):
-        order = ", ".join(f"{p / 1e9:.4f}" for p in peaks_hz)
-        raise MeasureError(f"gain peaks are not monotonic in the code: {order} GHz")
+    steps = [b - a for a, b in zip(peaks_hz, peaks_hz[1:])]
     return {
         "f_low_ghz": min(peaks_hz) / 1e9,
         "f_high_ghz": max(peaks_hz) / 1e9,
@@ -329,6 +328,15 @@ def settle_time(times, values, f, window, t_from, tol_db=0.05):
         raise MeasureError("the output had not settled by the end of the run")
     after = amps[settled:]
     return edges[settled], sum(after) / len(after)
+
+
+def recovery_time(times, values, f, window, t_release, tol_db=0.05):
+    """Time from a release (tx falling) until the tone's amplitude stays within tol_db of its
+    last window's, by settle_time from the release on. Returns (recovery, settled amplitude)."""
+    if not times or t_release < times[0] or t_release > times[-1]:
+        raise MeasureError(f"the release at {t_release:g} s is outside the run")
+    ts, amp = settle_time(times, values, f, window, t_release, tol_db)
+    return ts - t_release, amp
 
 
 def p1db(pin_dbm, gain_db, n_small=3):

@@ -109,6 +109,7 @@ def tank_capacitance(f, z, f_res):
 NOISE_GROUPS = [
     ("lg", ["xlna.xlg."]),
     ("rg", ["xlna.xcore.xcas.xrg"]),
+    ("lines", ["xlna.rgpoly", "xlna.rgline", "xlna.rsline"]),
     ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2."]),
     ("tank", ["xlna.xld.", "xlna.xcore.xcas.xm3.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
     ("sf", ["xlna.xcore.xs2d.xmf", "xlna.xcore.xs2d.xms"]),
@@ -119,18 +120,32 @@ NOISE_GROUPS = [
 ]
 
 
-def post_noise(d):
+def read_noise(d):
     p = m.read_print(os.path.join(d, "noise_all.txt"))
     for need in ("inoise_spectrum", "onoise_spectrum"):
         if need not in p:
             raise m.MeasureError(f"noise_all.txt has no {need}")
+    return p
+
+
+def post_noise(d):
+    p = read_noise(d)
+    say("nf_db", m.nf_db(p["inoise_spectrum"]))
+
+
+def post_noiseshare(d):
+    """Shares of F-1 by block. The groups are the schematic's instance paths: on an extracted
+    core nearly all would land in 'other', so more than 10% there fails (plan review P2)."""
+    p = read_noise(d)
     gens = {k: v for k, v in p.items() if k.startswith("onoise.") or k.startswith("onoise_")}
     gens.pop("onoise_spectrum", None)
     if not gens:
         raise m.MeasureError("noise_all.txt lists no noise generators")
-    nf = m.nf_db(p["inoise_spectrum"])
     shares, fm1 = m.noise_shares(gens, p["onoise_spectrum"], p["inoise_spectrum"], NOISE_GROUPS)
-    say("nf_db", nf)
+    if shares["other"] > 0.1 * fm1:
+        raise m.MeasureError(f"{shares['other'] / fm1:.0%} of F-1 in no group: not the schematic's "
+                             "names (run with --schematic)")
+    say("nf_db", m.nf_db(p["inoise_spectrum"]))
     say("f_minus_1", fm1)
     for g, v in shares.items():
         say(f"share_{g}", v, "{:.4f}")
@@ -156,13 +171,22 @@ def post_iso(d):
 
 # ---------------------------------------------------------------- txsig
 
+TXSIG_PAIRS = ["vg", "sw_gd", "sw_gs", "m1_gs", "m1_gd", "m1_ds", "m2_ds", "m2_gd", "m3_ds",
+               "m3_gd", "b0_ds", "b0_dg", "b1_ds", "b1_dg", "b2_ds", "b2_dg"]
+
+
 def post_txsig(d):
-    t, c = m.columns(os.path.join(d, "txsig.txt"), ["vg", "vgs1", "vgd1", "vswg"])
+    t, c = m.columns(os.path.join(d, "txsig.txt"), TXSIG_PAIRS + ["vdd_chip"])
     late = [i for i, ti in enumerate(t) if ti >= 6e-9]
     if len(late) < 100:
         raise m.MeasureError("the run is too short for the last 6 ns")
+    worst = {k: max(abs(x) for x in c[k]) for k in TXSIG_PAIRS}
+    worst["vdd_chip"] = max(c["vdd_chip"])
+    name = max(worst, key=lambda k: worst[k])
     say("vg_peak_v", max(abs(c["vg"][i]) for i in late))
-    say("vdev_max_v", max(max(abs(x) for x in c[k]) for k in ("vg", "vgs1", "vgd1", "vswg")))
+    say("vdd_chip_max_v", worst["vdd_chip"])
+    say("vdev_max_v", worst[name])
+    print(f"vdev_max_at: {name}")
 
 
 # ---------------------------------------------------------------- p1db
@@ -203,6 +227,21 @@ def post_tran(d):
     say("iref_headroom_v", head)
 
 
+# ---------------------------------------------------------------- rxtx
+
+RXTX_RELEASE_NS = 201.0      # tx falls from 200 to 201 ns
+
+
+def post_rxtx(d):
+    t, c = m.columns(os.path.join(d, "rxtx.txt"), ["vd"])
+    w = TRAN_WINDOW_NS * 1e-9
+    rec, amp = m.recovery_time(t, c["vd"], F0, w, RXTX_RELEASE_NS * 1e-9)
+    rec1, _ = m.recovery_time(t, c["vd"], F0, w, RXTX_RELEASE_NS * 1e-9, tol_db=1.0)
+    say("recovery_ns", rec * 1e9, "{:.1f}")
+    say("recovery_1db_ns", rec1 * 1e9, "{:.1f}")
+    say("gain_db", m.db20(amp / (m.dbm_to_emf_peak(TRAN_TONE_DBM) / 2)))
+
+
 # ---------------------------------------------------------------- stab
 
 def post_stab(d):
@@ -223,8 +262,8 @@ def post_stab(d):
     say("mu_min_code", worst[2], "{:d}")
 
 
-BENCHES = {"ac": post_ac, "noise": post_noise, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
-           "tran": post_tran, "stab": post_stab}
+BENCHES = {"ac": post_ac, "noise": post_noise, "noiseshare": post_noiseshare, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
+           "tran": post_tran, "rxtx": post_rxtx, "stab": post_stab}
 
 
 def main(argv):

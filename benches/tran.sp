@@ -3,8 +3,9 @@
 * Prints (benches/post.py tran): settle_ns, the time after which the output tone stays within
 * 0.05 dB of its final 5 ns window (found in the run: design review R12); gain_db over the
 * windows after it; pdc_mw, the mean supply power after it; iref_headroom_v, the least voltage
-* across the reference source after it (design review R13). Then an operating point prints
-* the s2d tail's and the follower sinks' Vds less Vdsat (design review R5).
+* across the reference source after it (design review R13). It reads the LNA's ports only, so it
+* runs on the extracted core as on the schematic (plan review P2); the devices' own margins are in
+* benches/margins.sp.
 .include spice/lna_core.spice
 .include spice/lna.spice
 .include spice/coil.spice
@@ -28,16 +29,5 @@ let vsup = v(vsup)
 let vref = v(iref)
 linearize vd isup vsup vref
 wrdata tran.txt vd isup vsup vref
-* operating point at the full supply: the s2d tail, its cascode and the follower sinks
-alter vsup dc = $&vddv
-op
-let mt = @m.xlna.xcore.xs2d.xmt.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xlna.xcore.xs2d.xmt.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mtc = @m.xlna.xcore.xs2d.xmtc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xlna.xcore.xs2d.xmtc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let ms1 = @m.xlna.xcore.xs2d.xms1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xlna.xcore.xs2d.xms1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let ms2 = @m.xlna.xcore.xs2d.xms2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xlna.xcore.xs2d.xms2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let msink = min(ms1, ms2)
-echo "vds_margin_tail_v = $&mt"
-echo "vds_margin_tailc_v = $&mtc"
-echo "vds_margin_sink_v = $&msink"
 .endc
 .end

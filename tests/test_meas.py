@@ -100,6 +100,30 @@ class NoiseMethod(Folder):
             m.noise_shares({"onoise_r.xlna.xlg.r1": 4e-9}, onoise, 1e-9, post.NOISE_GROUPS)
 
 
+class NoiseShares(Folder):
+    """post.py noiseshare groups by the schematic's names and refuses an extracted netlist's."""
+
+    def write(self, names):
+        with open(os.path.join(self.dir, "noise_all.txt"), "w") as f:
+            f.write("inoise_spectrum = 1e-9\nonoise_spectrum = 5e-9\n")
+            for n, v in names.items():
+                f.write(f"{n} = {v}\n")
+
+    def test_schematic_names_group(self):
+        self.write({"onoise.m.xlna.xcore.xcas.xm1.msky": 3e-9, "onoise_r.xlna.xlg.r1": 4e-9})
+        rc, figs, out = run_post("noiseshare", self.dir)
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(figs["share_m1"] / figs["f_minus_1"], 9 / 25, places=3)
+        self.assertAlmostEqual(figs["share_lg"] / figs["f_minus_1"], 16 / 25, places=3)
+
+    def test_extracted_names_fail(self):
+        # a flat extracted core renames its devices: most of the noise lands in no group
+        self.write({"onoise.m.xlna.xcore.m17.msky": 3e-9, "onoise_r.xlna.xlg.r1": 4e-9})
+        rc, _, out = run_post("noiseshare", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+
 class PeakAndSteps(Folder):
     """The ac bench's peak and step finder on parallel RLC tanks of known resonance."""
 
@@ -142,10 +166,19 @@ class PeakAndSteps(Folder):
         with self.assertRaises(m.MeasureError):
             m.peak(self.freqs, self.db[8])
 
-    def test_not_monotonic_fails(self):
+    def test_bits_out_of_order_give_a_large_step(self):
+        # tune2 and tune0 swapped: code k simulates the bank code with its bits reversed, so the
+        # peaks run 2.30, 2.44, 2.37, 2.52, 2.335, 2.48, 2.405, 2.56 GHz; the largest step in
+        # code order, from code 3 to code 4 (tank 6 to tank 1), is 185 MHz, in the reverse order
+        # alike (plan review P1)
+        rev = [int(f"{k:03b}"[::-1], 2) for k in range(8)]
+        peaks = [m.peak(self.freqs, self.db[r])[0] for r in rev]
+        self.assertAlmostEqual(m.tuning(peaks)["step_max_mhz"], 185.0, delta=1.0)
+        self.assertAlmostEqual(m.tuning(peaks[::-1])["step_max_mhz"], 185.0, delta=1.0)
+        # a single step out of order (codes 1 and 2 exchanged) is found too: 70 MHz
         peaks = [m.peak(self.freqs, self.db[k])[0] for k in (0, 2, 1, 3, 4, 5, 6, 7)]
-        with self.assertRaises(m.MeasureError):
-            m.tuning(peaks)
+        self.assertAlmostEqual(m.tuning(peaks)["step_max_mhz"], 70.0, delta=1.0)
+        self.assertAlmostEqual(m.tuning(peaks[::-1])["step_max_mhz"], 70.0, delta=1.0)
 
     def test_equal_peaks_fail(self):
         p = m.peak(self.freqs, self.db[3])[0]
@@ -271,6 +304,38 @@ class Transient(unittest.TestCase):
         t, v = self.tone(lambda ti: 0.2 * (1 - math.exp(-ti / 100e-9)), 100e-9)
         with self.assertRaises(m.MeasureError):
             m.settle_time(t, v, 2.44e9, 5e-9, 0.0)
+
+    def test_recovery_time(self):
+        # silent until a release at 100 ns, then 0.2 (1 - exp(-(t - 100 ns) / tau)): within
+        # 0.05 dB (0.57%) after about 5.2 tau, within 1 dB (10.9%) after about 2.2 tau
+        for tau, lo, hi in ((10e-9, 45e-9, 60e-9), (20e-9, 95e-9, 115e-9)):
+            t, v = self.tone(lambda ti: 0.0 if ti < 100e-9 else
+                             0.2 * (1 - math.exp(-(ti - 100e-9) / tau)), 400e-9)
+            rec, amp = m.recovery_time(t, v, 2.44e9, 5e-9, 100e-9)
+            self.assertGreaterEqual(rec, lo)
+            self.assertLessEqual(rec, hi)
+            self.assertAlmostEqual(amp, 0.2, delta=0.002)
+            rec1, _ = m.recovery_time(t, v, 2.44e9, 5e-9, 100e-9, tol_db=1.0)
+            self.assertGreaterEqual(rec1, 1.7 * tau)
+            self.assertLessEqual(rec1, 2.5 * tau)
+
+    def test_recovery_release_outside_run_fails(self):
+        t, v = self.tone(lambda ti: 0.2, 50e-9)
+        with self.assertRaises(m.MeasureError):
+            m.recovery_time(t, v, 2.44e9, 5e-9, 80e-9)
+
+    def test_rxtx_garbled_and_missing_fail(self):
+        d = tempfile.mkdtemp(prefix="lnameas-")
+        try:
+            rc, _, out = run_post("rxtx", d)
+            self.assertEqual(rc, 1)
+            with open(os.path.join(d, "rxtx.txt"), "w") as f:
+                f.write(" time vd\n 0 0.1\n 1e-12 nan\n")
+            rc, _, out = run_post("rxtx", d)
+            self.assertEqual(rc, 1)
+            self.assertIn("Error:", out)
+        finally:
+            shutil.rmtree(d, ignore_errors=True)
 
     def test_p1db(self):
         pins = list(range(-40, -9))

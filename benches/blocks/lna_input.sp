@@ -1,21 +1,20 @@
-* lna_input_tb -- block bench of lna_trsw + lna_cascode at tt (1.8 V, 27 C).
+* lna_input -- block bench of lna_trsw + lna_cascode at the sign-off corner (models, temperature
+* and {vdd} from signoff: `signoff sim signoff/lna.toml blk_lna_input --corner C`).
 * Measures S11 (worst 2.40-2.48 GHz), Zin and the gain incident -> tank at 2.44 GHz, NF at the tank
 * (source resistor noisy=0, nf = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm))) with F-1 split by
 * device group, the tank capacitance of the cascode, then in tx mode (tx = vdd, vcas = 0): gain,
 * rx - tx, Ztx, and a +10 dBm transient giving v(g) peak and the largest device voltage.
-* Bench stand-ins (not IP): ideal 1.8 V supply; vg from a diode-connected 2-finger lvt replica fed
-* at 2/40 of 3.5 mA; vcas an ideal source (vdd in rx, 0 in tx); Ct = the bank and lna_s2d's input.
-* Run from the repository root: ngspice -b benches/blocks/lna_input_tb.sp
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Bench stand-ins (not IP): the supply {vdd} direct; vg from a diode-connected 2-finger lvt replica
+* fed at 2/40 of 3.5 mA; vcas a source (vdd in rx, 0 in tx); Ct = the bank and lna_s2d's input,
+* sized with Ld for a tank at 2.44 GHz at tt (it does not move with the corner).
 .include spice/coil.spice
 .include spice/lna_trsw.spice
 .include spice/lna_cascode.spice
-.temp 27
 .options klu=0
-.param vsup=1.8 rx=1 lgv=11.3n lsv=0.6n ctank=1.098p
+.param rx=1 lgv=11.3n lsv=0.6n ldv=3.7n ctank=1.098p
 .csparam lgv={lgv}
 .csparam lsv={lsv}
-Vdd vdd 0 {vsup}
+Vdd vdd 0 {vdd}
 * antenna: 50 ohm source, EMF AC 2 (incident 1 V); in tran 2 V peak = +10 dBm available
 Vs src 0 dc 0 ac 2 sin(0 2 2.44g)
 Rs src ant 50 noisy=0
@@ -23,23 +22,22 @@ Xsw ant lg g tx vdd 0 lna_trsw
 XLg lg g coil l={lgv} q=30
 Xc g s tank vg vcas vdd 0 lna_cascode
 XLs s 0 coil l={lsv} q=30
-XLd tank vdd coil l=3.7n q=10
+XLd tank vdd coil l={ldv} q=10
 * bench stand-in for the bank and the s2d input: sized so that the tank peaks at 2.44 GHz
 Ct tank 0 {ctank}
-* vg stand-in: 2 fingers of M1 (10 um, nf=2) at 2/40 of 3.5 mA (one finger alone reads 13% low), bypassed
+* vg stand-in: 2 fingers of M1 (10 um, nf=2) at 2/40 of 3.5 mA, bypassed
 Ig vdd vg 175u
 XMr vg vg 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Cvg vg 0 10p
-Vcas vcas 0 {rx*vsup}
-Vtxs txs 0 {(1-rx)*vsup}
+Vcas vcas 0 {rx*vdd}
+Vtxs txs 0 {(1-rx)*vdd}
 Rtx txs tx 1k
 * a second lna_cascode, biased alike, whose tank is driven alone: its admittance gives the
 * cascode's capacitance at the tank (gate held at AC ground by a bench capacitor)
 Xq gq 0 tq vg vcas vdd 0 lna_cascode
 Cgq gq 0 10p
-Vtq tq 0 dc {vsup} ac 1
+Vtq tq 0 dc {vdd} ac 1
 .control
-set num_threads=1
 op
 let id1_ma = @m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
 let id2_ma = @m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
@@ -68,7 +66,7 @@ meas ac f2 when gtank1=0 fall=1
 meas ac ctq_f find ctq at=2.44g
 let fpk_ghz = (f1 + f2)/2e9
 let qin = 2*pi*2.44e9*(lgv + lsv)/(50 + zin_re_ohm)
-let ccas_ff = ctq_f*1e15 - 40
+let ccas_ff = ctq_f*1e15
 echo "fpk_ghz = $&fpk_ghz"  $ mid-point of the -1 dB points
 echo "q_in = $&qin"
 let vtank_m25dbm_v = 0.01778*10^(gain_db/20)
@@ -113,7 +111,7 @@ echo "gain_tx_db = $&gain_tx_db"
 echo "rx_tx_db = $&rx_tx_db"
 echo "ztx_re_ohm = $&ztx_re_ohm"
 echo "ztx_im_ohm = $&ztx_im_ohm"
-save v(ant) v(lg) v(g) v(s) v(tank) v(vcas) v(tx) v(xc.d1) v(xsw.swg) v(xsw.txb) v(vdd)
+save v(ant) v(lg) v(g) v(s) v(tank) v(vcas) v(tx) v(xc.d1) v(xsw.swg) v(xsw.swd) v(xsw.txb) v(vdd)
 tran 5p 20n 0 5p
 meas tran gmax max v(g) from=10n to=20n
 meas tran gmin min v(g) from=10n to=20n
@@ -138,8 +136,9 @@ let vm = max(vm, vecmax(abs(v(xsw.swg))))
 let vm = max(vm, vecmax(abs(v(xsw.txb)-v(tx))))
 let vm = max(vm, vecmax(abs(v(vdd)-v(xsw.txb))))
 let vm = max(vm, vecmax(abs(v(vdd)-v(tx))))
-let vm = max(vm, vecmax(abs(v(xsw.swg)-v(xsw.txb))))
-let vm = max(vm, vecmax(abs(v(vdd)-v(xsw.swg))))
+let vm = max(vm, vecmax(abs(v(xsw.swd)-v(xsw.txb))))
+let vm = max(vm, vecmax(abs(v(xsw.swd))))
+let vm = max(vm, vecmax(abs(v(vdd)-v(xsw.swd))))
 let vdev_max_v = vm
 let vcs_max_v = vecmax(abs(v(ant)-v(lg)))
 echo "vg_peak_v = $&vg_peak_v"
