@@ -1,0 +1,11 @@
+# Receive after transmit: 1.6 us, set by M1's gate feed (design review B8)
+
+- Measured: after tx falls, the receive gain is back within 0.05 dB in 1595 ns and within 1 dB
+  in 695 ns at tt (`signoff sim signoff/lna.toml rxtx --corner tt`, schematic).
+- Cause: in transmit the shunt switch holds g at vss; on release g recharges from vg through the
+  110 kohm gate feed against about 3.3 pF (the 2.9 pF series MIM, whose antenna side sits at 0 V
+  DC, and M1's gate): tau about 360 ns, and 0.05 dB needs about 5 tau.
+- Not shortened: a smaller series MIM (1.5 pF: tau about 210 ns) needs 1.5 nH more Lg (about
+  0.1 dB of NF) and doubles the match's sensitivity to the cap corner; a fast-charge switch
+  across the gate feed needs a pulse from tx's falling edge and a new port on the core. Both cost
+  the main figure or the plan's ports for a time that is about 1% of a 150 us inter-frame space.
