@@ -5,6 +5,7 @@
 * nf = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)). KLU breaks .noise: Sparse is used.
 * The per-generator densities (ptspersum = 1) go to noise_all.txt for the shares.
 .include spice/lna_core.spice
+.include spice/lna_trsw.spice
 .include spice/lna.spice
 .include spice/coil.spice
 .options klu=0
