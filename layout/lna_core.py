@@ -2,7 +2,8 @@
 """lna_core layout: the drawn core of the 2.4 GHz LNA, by klayout.db alone.
 
 Writes build/gds/lna_core.gds (top cell lna_core) and, for the ac bench's probe of the drawn
-bank alone, build/gds/lna_bank.gds (top cell lna_bank). Sizes follow spice/lna_bank.spice and
+bank alone, build/gds/lna_bank.gds (top cell lna_bank), and lna_cascode.gds; prints the drawn
+straps' metal, width and length, from which their series resistance is derived. Sizes follow spice/lna_bank.spice and
 spice/lna_cascode.spice; each is a named number below, so a resize is an edit of one line.
 Every coordinate is in nm (database unit 1 nm), on the kit's 5 nm grid.
 Run: $PYTHON_EXE layout/lna_core.py [outdir]   (default build/gds)
@@ -58,6 +59,13 @@ CUT = {
 }
 
 
+STRAPS = []                 # (cell, net, metal, width nm, length nm, what): printed by main()
+
+
+def strap(cell, net, metal, w, l, what):
+    STRAPS.append((cell, net, metal, w, l, what))
+
+
 def g5(v):
     """Snap down to the 5 nm grid."""
     return int(v) // 5 * 5
@@ -70,6 +78,7 @@ class Draw:
         self.ly = layout
         self.cell = layout.create_cell(name)
         self.idx = {}
+        self.pins = {}
 
     def layer(self, key):
         if key not in self.idx:
@@ -114,6 +123,7 @@ class Draw:
         """Port: drawing, pin box and text on the metal that is the net."""
         self.box(metal, x1, y1, x2, y2)
         self.box(PIN[metal], x1, y1, x2, y2)
+        self.pins[name] = (metal, (x1, y1, x2, y2))
         t = db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
         self.cell.shapes(self.layer(LABEL[metal])).insert(t)
 
@@ -129,8 +139,9 @@ def mos(d, x0, y0, kind, nf, wf, l, bars=("top",), ext=(130, 130), drain_m1=1.0)
     li1, mcons and a 0.26 um met1 strip over the diffusion; even strips are sources, odd
     drains. Gate bars (poly, licon, li1, mcon, met1) join the fingers at the ends in bars;
     ext gives the finger end beyond diffusion at the (bottom, top) end that has no bar.
-    drain_m1 < 1 keeps the drains' met1 (and mcons) to that middle part of the finger width,
-    leaving li1 to spread the current, so that the drain couples less to the source strips.
+    drain_m1 < 1 keeps the drains' met1 (and mcons) to that middle part of the finger width, or
+    a pair (from, to) to that part of it, leaving li1 to spread the current, so that the drain
+    couples less to the source strips.
     Returns the strip centres, the diffusion box and the met1 gate bar boxes.
     """
     pitch = l + 330
@@ -146,7 +157,9 @@ def mos(d, x0, y0, kind, nf, wf, l, bars=("top",), ext=(130, 130), drain_m1=1.0)
         d.cuts("licon", x - 85, y0 + 60, x + 85, y0 + wf - 60, 170, 170)
         d.box("li", x - 85, y0 - 20, x + 85, y0 + wf + 20)
         m1a, m1b = y0, y0 + wf
-        if sd.index(x) % 2 == 1 and drain_m1 < 1.0:
+        if sd.index(x) % 2 == 1 and isinstance(drain_m1, tuple):
+            m1a, m1b = g5(y0 + wf * drain_m1[0]), g5(y0 + wf * drain_m1[1])
+        elif sd.index(x) % 2 == 1 and drain_m1 < 1.0:
             m1a = g5(y0 + wf * (1 - drain_m1) / 2)
             m1b = y0 + wf - (m1a - y0)
         d.cuts("mcon", x - 85, max(m1a, y0) + 60, x + 85, min(m1b, y0 + wf) - 60, 170, 190)
@@ -222,12 +235,15 @@ def res_field(d, x1, y1, x2, y2):
     d.box("psdm", x1 - 300, y1 - 300, x2 + 300, y2 + 300)
 
 
-def mim(d, x0, y0, w):
+def mim(d, x0, y0, w, via4=True, v3space=200):
     """cap_mim_m3_1 of side w with capm's lower-left at (x0, y0): capm, the via3 array to a met4
-    top plate inset 0.195 um, and via4 to met5 over it. The met3 bottom plate is the caller's
-    (>= 0.14 um around capm). Returns the met4 top plate."""
+    top plate inset 0.195 um, and (via4) a row of via4 to met5 over it. The met3 bottom plate is
+    the caller's (>= 0.14 um around capm). Returns the met4 top plate."""
     d.box("capm", x0, y0, x0 + w, y0 + w)
     top = d.box("m4", x0 + 195, y0 + 195, x0 + w - 195, y0 + w - 195)
+    if not via4:
+        d.cuts("via3", x0 + 445, y0 + 445, x0 + w - 445, y0 + w - 445, 200, v3space)
+        return top
     # Magic cannot stack via4 on the MIM contact (both take the met4 plane): via4 in a middle
     # row, via3 above and below it, 0.3 um apart
     ym = g5(y0 + w // 2 - 400)
@@ -296,8 +312,8 @@ def draw_bank(ly):
     for r in range(nunits):
         k = bit_of_row[r]
         y = r * ROW_PITCH
-        # unit MIM: met3 bottom plate (d_k) runs on over the switch's drain pads
-        top = mim(d, x_mim + 200, y + cap_y, MIM_W)
+        # unit MIM; its met3 bottom plate (d_k) reaches the via2 blocks of the drain buses
+        mim(d, x_mim + 200, y + cap_y, MIM_W)
         plate = d.box("m3", x_mim, y + cap_y - 200, x_sw - 100, y + cap_y + MIM_W + 200)
         dk_area += (plate[2] - plate[0]) * (plate[3] - plate[1])
         # unit switch, two halves of SW_NF/2 fingers around a shared substrate tap
@@ -350,15 +366,24 @@ def draw_bank(ly):
         d.box("m1", lx1, ly1, x_bb[k] + 250, ly2)
         d.cuts("via1", x_bb[k] - 75, ly1 + 100, x_bb[k] + 75, ly2 - 100, 150, 170)
     top_y = (nunits - 1) * ROW_PITCH + row_h
-    res_field(d, x_res, ROW_PITCH * 0, x_res + hold_span, top_y)
+    res_field(d, x_res, 0, x_res + hold_span, top_y)
 
     # tank strap: met5 over the MIM column (via4 on every top plate)
     tank = d.box("m5", x_mim + 200, 0, x_mim + 200 + MIM_W, top_y + 2000)
+    strap("lna_bank", "tank", "met5", MIM_W, top_y + 2000,
+          "over the MIM column; unit r's via4 row at y = %.2f + r x %.2f um"
+          % ((cap_y + MIM_W // 2) / 1000, ROW_PITCH / 1000))
+    strap("lna_bank", "d_k", "met2", 600, x_sw + sw_w - (x_mim + 200 + MIM_W + 150),
+          "drain bus, one a half unit (2 a unit), via2 to the bottom plate at its MIM end")
+    strap("lna_bank", "vss", "met1+met2", (yb - 140) - (ya + SW_WF + 140), x_spine - x_sw,
+          "source bar a unit (both halves' sources), into the vss spine")
     # vss spine: met4 and met5, from the bottom band to the top row
     y_band = -6500                              # first routing track (met3)
     tracks = [y_band - 1000 * t for t in range(9)]
     y_bot = tracks[-1] - 1200
     d.box("m4", x_spine, y_bot, x_spine + spine_w, top_y)
+    strap("lna_bank", "vss", "met4+met5", spine_w, top_y - y_bot,
+          "spine beside the switches, from the driver band to the top unit")
     d.box("m5", x_spine, y_bot, x_spine + spine_w, top_y)
     d.cuts("via4", x_spine + 310, y_bot + 310, x_spine + spine_w - 310, top_y - 310, 800, 800)
 
@@ -443,6 +468,145 @@ def draw_bank(ly):
     return d
 
 
+# ---- the cascode -----------------------------------------------------------------------------
+def draw_cascode(ly):
+    """lna_cascode: ports g s tank vg vcas vdd vss (spice/lna_cascode.spice). M1 on top with g
+    and s leaving at the top edge; the two cascodes under it on d1; tank and vdd leave at the
+    bottom; the vcas bypass MIM on the right; the gate feed resistor along the bottom."""
+    d = Draw(ly, "lna_cascode")
+    m1w = 290 + M1_NF * (CAS_L + 330)
+    top_edge = M1_WF + 2000
+    # M1, gate bars at both ends (3.3 ohm of finger poly against 13.4 at one end)
+    # drains' met1 on the lower half only, under the d1 strap: the upper half's met1 added
+    # about 13 fF between d1 and s (extracted), the li1 it leaves costs about 3 ohm at d1
+    m1 = mos(d, 0, 0, "nfet_lvt", M1_NF, M1_WF, CAS_L, bars=("bottom", "top"),
+             drain_m1=(0.0, 0.5))
+    xg1, xg2 = -2600, -600                       # g column left of M1
+    bx2 = max(m1["bars"]["top"][2], m1["bars"]["bottom"][2])
+    for (y1, y2) in ((M1_WF + 185, M1_WF + 785), (-785, -185)):   # 0.6 um met1 + met2 bars
+        d.box("m1", xg1, y1, bx2, y2)
+        d.box("m2", xg1, y1, bx2, y2)
+        d.cuts("via1", xg2 + 85, y1 + 85, bx2 - 85, y2 - 85, 150, 170)
+    # s: met2 over M1's upper half (sources), via2/via3 to met4 that runs to the top edge
+    ys1, ys2 = M1_WF // 2 + 200, M1_WF - 400
+    yd1, yd2 = 400, M1_WF // 2 - 200
+    for i, x in enumerate(m1["sd"]):
+        ya, yb = (ys1, ys2) if i % 2 == 0 else (yd1, yd2)
+        d.cuts("via1", x - 75, ya + 85, x + 75, yb - 85, 150, 170)
+    sx1, sx2 = 15, m1w - 15
+    d.box("m2", sx1, ys1, sx2, ys2)
+    d.box("m3", sx1, ys1, sx2, ys2)
+    d.cuts("via2", sx1 + 85, ys1 + 85, sx2 - 85, ys2 - 85, 200, 200)
+    d.cuts("via3", sx1 + 90, ys1 + 90, sx2 - 90, ys2 - 90, 200, 200)
+    s_lead = d.box("m4", sx1, ys1, sx2, top_edge)
+    strap("lna_cascode", "s", "met4 (met2+met3 under its lower 1.9 um)", sx2 - sx1,
+          top_edge - ys1, "over M1's source half to the top edge (port s)")
+    # d1: met2 over M1's lower half (drains), via2 to met3 that runs down to the cascodes
+    d.box("m2", sx1, yd1, sx2, yd2)
+    d.cuts("via2", sx1 + 85, yd1 + 85, sx2 - 85, yd2 - 85, 200, 200)
+    # cascodes: tops 1.8 um under M1; sources (upper half) on d1, drains (lower half) out
+    yct = -1800
+    m2 = mos(d, 1000, yct - M2_WF, "nfet_lvt", M2_NF, M2_WF, CAS_L, bars=("bottom",))
+    m3 = mos(d, 4000, yct - M3_WF, "nfet_lvt", M3_NF, M3_WF, CAS_L, bars=("bottom",))
+    c_s = (yct - 1300, yct - 150)
+    leads = {}
+    for name, m in (("tank", m2), ("vdd", m3)):
+        x1, x2 = m["diff"][0] + 15, m["diff"][2] - 15
+        c_d = (m["diff"][1] + 150, yct - 1700)   # 0.4 um under the wide d1 met3
+        for i, x in enumerate(m["sd"]):
+            ya, yb = c_s if i % 2 == 0 else c_d
+            d.cuts("via1", x - 75, ya + 85, x + 75, yb - 85, 150, 170)
+        d.box("m2", x1, c_s[0], x2, c_s[1])
+        d.cuts("via2", x1 + 85, c_s[0] + 85, x2 - 85, c_s[1] - 85, 200, 200)
+        d.box("m2", x1, c_d[0], x2, c_d[1])
+        d.cuts("via2", x1 + 85, c_d[0] + 85, x2 - 85, c_d[1] - 85, 200, 200)
+        leads[name] = (x1, x2, c_d[1])
+    d.box("m3", sx1, yd1, sx2, yd2)
+    d.box("m3", m2["diff"][0], c_s[0], m3["diff"][2], yd2)         # d1
+    y_lead = -6700
+    x1, x2, yt_ = leads["tank"]
+    d.box("m3", x1, y_lead, x2, yt_)
+    strap("lna_cascode", "tank", "met3, then met3-met5 stack", x2 - x1, yt_ - y_lead,
+          "M2's drain strap down to the tank port")
+    d.stack(x1, y_lead, x2, y_lead + 2200, "m3", "m5")
+    tank_pin = (x1, y_lead, x2, y_lead + 2200)
+    x1, x2, yt_ = leads["vdd"]
+    d.box("m3", x1, y_lead, x2, yt_)
+    vdd_pin = (x1, y_lead, x2, y_lead + 500)
+    # vcas: both gate bars down to a 0.8 um met1 line, on to the bypass MIM's met4 tongue
+    yv1, yv2 = -6500, -5700
+    for m in (m2, m3):
+        b = m["bars"]["bottom"]
+        d.box("m1", b[0], yv1, b[2], b[3])
+    cv_x, cv_y = 21200, -5800                     # capm of the vcas bypass
+    tx1 = m1w + 500                               # M1's tap, 0.5 um from the wide s, d1 met3
+    xl1, xl2 = 17000, 18400                       # vcas landing, 2.8 um from capm
+    d.box("m1", m2["bars"]["bottom"][0], yv1, xl2, yv2)
+    d.stack(xl1, yv1, xl2, -4300, "m1", "m4")
+    cvtop = mim(d, cv_x, cv_y, CV_W, via4=False, v3space=1000)
+    # vss bottom plate, widened left over M1's tap at its full height: a met3 branch off the plate
+    # beside capm fails Magic's capm.11 (1.34 um to unrelated met3) at the branch's corner
+    d.box("m3", tx1, cv_y - 200, cv_x + CV_W + 200, cv_y + CV_W + 200)
+    d.box("m4", xl1, -5700, cvtop[0] + 10, -4300)                              # tongue
+    # substrate taps (vss): right of M1 (tied up to the bypass MIM's bottom plate) and right
+    # of the cascodes, joined by a met1 line under M1's bottom gate bar
+    tap(d, tx1, -1700, tx1 + 410, M1_WF + 1200, "p")
+    d.stack(tx1, -1700, tx1 + 410, M1_WF + 1200, "m1", "m3")
+    ctx = m3["diff"][2] + 300
+    tap(d, ctx, yct - M3_WF, ctx + 410, yct, "p")
+    d.box("m1", ctx, -1700, tx1 + 410, -1400)
+    d.box("m1", ctx, -1700, ctx + 410, yct)
+    # RG: vg -> g, RG_SEG strips under everything, ends at the left; g up the g column
+    ry = g5(y_lead - 700 - (RG_SEG - 1) * 1200 - RES_W)
+    a, b, field = res_chain(d, xg1, ry, RG_L, RG_SEG)
+    res_field(d, *field)
+    d.box("m1", xg1, b[1], xg2, M1_WF + 1200)    # g column, met1 and met2
+    strap("lna_cascode", "g", "met1+met2", 600, bx2 - xg2,
+          "two gate bars (both ends of M1's 40 fingers), each fed from the g column's end")
+    strap("lna_cascode", "g", "met1+met2", xg2 - xg1, M1_WF + 1200 - (-785),
+          "g column joining the bars; port g on a met2-met5 stack at its top, 2 x 2 um")
+    d.box("m2", xg1, b[3] + 200, xg2, M1_WF + 1200)
+    d.cuts("via1", xg1 + 85, b[3] + 285, xg2 - 85, M1_WF + 1115, 150, 170)
+    d.stack(xg1, M1_WF - 800, xg2, M1_WF + 1200, "m2", "m5")
+    d.box("m5", xg1, M1_WF - 800, xg2, top_edge)
+
+    d.pin("m5", xg1, top_edge - 1000, xg2, top_edge, "g")
+    d.pin("m4", s_lead[0], top_edge - 1000, s_lead[2], top_edge, "s")
+    d.pin("m5", *tank_pin, "tank")
+    d.pin("m3", *vdd_pin, "vdd")
+    d.pin("m1", a[0], a[1], a[0] + 1000, a[3], "vg")
+    d.pin("m4", xl1, -5700, xl2, -4300, "vcas")
+    d.pin("m3", cv_x + CV_W - 1000, cv_y - 200, cv_x + CV_W + 200, cv_y + 1000, "vss")
+    d.bottom = field[1] - 300
+    return d
+
+
+# ---- the core --------------------------------------------------------------------------------
+def draw_core(ly, bank, cas):
+    """lna_core, first cut: the bank, and the cascode above it with its tank drain on the
+    bank's met5 tank strap. The s2d stage, the bias, the fixed tank MIM and the decoupling are
+    not drawn yet, so the core is not yet a match for spice/lna_core.spice."""
+    d = Draw(ly, "lna_core")
+    d.place(bank, 0, 0)
+    _, bt = bank.pins["tank"]
+    _, ct = cas.pins["tank"]
+    dx = (bt[0] + bt[2]) // 2 - (ct[0] + ct[2]) // 2
+    dy = bt[3] + 2000 - cas.bottom
+    d.place(cas, dx, dy)
+    # tank: the bank's strap, 5.09 um of met5, runs on up under the cascode's tank drain
+    d.box("m5", bt[0], bt[1], bt[2], ct[3] + dy)
+    strap("lna_core", "tank", "met5", bt[2] - bt[0], ct[3] + dy - bt[3],
+          "the bank's strap continued up to the cascode's tank port")
+    d.pin("m5", bt[0], bt[1], bt[2], bt[3], "tank")
+    for name in ("g", "s"):
+        m, b = cas.pins[name]
+        d.pin(m, b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy, name)
+    for name in ("tune2", "tune1", "tune0", "vdd", "vss"):
+        m, b = bank.pins[name]
+        d.pin(m, *b, name)
+    return d
+
+
 # ---- main ------------------------------------------------------------------------------------
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
@@ -453,10 +617,21 @@ def main():
     opt = db.SaveLayoutOptions()
     opt.select_cell(bank.cell.cell_index())
     ly.write(os.path.join(out, "lna_bank.gds"), opt)
-    core = Draw(ly, "lna_core")
-    core.place(bank, 0, 0)
-    ly.write(os.path.join(out, "lna_core.gds"), db.SaveLayoutOptions())
-    print("bank unit switch-drain met3 area %.1f um2" % bank.dk_area_um2)
+    cas = draw_cascode(ly)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(cas.cell.cell_index())
+    ly.write(os.path.join(out, "lna_cascode.gds"), opt)
+    core = draw_core(ly, bank, cas)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(core.cell.cell_index())
+    ly.write(os.path.join(out, "lna_core.gds"), opt)
+    print("straps drawn (width and length in um; sheet ohm/sq, kit typical: met1, met2 0.125;"
+          " met3, met4 0.047; met5 0.029):")
+    for cell, net, metal, w, l, what in STRAPS:
+        print("  %-11s %-5s %-40s w %6.2f  l %6.2f  %s" % (cell, net, metal, w / 1000, l / 1000,
+                                                          what))
+    print("bank: unit d_k met3 (bottom plate and its run to the hold resistor) %.1f um2"
+          % bank.dk_area_um2)
 
 
 if __name__ == "__main__":
