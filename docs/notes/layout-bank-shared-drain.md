@@ -8,5 +8,5 @@
   circuit is the same (no current flows between equal units), but the netlists differ.
 - Fix: the units of a bit are joined by a 0.35 um met2 link between their d_k pads on the
   hold-resistor heads, away from the MIMs (a met3 link between bottom plates would sit inside
-  capm.2b's 1.2 um and Magic's 1.34 um capm.11 keep-outs). LVS matched; the link adds 0.5 fF a
-  unit to d_k in the extraction.
+  capm.2b's 1.2 um and Magic's 1.34 um capm.11 keep-outs). LVS matched; in the extraction the
+  link couples about 0.5 fF to the hold resistor's joint that it passes over.
