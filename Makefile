@@ -5,6 +5,8 @@
 #   make blocks   each block's own short bench at tt (signoff sim, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
+#   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds, lna_bank.gds,
+#                 lna_cascode.gds (never committed); make layout-png draws docs/lna_core.png
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
 BENCHES := ac noise iso p1db tran stab rxtx
@@ -15,8 +17,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# a Python with KLayout's module (klayout.db, klayout.lay)
+PYTHON_EXE ?= python3
 
-.PHONY: all tt check test signoff blocks crossings clean
+.PHONY: all tt check test signoff blocks crossings gds layout-png clean
 
 all: tt
 
@@ -48,6 +52,12 @@ crossings:
 	  --samples 0 --out build/crossings/ff_hot_lowv | tee build/crossings/ff_hot_lowv.log
 	signoff sim $(CROSSINGS_CONFIG) ac noise $(BLOCK_BENCHES) --corner ff_cold_cap_high \
 	  --samples 0 --out build/crossings/ff_cold_cap_high | tee build/crossings/ff_cold_cap_high.log
+
+gds:
+	$(PYTHON_EXE) layout/lna_core.py build/gds
+
+layout-png: gds
+	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
 
 clean:
 	rm -rf build
