@@ -34,6 +34,20 @@ RG_L = 110.0                # gate feed res_high_po 0.35 x 110 um
 RG_SEG = 2
 CV_W = 40000                # vcas bypass MIM, 40 x 40 um
 
+# ---- s2d sizes (spice/lna_s2d.spice) ---------------------------------------------------------
+PAIR_NF, PAIR_WF, PAIR_L = 24, 5000, 150    # XM1, XM2: nfet_01v8_lvt 120 um each, 5 um fingers
+CC_W = 20000                # XCC1, XCC2 coupling MIMs, 20 x 20 um
+RB_L, RB_SEG = 20.0, 2      # XRB1, XRB2 res_high_po 0.35 x 20 um, two strips each
+RS_W, RS_L = 5730, 0.52     # XRS1, XRS2 degeneration, res_high_po 5.73 um wide; the schematic's
+                            # 0.4 um is under Magic's least body (docs/notes/layout-res-min-length.md)
+RL_W, RL_L = 5730, 0.75     # XRL1, XRL2 loads, res_high_po 5.73 x 0.75 um
+CN_W = 5300                 # XCN tail neutraliser MIM, 5.3 x 5.3 um
+RN_W, RN_L = 1410, 1.4      # XRN res_high_po 1.41 x 1.4 um
+MTC_NF, MTC_WF, MTC_L = 8, 10000, 150       # XMTC tail cascode, nfet_01v8_lvt 80 um
+MT_NF, MT_WF, MT_L, MT_ROWS = 100, 3000, 300, 2     # XMT tail, nfet_01v8_lvt 300 um, L 0.3
+MF_NF, MF_WF, MF_L = 32, 5000, 150          # XMF1, XMF2 followers, nfet_01v8 160 um each
+MS_NF, MS_WF, MS_L, MS_ROWS = 118, 3000, 300, 4     # XMS1, XMS2 sinks, nfet_01v8_lvt 354 um each
+
 RES_W = 350                 # res_high_po width used throughout (kit widths 0.35 0.69 1.41 2.85 5.73)
 
 # ---- layers (kit's sky130A.lyp) --------------------------------------------------------------
@@ -179,32 +193,38 @@ def mos(d, x0, y0, kind, nf, wf, l, bars=("top",), ext=(130, 130), drain_m1=1.0)
         gbars[end] = d.box("m1", cx1 - 80, yb + 50, cx2 + 80, yb + 280)
     imp = "nsdm" if kind.startswith("nfet") else "psdm"
     d.box(imp, x0 - 125, y0 - 125, x0 + w + 125, y0 + wf + 125)
-    if kind == "nfet_lvt":
+    if kind.endswith("_lvt"):
         d.box("lvtn", x0 - 180, y0 - 180, x0 + w + 180, y0 + wf + 180)
     if kind.startswith("pfet"):
         d.box("nwell", x0 - 180, y0 - 180, x0 + w + 180, y0 + wf + 180)
     return {"sd": sd, "diff": (x0, y0, x0 + w, y0 + wf), "bars": gbars, "w": w}
 
 
-def tap(d, x1, y1, x2, y2, kind="p"):
-    """Substrate (p) or well (n) tap strip with licons, li1, mcons and met1 over it."""
+def tap(d, x1, y1, x2, y2, kind="p", ends=0):
+    """Substrate (p) or well (n) tap strip with licons, li1, mcons and met1 over it; ends
+    keeps the contacts that much further from the left and right ends (a strip abutting a
+    tap column there)."""
     d.box("tap", x1, y1, x2, y2)
     d.box("psdm" if kind == "p" else "nsdm", x1 - 125, y1 - 125, x2 + 125, y2 + 125)
     if kind == "n":
         d.box("nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
-    d.cuts("licon", x1 + 120, y1 + 120, x2 - 120, y2 - 120, 170, 170)
+    d.cuts("licon", x1 + 120 + ends, y1 + 120, x2 - 120 - ends, y2 - 120, 170, 170)
     d.box("li", x1, y1, x2, y2)
-    d.cuts("mcon", x1 + 60, y1 + 60, x2 - 60, y2 - 60, 170, 190)
+    d.cuts("mcon", x1 + 60 + ends, y1 + 60, x2 - 60 - ends, y2 - 60, 170, 190)
     d.box("m1", x1, y1, x2, y2)
 
 
-def res_strip(d, x0, y0, body_um, vertical=False):
-    """One straight res_high_po strip of width RES_W: poly, poly.res over the body, a 2 um licon
-    slot, li1, mcons and met1 at each head. (x0, y0) is the poly's lower-left corner. Returns the
-    met1 boxes of the (first, second) head: left, right or bottom, top. rpm, psdm and npc are
-    drawn over a whole field by res_field()."""
+def res_strip(d, x0, y0, body_um, vertical=False, w=None):
+    """One straight res_high_po strip of width w (default RES_W): poly, poly.res over the body,
+    at each head licon slots 0.19 x 2 um at a 0.71 um pitch (as the kit's Magic generator
+    places them: 1 slot at 0.35 um, 2 at 1.41, 8 at 5.73), li1, mcons and met1. (x0, y0) is the
+    poly's lower-left corner. Returns the met1 boxes of the (first, second) head: left, right or
+    bottom, top. rpm, psdm and npc are drawn over a whole field by res_field()."""
+    w = RES_W if w is None else w
     body = int(round(body_um * 1000))
     span = body + 2 * 2080
+    nslot = (w - 160 + 520) // 710
+    s0 = g5((w - nslot * 190 - (nslot - 1) * 520) // 2)
 
     def bx(key, a1, b1, a2, b2):     # a along the strip, b across it
         if vertical:
@@ -216,15 +236,17 @@ def res_strip(d, x0, y0, body_um, vertical=False):
             return d.cuts(key, x0 + b1, y0 + a1, x0 + b2, y0 + a2, size, space)
         return d.cuts(key, x0 + a1, y0 + b1, x0 + a2, y0 + b2, size, space)
 
-    bx("poly", 0, 0, span, RES_W)
-    bx("polyres", 2080, 0, 2080 + body, RES_W)
+    bx("poly", 0, 0, span, w)
+    bx("polyres", 2080, 0, 2080 + body, w)
     heads = []
     for a in (80, span - 2080):
-        bx("licon", a, 80, a + 2000, RES_W - 80)
+        for i in range(nslot):
+            b = s0 + i * 710
+            bx("licon", a, b, a + 2000, b + 190)
         lo, hi = (0, 2160) if a == 80 else (span - 2160, span)
-        bx("li", lo, 0, hi, RES_W)
-        cx("mcon", lo + 120, 90, hi - 120, RES_W - 90, 170, 190)
-        heads.append(bx("m1", lo + 30, 0, hi - 30, RES_W))
+        bx("li", lo, 0, hi, w)
+        cx("mcon", lo + 120, 90, hi - 120, w - 90, 170, 190)
+        heads.append(bx("m1", lo + 30, 0, hi - 30, w))
     return heads
 
 
@@ -253,7 +275,7 @@ def mim(d, x0, y0, w, via4=True, v3space=200):
     return top
 
 
-def res_chain(d, x0, y0, total_um, seg, pitch=1200, vertical=False, ends=0):
+def res_chain(d, x0, y0, total_um, seg, pitch=1200, vertical=False, ends=0, w=None):
     """A resistor of total_um in seg straight strips joined head to head by met1, so that both
     ends sit on one side (ends 0: left or bottom; 1: right or top). Returns the met1 boxes of
     the first strip's and the last strip's end heads, and the poly field box."""
@@ -262,19 +284,100 @@ def res_chain(d, x0, y0, total_um, seg, pitch=1200, vertical=False, ends=0):
     heads = []
     for i in range(seg):
         if vertical:
-            heads.append(res_strip(d, x0 + i * pitch, y0, body, vertical=True))
+            heads.append(res_strip(d, x0 + i * pitch, y0, body, vertical=True, w=w))
         else:
-            heads.append(res_strip(d, x0, y0 + i * pitch, body))
+            heads.append(res_strip(d, x0, y0 + i * pitch, body, w=w))
     for i in range(seg - 1):
         side = 1 - ends if i % 2 == 0 else ends        # first joint at the far side
         a, b = heads[i][side], heads[i + 1][side]
         d.box("m1", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
     span = int(round(body * 1000)) + 4160
+    w = RES_W if w is None else w
     if vertical:
-        field = (x0, y0, x0 + (seg - 1) * pitch + RES_W, y0 + span)
+        field = (x0, y0, x0 + (seg - 1) * pitch + w, y0 + span)
     else:
-        field = (x0, y0, x0 + span, y0 + (seg - 1) * pitch + RES_W)
+        field = (x0, y0, x0 + span, y0 + (seg - 1) * pitch + w)
     return heads[0][ends], heads[-1][ends], field
+
+
+# ---- rows of islands (matched devices) -------------------------------------------------------
+ISL_GAP = 400               # diffusion gap between islands of a row
+
+
+def mos_row(d, x0, y0, kind, wf, l, islands, gap=ISL_GAP):
+    """Islands side by side, diffusion bottoms at y0. Each island is (gate, side, nets): its
+    gate net, the side of its gate bar ('top' or 'bottom') and the nets of its nf + 1 S/D
+    strips. A dummy island has every net 'dummy': its strips and gate bar are joined in met1
+    (tied to a rail by the caller). Returns the islands as mos() dicts with 'gate', 'side',
+    'nets' and the row's strips as (x, net) pairs."""
+    out, strips, x = [], [], x0
+    for gate, side, nets in islands:
+        m = mos(d, x, y0, kind, len(nets) - 1, wf, l, bars=(side,))
+        m.update(gate=gate, side=side, nets=nets)
+        if gate == "dummy":
+            b = m["bars"][side]
+            ya, yb = (y0, b[3]) if side == "top" else (b[1], y0 + wf)
+            d.box("m1", m["sd"][0] - 130, ya, m["sd"][-1] + 130, yb)
+        out.append(m)
+        strips += list(zip(m["sd"], nets))
+        x = m["diff"][2] + gap
+    # one implant (and lvtn) box over the row: island boxes 0.4 um apart break nsdm.1, lvtn.2
+    x2 = out[-1]["diff"][2]
+    d.box("nsdm" if kind.startswith("nfet") else "psdm", x0 - 125, y0 - 125, x2 + 125, y0 + wf + 125)
+    if kind.endswith("_lvt"):
+        d.box("lvtn", x0 - 180, y0 - 180, x2 + 180, y0 + wf + 180)
+    if kind.startswith("pfet"):
+        d.box("nwell", x0 - 180, y0 - 180, x2 + 180, y0 + wf + 180)
+    return out, strips
+
+
+def row_w(units, l, gap=ISL_GAP):
+    """Width of a row of islands of the given finger counts."""
+    return sum(290 + n * (l + 330) for n in units) + gap * (len(units) - 1)
+
+
+def sd_band(d, strips, net, y1, y2, xa=None, xb=None, layer="m2"):
+    """A met2 strap over [y1, y2] from the first to the last strip of net (or xa..xb), with
+    via1 on every strip of that net. Returns its box."""
+    xs = [x for x, n in strips if n == net]
+    x1 = min(xs) - 130 if xa is None else min(xa, min(xs) - 130)
+    x2 = max(xs) + 130 if xb is None else max(xb, max(xs) + 130)
+    box = d.box(layer, x1, y1, x2, y2)
+    for x in xs:
+        d.cuts("via1", x - 75, y1 + 85, x + 75, y2 - 85, 150, 170)
+    return box
+
+
+def gate_bus(d, isl, gate, xa=None, xb=None):
+    """met1 joining the gate bars of one net (all on one side); returns its box."""
+    bars = [m["bars"][m["side"]] for m in isl if m["gate"] == gate]
+    sides = {m["side"] for m in isl if m["gate"] == gate}
+    assert len(sides) == 1, (gate, sides)
+    x1 = min(b[0] for b in bars) if xa is None else min(xa, min(b[0] for b in bars))
+    x2 = max(b[2] for b in bars) if xb is None else max(xb, max(b[2] for b in bars))
+    return d.box("m1", x1, bars[0][1], x2, bars[0][3])
+
+
+def abba(n_a, n_b, start="A"):
+    """A sequence of n_a A's and n_b B's in ABBA order (BAAB when start is 'B')."""
+    pat = "ABBA" if start == "A" else "BAAB"
+    seq = [pat[i % 4] for i in range(n_a + n_b)]
+    # trim the tail so that the counts come out right
+    while seq.count("A") != n_a or seq.count("B") != n_b:
+        over = "A" if seq.count("A") > n_a else "B"
+        i = max(j for j, c in enumerate(seq) if c == over)
+        seq[i] = "B" if over == "A" else "A"
+    return seq
+
+
+def mim_plate(d, x0, y0, w, ext=(0, 0, 0, 0), via4=False, v3space=1000):
+    """cap_mim_m3_1 of side w at (x0, y0) with its met3 bottom plate, 0.2 um around capm and
+    ext = (left, bottom, right, top) more on each side (whole sides: a branch beside capm
+    fails Magic's capm.11). Returns (capm box, met4 top plate, met3 plate)."""
+    top = mim(d, x0, y0, w, via4=via4, v3space=v3space)
+    plate = d.box("m3", x0 - 200 - ext[0], y0 - 200 - ext[1], x0 + w + 200 + ext[2],
+                  y0 + w + 200 + ext[3])
+    return (x0, y0, x0 + w, y0 + w), top, plate
 
 
 # ---- the bank --------------------------------------------------------------------------------
@@ -581,6 +684,301 @@ def draw_cascode(ly):
     return d
 
 
+# ---- the s2d stage ---------------------------------------------------------------------------
+def runs(seq):
+    """Consecutive equal items as (item, count)."""
+    out = []
+    for c in seq:
+        if out and out[-1][0] == c:
+            out[-1][1] += 1
+        else:
+            out.append([c, 1])
+    return out
+
+
+def dummy(side):
+    return ("dummy", side, ["dummy", "dummy"])
+
+
+def tie_dummies(d, isl, x_to, ya, yb):
+    """met1 from each dummy island's strips to x_to (a tap's met1) over [ya, yb]."""
+    for m in isl:
+        if m["gate"] == "dummy":
+            d.box("m1", min(x_to, m["sd"][0] - 130), ya, max(x_to, m["sd"][-1] + 130), yb)
+
+
+def bus_pad(d, x, bus, hi, away):
+    """A via stack at x from a met1 gate bus (0.23 um tall) up to metal hi; its met1 grows by
+    0.1 um away from the row only (away = +1: up, -1: down), the metals above by 0.37 um."""
+    m1 = (x - 300, bus[1], x + 300, bus[3] + 100) if away > 0 else (x - 300, bus[1] - 100, x + 300, bus[3])
+    up = (x - 300, bus[1], x + 300, bus[1] + 600) if away > 0 else (x - 300, bus[3] - 600, x + 300, bus[3])
+    d.box("m1", *m1)
+    d.box("m2", *up)
+    d.cuts("via1", m1[0] + 85, m1[1] + 85, m1[2] - 85, m1[3] - 85, 150, 170)
+    if hi in ("m3", "m4"):
+        d.box("m3", *up)
+        d.cuts("via2", up[0] + 85, up[1] + 85, up[2] - 85, up[3] - 85, 200, 200)
+    return up
+
+
+def to_tap(d, isl, strips, y):
+    """met1 from a row's vss strips down to the tap strip 0.69-1.1 um under it; a dummy island
+    in one piece (two strips' legs would leave a hole under Magic's and KLayout's m1.7)."""
+    for m in isl:
+        if m["gate"] == "dummy":
+            d.box("m1", m["sd"][0] - 130, y - 1100, m["sd"][-1] + 130, y)
+    for x, n in strips:
+        if n == "vss":
+            d.box("m1", x - 130, y - 1100, x + 130, y)
+
+
+def pad(d, x, y, lo, hi, w=400, h=400):
+    """A via stack from metal lo to hi centred at (x, y); returns its box."""
+    x1, y1 = g5(x - w // 2), g5(y - h // 2)
+    d.stack(x1, y1, x1 + w, y1 + h, lo, hi)
+    return (x1, y1, x1 + w, y1 + h)
+
+
+def draw_s2d(ly):
+    """lna_s2d: ports tank outp outn vcm vtail vtailc vsf vdd vss (spice/lna_s2d.spice).
+    Left: the coupling MIMs (XCC2 over XCC1) and the gate resistors. Middle column, top down:
+    loads, the pair (ABBA, dummies at both ends), degeneration, tail cascode, tail. Right
+    column: the followers (ABBA) over the sinks (ABBA over four rows, dummies at the ends).
+    Substrate taps under every row and at the columns' ends keep each n diffusion within
+    Magic's 15 um of a tap (LU.2)."""
+    d = Draw(ly, "lna_s2d")
+    XP = 25500                  # pair column's left tap
+    y_p = 30600                 # pair and follower rows' diffusion bottom
+    y_c = 13000                 # tail cascode's diffusion bottom
+    y_mt = [3700 + 4900 * r for r in range(MT_ROWS)]
+    y_rs = 24000                # degeneration strips' poly bottom
+    y_rl = y_p + 6100           # load strips' poly bottom
+    vdd_rail = (y_rl + 5800, y_rl + 7800)
+    vss_rail = (0, 2000)
+    rl_span, rs_span = int(RL_L * 1000) + 4160, int(RS_L * 1000) + 4160
+
+    # ---- column widths: the widest row of each column
+    x0 = XP + 810
+    pair_units = [1] + [2 * k for _, k in runs(abba(PAIR_NF // 2, PAIR_NF // 2))] + [1]
+    mt_w = row_w([1, MT_NF // MT_ROWS, 1], MT_L)
+    x_end = x0 + max(row_w(pair_units, PAIR_L), mt_w)
+    x_rt = x_end + 400                  # right tap column of the pair column
+    x_d1r, x_d2r = x_rt + 1100, x_rt + 2100
+    XF = x_d2r + 1300                   # follower column's left tap
+    xf0 = XF + 810
+    fol_units = [1] + [2 * k for _, k in runs(abba(MF_NF // 2, MF_NF // 2))] + [1]
+    per = MS_NF // 2                    # sink units (2 fingers) a device
+    n_r = [2 * per // MS_ROWS + (1 if r < 2 * per % MS_ROWS else 0) for r in range(MS_ROWS)]
+    xf_end = xf0 + max(row_w(fol_units, MF_L), row_w([1, 2 * max(n_r), 1], MS_L))
+    xf_rt = xf_end + 400
+    x_op, x_on = xf_rt + 1100, xf_rt + 2300      # output risers
+    x_right = x_on + 1300
+
+    def taps_col(xl, xr, rows_y):
+        """tap columns at xl and xr from the vss rail up, strips between them under each row"""
+        top = max(rows_y) + 410
+        tap(d, xl, vss_rail[1], xl + 410, top, "p")
+        tap(d, xr, vss_rail[1], xr + 410, top, "p")
+        for y in rows_y:
+            tap(d, xl + 410, y, xr, y + 410, "p", ends=250)
+
+    # ---- pair: 2-finger units in ABBA, runs of equal units as islands
+    nets = {"A": ("g1", "bottom", "s1", "d1"), "B": ("g2", "top", "s2", "d2")}
+    spec = [dummy("top")]
+    for c, k in runs(abba(PAIR_NF // 2, PAIR_NF // 2)):
+        g, side, sn, dn = nets[c]
+        spec.append((g, side, [sn, dn] * k + [sn]))
+    spec.append(dummy("top"))
+    pair, pst = mos_row(d, x0, y_p, "nfet_lvt", PAIR_WF, PAIR_L, spec)
+    xc = g5((x0 + pair[-1]["diff"][2]) // 2)
+    tie_dummies(d, pair[:1], XP, y_p, y_p + PAIR_WF)
+    tie_dummies(d, pair[-1:], x_rt + 410, y_p, y_p + PAIR_WF)
+    band = {"d1": (4100, 4700), "d2": (2900, 3500), "s1": (1500, 2100), "s2": (300, 900)}
+    for n, (a, b) in band.items():
+        xb = {"d1": x_d1r + 300, "d2": x_d2r + 300}.get(n)
+        sd_band(d, pst, n, y_p + a, y_p + b, xb=xb)
+    gb1 = gate_bus(d, pair, "g1")
+    gb2 = gate_bus(d, pair, "g2")
+    # loads over the pair, degeneration under it: matched strips side by side, mirror images
+    x_r1, x_r2 = xc - 500 - RL_W, xc + 500
+    rl = [res_strip(d, x, y_rl, RL_L, vertical=True, w=RL_W) for x in (x_r1, x_r2)]
+    res_field(d, x_r1, y_rl, x_r2 + RL_W, y_rl + rl_span)
+    rs = [res_strip(d, x, y_rs, RS_L, vertical=True, w=RS_W) for x in (x_r1, x_r2)]
+    xr = [x_r1 + RL_W // 2, x_r2 + RL_W // 2]       # riser x: d1, s1 left; d2, s2 right
+    for i, (dn, sn) in enumerate((("d1", "s1"), ("d2", "s2"))):
+        a, b = band[dn]
+        h = rl[i][0]
+        pad(d, xr[i], y_p + (a + b) // 2, "m2", "m3", 600, b - a)
+        hp = pad(d, xr[i], (h[1] + h[3]) // 2, "m1", "m3", 1000, 1000)
+        d.box("m3", xr[i] - 300, y_p + a, xr[i] + 300, hp[3])
+        d.box("m1", h[0], rl[i][1][1], h[2], vdd_rail[0] + 100)        # top head to vdd
+        a, b = band[sn]
+        h = rs[i][1]
+        pad(d, xr[i], y_p + (a + b) // 2, "m2", "m3", 600, b - a)
+        hp = pad(d, xr[i], (h[1] + h[3]) // 2, "m1", "m3", 1000, 1000)
+        d.box("m3", xr[i] - 300, hp[1], xr[i] + 300, y_p + b)
+    # t: both degeneration strips' bottom heads, joined in met1
+    t0, t1 = rs[0][0], rs[1][0]
+    d.box("m1", t0[0], t0[1], t1[2], t0[3])
+    # neutraliser resistor left of XRS1, level with the t heads
+    rn_x = x_r1 - 600 - (int(RN_L * 1000) + 4160)
+    rn = res_strip(d, rn_x, t0[1] + 200, RN_L, w=RN_W)
+    d.box("m1", rn[1][0], rn[1][1], t0[0] + 100, rn[1][3])
+    res_field(d, rn_x, y_rs, x_r2 + RS_W, y_rs + rs_span)
+    d.box("psdm", rn_x - 300, y_rs + rs_span, x_r2 + RS_W + 300, y_p - 1300)   # one psdm to the tap
+
+    # ---- tail cascode: S = m, D = t, gate vtailc (bar at the bottom); taps either side
+    wc = 290 + MTC_NF * (MTC_L + 330)
+    mtc = mos(d, xc - wc // 2, y_c, "nfet_lvt", MTC_NF, MTC_WF, MTC_L, bars=("bottom",))
+    for xt_ in (xc - wc // 2 - 910, xc + wc // 2 + 500):
+        tap(d, xt_, y_c, xt_ + 410, y_c + MTC_WF, "p")
+    cst = list(zip(mtc["sd"], ["m", "t"] * (MTC_NF // 2) + ["m"]))
+    sd_band(d, cst, "t", y_c + 8500, y_c + 9500)
+    bm = sd_band(d, cst, "m", y_c + 500, y_c + 1500)
+    pad(d, xc, y_c + 9000, "m2", "m3", 600, 1000)
+    tp = pad(d, xc, (t0[1] + t0[3]) // 2, "m1", "m3", 800, 1000)
+    d.box("m3", xc - 300, y_c + 9000, xc + 300, tp[3])
+    # ---- tail: MT_ROWS rows, S = vss (met1 down to the tap under each row), D = m, gate vtail
+    units = MT_NF // 2 // MT_ROWS
+    mt_rows = []
+    for y in y_mt:
+        isl, st = mos_row(d, x0, y, "nfet_lvt", MT_WF, MT_L,
+                          [dummy("bottom"), ("vtail", "top", ["vss", "m"] * units + ["vss"]),
+                           dummy("bottom")])
+        to_tap(d, isl, st, y)
+        mt_rows.append((isl, st, y))
+        sd_band(d, st, "m", y + 1200, y + 1800)
+    taps_col(XP, x_rt, [y - 1100 for y in y_mt] + [y_p - 1300])
+    # m risers: the cascode's sources down to every tail row's drain band
+    for x in (bm[0] + 400, bm[2] - 400):
+        pad(d, x, y_c + 1000, "m2", "m3", 600, 1000)
+        for isl, st, y in mt_rows:
+            pad(d, x, y + 1500, "m2", "m3", 600, 600)
+        d.box("m3", x - 300, y_mt[0] + 1200, x + 300, y_c + 1500)
+    # vtail: every row's bus, a riser at its left end, down to the bottom edge
+    x_vt = mt_rows[0][0][1]["bars"]["top"][0] + 300
+    for isl, st, y in mt_rows:
+        bus_pad(d, x_vt, gate_bus(d, isl, "vtail"), "m3", +1)
+    d.box("m3", x_vt - 300, 0, x_vt + 300, y_mt[-1] + MT_WF + 785)
+    # vtailc: the cascode's bar on left to a riser down to the bottom edge
+    x_vc = x_vt + 1400
+    b = d.box("m1", x_vc - 300, mtc["bars"]["bottom"][1], mtc["bars"]["bottom"][2],
+              mtc["bars"]["bottom"][3])
+    up = bus_pad(d, x_vc, b, "m3", -1)
+    d.box("m3", x_vc - 300, 0, x_vc + 300, up[3])
+    # supply rails: met1 + met2 (met3 too at vdd, which joins XCC2's plate)
+    d.stack(20900, vss_rail[0], x_right, vss_rail[1], "m1", "m2")
+    d.stack(20900, vdd_rail[0], x_right, vdd_rail[1], "m1", "m3")
+
+    # ---- followers: 2-finger units D S D (D = vdd), ABBA; A = XMF1 (gate d2, outp)
+    fnets = {"A": ("d2", "top", "outp"), "B": ("d1", "bottom", "outn")}
+    spec = [dummy("bottom")]
+    for c, k in runs(abba(MF_NF // 2, MF_NF // 2)):
+        g, side, on = fnets[c]
+        spec.append((g, side, ["vdd", on] * k + ["vdd"]))
+    spec.append(dummy("bottom"))
+    fol, fst = mos_row(d, xf0, y_p, "nfet", MF_WF, MF_L, spec)
+    tie_dummies(d, fol[:1], XF, y_p, y_p + MF_WF)
+    tie_dummies(d, fol[-1:], xf_rt + 410, y_p, y_p + MF_WF)
+    fb = {"vdd": (4100, 4700), "outp": (2300, 2900), "outn": (500, 1100)}
+    for n, (a, b) in fb.items():
+        xb = {"outp": x_op + 300, "outn": x_on + 300}.get(n)
+        sd_band(d, fst, n, y_p + a, y_p + b, xb=xb)
+    fa = gate_bus(d, fol, "d2")
+    fbb = gate_bus(d, fol, "d1")
+    # the pair's drains up / down to the followers' gate buses, met2 across the dummy and tap
+    for xr_, bus, band_, away in ((x_d2r, fa, band["d2"], +1), (x_d1r, fbb, band["d1"], -1)):
+        up = bus_pad(d, bus[0] + 300, bus, "m2", away)
+        pad(d, xr_, y_p + (band_[0] + band_[1]) // 2, "m2", "m3", 600, 600)
+        pad(d, xr_, (up[1] + up[3]) // 2, "m2", "m3", 600, 600)
+        d.box("m3", xr_ - 300, min(up[1], y_p + band_[0]), xr_ + 300, max(up[3], y_p + band_[1]))
+        d.box("m2", xr_ - 300, up[1], bus[0] + 600, up[3])
+    # vdd: risers from the drain band up to the rail
+    for x in range(xf0 + 2000, xf_end - 1000, 8000):
+        pad(d, x, y_p + 4400, "m2", "m3", 600, 600)
+        d.box("m3", x - 300, y_p + 4100, x + 300, vdd_rail[0] + 200)
+
+    # ---- sinks: rows of one island, S = vss, D = outp (A) / outn (B) in ABBA, gate vsf
+    a_r = [(n + (1 if r % 2 == 0 else 0)) // 2 for r, n in enumerate(n_r)]
+    a_r[-1] += per - sum(a_r)
+    y_ms = [y_p - 5000 - 4900 * (MS_ROWS - 1 - r) for r in range(MS_ROWS)]
+    ms_rows = []
+    for r, y in enumerate(y_ms):
+        seq = abba(a_r[r], n_r[r] - a_r[r], "A" if r % 2 == 0 else "B")
+        snets = ["vss"]
+        for c in seq:
+            snets += ["outp" if c == "A" else "outn", "vss"]
+        isl, st = mos_row(d, xf0, y, "nfet_lvt", MS_WF, MS_L,
+                          [dummy("bottom"), ("vsf", "top", snets), dummy("bottom")])
+        to_tap(d, isl, st, y)
+        sd_band(d, st, "outp", y + 300, y + 1000, xb=x_op + 300)
+        sd_band(d, st, "outn", y + 1900, y + 2600, xb=x_on + 300)
+        pad(d, x_op, y + 650, "m2", "m3", 600, 700)
+        pad(d, x_on, y + 2250, "m2", "m3", 600, 700)
+        ms_rows.append((isl, st, y))
+    taps_col(XF, xf_rt, [y - 1100 for y in y_ms] + [y_p - 1300])
+    pad(d, x_op, y_p + 2600, "m2", "m3", 600, 600)
+    pad(d, x_on, y_p + 800, "m2", "m3", 600, 600)
+    for x, top in ((x_op, y_p + 2900), (x_on, y_p + 1100)):
+        d.box("m3", x - 300, 0, x + 300, top)
+    # vsf: the rows' buses, a riser at their left ends, down to the bottom edge
+    x_sf = ms_rows[0][0][1]["bars"]["top"][0] + 300
+    for isl, st, y in ms_rows:
+        bus_pad(d, x_sf, gate_bus(d, isl, "vsf"), "m3", +1)
+    d.box("m3", x_sf - 300, 0, x_sf + 300, y_ms[-1] + MS_WF + 785)
+
+    # ---- coupling MIMs: XCC1 (top plate tank, plate g1) under XCC2 (top plate g2, plate vdd)
+    c1, c1top, c1pl = mim_plate(d, 500, y_p - 1400 - CC_W, CC_W, ext=(0, 0, 1000, 1200),
+                                via4=True)
+    c2, c2top, c2pl = mim_plate(d, 500, y_p + 1400, CC_W, ext=(0, 0, 1000, 0))
+    d.box("m5", c1top[0], c1top[1], c1top[2], c1top[3])
+    y_g1 = y_p - 350                   # g1 wire (met2), level with the pair's bottom bus
+    y_g2 = y_p + PAIR_WF + 300         # g2 wire (met2), level with its top bus
+    cn_x = XP + 5500                   # neutraliser MIM
+    xt = cn_x + CN_W - 800             # its top plate's tongue up to the g1 wire
+    pad(d, 21200, y_g1, "m2", "m3", 600, 500)
+    d.box("m2", 21000, y_g1 - 250, xt + 300, y_g1 + 250)
+    bus_pad(d, gb1[0] + 300, gb1, "m2", -1)
+    # XCC2's top plate: a met4 tongue right, over the gate resistors, down to met2
+    d.box("m4", c2top[2] - 10, y_g2 - 300, 25000, y_g2 + 300)
+    pad(d, 24700, y_g2, "m2", "m4", 600, 600)
+    bus_pad(d, gb2[0] + 300, gb2, "m2", +1)
+    # gate resistors: two strips each, XRB1 low (ends up), XRB2 high (ends down), vcm between
+    a1, b1, f1 = res_chain(d, 22400, 9000, RB_L, RB_SEG, vertical=True, ends=1)
+    a2, b2, f2 = res_chain(d, 22400, y_p + 6800, RB_L, RB_SEG, vertical=True, ends=0)
+    res_field(d, *f1)
+    res_field(d, *f2)
+    pa1 = pad(d, (a1[0] + a1[2]) // 2, (a1[1] + a1[3]) // 2, "m1", "m3", 600, 1000)
+    pa2 = pad(d, (a2[0] + a2[2]) // 2, (a2[1] + a2[3]) // 2, "m1", "m3", 600, 1000)
+    d.box("m3", pa1[0], 0, pa1[2], pa2[3])                                 # vcm
+    pb1 = pad(d, (b1[0] + b1[2]) // 2, (b1[1] + b1[3]) // 2, "m1", "m2", 600, 1000)
+    d.box("m2", pb1[0], pb1[1], pb1[2], y_g1 + 250)                        # g1
+    pb2 = pad(d, (b2[0] + b2[2]) // 2, (b2[1] + b2[3]) // 2, "m1", "m2", 600, 1000)
+    d.box("m2", pb2[0], y_g2 - 250, pb2[2], pb2[3])                        # g2
+    d.box("m2", pb2[0], y_g2 - 250, gb2[0] + 600, y_g2 + 250)
+    # neutraliser MIM: top plate g1 (met4 up to the g1 wire), plate xn up to XRN's head
+    cn, cntop, cnpl = mim_plate(d, cn_x, 15000, CN_W)
+    xnh = rn[0]
+    hp = pad(d, (xnh[0] + xnh[2]) // 2, (xnh[1] + xnh[3]) // 2, "m1", "m3", 1000, 800)
+    d.box("m3", cnpl[0], cnpl[3] - 10, cnpl[0] + 1200, hp[3])
+    d.box("m3", cnpl[0], hp[1], hp[2], hp[3])
+    d.box("m4", xt - 300, cntop[1], xt + 300, y_g1 + 300)
+    pad(d, xt, y_g1, "m2", "m4", 600, 600)
+
+    # ---- ports
+    pin_h = 1000
+    d.pin("m5", c1top[0], c1top[1], c1top[0] + 2000, c1top[1] + 2000, "tank")
+    d.pin("m3", x_op - 300, 0, x_op + 300, pin_h, "outp")
+    d.pin("m3", x_on - 300, 0, x_on + 300, pin_h, "outn")
+    d.pin("m3", pa1[0], 0, pa1[2], pin_h, "vcm")
+    d.pin("m3", x_vt - 300, 0, x_vt + 300, pin_h, "vtail")
+    d.pin("m3", x_vc - 300, 0, x_vc + 300, pin_h, "vtailc")
+    d.pin("m3", x_sf - 300, 0, x_sf + 300, pin_h, "vsf")
+    d.pin("m3", x_right - 2000, vdd_rail[0], x_right, vdd_rail[1], "vdd")
+    d.pin("m2", x_right - 2000, vss_rail[0], x_right, vss_rail[1], "vss")
+    return d
+
+
 # ---- the core --------------------------------------------------------------------------------
 def draw_core(ly, bank, cas):
     """lna_core, first cut: the bank, and the cascode above it with its tank drain on the
@@ -618,6 +1016,10 @@ def main():
     opt.select_cell(bank.cell.cell_index())
     ly.write(os.path.join(out, "lna_bank.gds"), opt)
     cas = draw_cascode(ly)
+    s2d = draw_s2d(ly)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(s2d.cell.cell_index())
+    ly.write(os.path.join(out, "lna_s2d.gds"), opt)
     opt = db.SaveLayoutOptions()
     opt.select_cell(cas.cell.cell_index())
     ly.write(os.path.join(out, "lna_cascode.gds"), opt)
