@@ -31,8 +31,10 @@ M2_NF, M2_WF = 4, 3000      # tank cascode, 12 um
 M3_NF, M3_WF = 4, 3250      # steering cascode, 13 um
 CAS_L = 150
 RG_L = 110.0                # gate feed res_high_po 0.35 x 110 um
-RG_SEG = 2
+RG_SEG = 4                  # vertical strips left of the g column
 CV_W = 40000                # vcas bypass MIM, 40 x 40 um
+CV_X, CV_Y = 25200, 7000 - 200 - CV_W   # its capm: right of M1, top level with the g, s edge
+TANK_CH = (20800, 24800)    # tank's met5 channel from M2's drain up to the top edge
 
 # ---- s2d sizes (spice/lna_s2d.spice) ---------------------------------------------------------
 PAIR_NF, PAIR_WF, PAIR_L = 24, 5000, 150    # XM1, XM2: nfet_01v8_lvt 120 um each, 5 um fingers
@@ -632,16 +634,26 @@ def draw_cascode(ly):
     strap("lna_cascode", "tank", "met3, then met3-met5 stack", x2 - x1, yt_ - y_lead,
           "M2's drain strap down to the tank port")
     d.stack(x1, y_lead, x2, y_lead + 2200, "m3", "m5")
-    tank_pin = (x1, y_lead, x2, y_lead + 2200)
+    d.tank_foot = (x1, y_lead, x2, y_lead + 2200)   # where the bank's tank strap lands
+    # tank on up to the top edge beside s: met5 right under the vcas tongue, up a 4 um channel
+    # between M1's tap and the bypass MIM (over its vss plate, clear of its met4 top plate)
+    xt1, xt2 = TANK_CH
+    d.box("m5", x1, y_lead, xt2, y_lead + 2200)
+    d.box("m5", xt1, y_lead, xt2, top_edge)
+    strap("lna_cascode", "tank", "met5", xt2 - xt1, top_edge - y_lead,
+          "from M2's drain stack to the top edge, in a channel beside s")
     x1, x2, yt_ = leads["vdd"]
-    d.box("m3", x1, y_lead, x2, yt_)
-    vdd_pin = (x1, y_lead, x2, y_lead + 500)
+    y_bot = CV_Y - 200
+    d.box("m3", x1, y_bot, x2, yt_)
+    vdd_pin = (x1, y_bot, x2, y_bot + 1000)
+    strap("lna_cascode", "vdd", "met3", x2 - x1, yt_ - y_bot,
+          "M3's drain strap down to the bottom edge (port vdd)")
     # vcas: both gate bars down to a 0.8 um met1 line, on to the bypass MIM's met4 tongue
     yv1, yv2 = -6500, -5700
     for m in (m2, m3):
         b = m["bars"]["bottom"]
         d.box("m1", b[0], yv1, b[2], b[3])
-    cv_x, cv_y = 21200, -5800                     # capm of the vcas bypass
+    cv_x, cv_y = CV_X, CV_Y                       # capm of the vcas bypass
     tx1 = m1w + 500                               # M1's tap, 0.5 um from the wide s, d1 met3
     xl1, xl2 = 17000, 18400                       # vcas landing, 2.8 um from capm
     d.box("m1", m2["bars"]["bottom"][0], yv1, xl2, yv2)
@@ -659,28 +671,34 @@ def draw_cascode(ly):
     tap(d, ctx, yct - M3_WF, ctx + 410, yct, "p")
     d.box("m1", ctx, -1700, tx1 + 410, -1400)
     d.box("m1", ctx, -1700, ctx + 410, yct)
-    # RG: vg -> g, RG_SEG strips under everything, ends at the left; g up the g column
-    ry = g5(y_lead - 700 - (RG_SEG - 1) * 1200 - RES_W)
-    a, b, field = res_chain(d, xg1, ry, RG_L, RG_SEG)
+    # RG: vg -> g, RG_SEG vertical strips left of the g column, both ends at the top; g joins
+    # the column there, vg runs down the left edge in met3
+    rx = xg1 - 1000 - (RG_SEG - 1) * 1200 - RES_W
+    span = int(round(RG_L / RG_SEG * 1000)) + 4160
+    a, b, field = res_chain(d, rx, 3130 - span, RG_L, RG_SEG, vertical=True, ends=1)
     res_field(d, *field)
-    d.box("m1", xg1, b[1], xg2, M1_WF + 1200)    # g column, met1 and met2
+    d.box("m1", b[0], b[1], xg1, b[3])               # RG's g end to the g column
+    d.box("m1", xg1, -785, xg2, M1_WF + 1200)        # g column, met1 and met2
     strap("lna_cascode", "g", "met1+met2", 600, bx2 - xg2,
           "two gate bars (both ends of M1's 40 fingers), each fed from the g column's end")
     strap("lna_cascode", "g", "met1+met2", xg2 - xg1, M1_WF + 1200 - (-785),
           "g column joining the bars; port g on a met2-met5 stack at its top, 2 x 2 um")
-    d.box("m2", xg1, b[3] + 200, xg2, M1_WF + 1200)
-    d.cuts("via1", xg1 + 85, b[3] + 285, xg2 - 85, M1_WF + 1115, 150, 170)
+    d.box("m2", xg1, -785, xg2, M1_WF + 1200)
+    d.cuts("via1", xg1 + 85, 0, xg2 - 85, M1_WF + 1115, 150, 170)
     d.stack(xg1, M1_WF - 800, xg2, M1_WF + 1200, "m2", "m5")
     d.box("m5", xg1, M1_WF - 800, xg2, top_edge)
+    va = pad(d, (a[0] + a[2]) // 2, (a[1] + a[3]) // 2, "m1", "m3", 600, 1000)
+    d.box("m3", va[0], y_bot, va[2], va[3])
 
     d.pin("m5", xg1, top_edge - 1000, xg2, top_edge, "g")
     d.pin("m4", s_lead[0], top_edge - 1000, s_lead[2], top_edge, "s")
-    d.pin("m5", *tank_pin, "tank")
+    d.pin("m5", xt1, top_edge - 1000, xt2, top_edge, "tank")
     d.pin("m3", *vdd_pin, "vdd")
-    d.pin("m1", a[0], a[1], a[0] + 1000, a[3], "vg")
+    d.pin("m3", va[0], y_bot, va[2], y_bot + 1000, "vg")
     d.pin("m4", xl1, -5700, xl2, -4300, "vcas")
     d.pin("m3", cv_x + CV_W - 1000, cv_y - 200, cv_x + CV_W + 200, cv_y + 1000, "vss")
-    d.bottom = field[1] - 300
+    d.bottom = y_bot
+    d.top = top_edge
     return d
 
 
@@ -987,7 +1005,7 @@ def draw_core(ly, bank, cas):
     d = Draw(ly, "lna_core")
     d.place(bank, 0, 0)
     _, bt = bank.pins["tank"]
-    _, ct = cas.pins["tank"]
+    ct = cas.tank_foot
     dx = (bt[0] + bt[2]) // 2 - (ct[0] + ct[2]) // 2
     dy = bt[3] + 2000 - cas.bottom
     d.place(cas, dx, dy)
