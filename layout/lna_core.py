@@ -24,6 +24,7 @@ HOLD_SEG = 4                # straight strips a hold resistor, in series (even: 
 FEED_L = 100.0              # gate feed resistor a bit, um
 FEED_SEG = 4                # strips a feed resistor (even)
 DRV_WN, DRV_WP = 420, 840   # minimum CMOS drivers, nfet / pfet width (L 0.15)
+BANK_VDD_X = 48000          # the bank's vdd pad (met5), left of the bb lines, under the hold Rs
 
 # ---- cascode sizes (spice/lna_cascode.spice) -------------------------------------------------
 M1_NF, M1_WF = 40, 5000     # M1 nfet_01v8_lvt 200 um, gate contacted at both ends
@@ -63,6 +64,14 @@ MTX_W = 1000                # XMTX nfet_01v8
 R_IN, R_P, R_C, R_T, R_SF, R_CM = 4.06, 4.06, 17.0, 12.8, 4.06, 4.06   # res_high_po 0.35 um
 C_B = 22400                 # XCG, XCC, XCT, XCTC, XCS: 22.4 um MIMs (1 pF)
 CM_W = 15800                # XCM
+
+# ---- the core's own parts (spice/lna_core.spice) ---------------------------------------------
+CT_W = 19390                # XCT fixed tank MIM, 19.39 x 19.39 um
+CD_W, CD_N = 30000, 28      # XCD decoupling: 28 MIMs of 30 x 30 um (50.4 pF)
+CSN_N = 14                  # XCSN snubber: 14 MIMs of 30 x 30 um
+RSN_W, RSN_L, RSN_N = 5730, 0.52, 30    # XRSN: 30 res_high_po 5.73 um wide in parallel; the
+                            # schematic's 0.5 um is under Magic's least body (see XRS)
+FIELD_COLS, FIELD_ROWS, FIELD_PITCH = 6, 7, 32000   # MIM field: snubber columns 0-1, XCD 2-5
 
 RES_W = 350                 # res_high_po width used throughout (kit widths 0.35 0.69 1.41 2.85 5.73)
 
@@ -287,8 +296,8 @@ def mim(d, x0, y0, w, via4=True, v3space=200):
     # row, via3 above and below it, 0.3 um apart
     ym = g5(y0 + w // 2 - 400)
     d.cuts("via4", top[0] + 190, ym, top[2] - 190, ym + 800, 800, 800)
-    d.cuts("via3", x0 + 445, y0 + 445, x0 + w - 445, ym - 300, 200, 200)
-    d.cuts("via3", x0 + 445, ym + 1100, x0 + w - 445, y0 + w - 445, 200, 200)
+    d.cuts("via3", x0 + 445, y0 + 445, x0 + w - 445, ym - 300, 200, v3space)
+    d.cuts("via3", x0 + 445, ym + 1100, x0 + w - 445, y0 + w - 445, 200, v3space)
     return top
 
 
@@ -583,7 +592,12 @@ def draw_bank(ly):
     # ports
     d.pin("m5", tank[0], tank[3] - 2000, tank[2], tank[3], "tank")
     d.pin("m4", x_spine, y_bot, x_spine + spine_w, y_bot + 1000, "vss")
-    d.pin("m1", xd - 1000, yp + DRV_WP + 300, xd - 200, yp + DRV_WP + 710, "vdd")
+    # vdd: the drivers' n-tap rail on left in met1 (under the bb lines) to a met1-met5 pad
+    # below the hold resistors, where the core's vdd sheet reaches it
+    yr1, yr2 = yp + DRV_WP + 300, yp + DRV_WP + 710
+    d.box("m1", BANK_VDD_X - 1500, yr1, xd - 200, yr2)
+    d.stack(BANK_VDD_X - 1500, yr2 - 3000, BANK_VDD_X + 1500, yr2, "m1", "m5")
+    d.pin("m5", BANK_VDD_X - 1500, yr2 - 3000, BANK_VDD_X + 1500, yr2, "vdd")
     d.dk_area_um2 = dk_area / 1e6 / nunits
     return d
 
@@ -900,7 +914,7 @@ def draw_s2d(ly):
     up = bus_pad(d, x_vc, b, "m3", -1)
     d.box("m3", x_vc - 300, 0, x_vc + 300, up[3])
     # supply rails: met1 + met2 (met3 too at vdd, which joins XCC2's plate)
-    d.stack(20900, vss_rail[0], x_right, vss_rail[1], "m1", "m2")
+    d.stack(300, vss_rail[0], x_right, vss_rail[1], "m1", "m2")
     d.stack(20900, vdd_rail[0], x_right, vdd_rail[1], "m1", "m3")
 
     # ---- followers: 2-finger units D S D (D = vdd), ABBA; A = XMF1 (gate d2, outp)
@@ -1276,6 +1290,7 @@ def draw_bias(ly):
     tap(d, 0, 0, right, 410, "p")
     d.stack(0, vss_rail[0], right, vss_rail[1], "m1", "m2")
     d.stack(x_tl, y_vdd[0], x_top, y_vdd[1], "m1", "m2")
+    d.vdd_rail_x = (x_tl, x_top)
     tracks = ch.draw(to_left=ports)
     for n in ports:
         t = tracks[n]
@@ -1286,28 +1301,198 @@ def draw_bias(ly):
 
 
 # ---- the core --------------------------------------------------------------------------------
-def draw_core(ly, bank, cas):
-    """lna_core, first cut: the bank, and the cascode above it with its tank drain on the
-    bank's met5 tank strap. The s2d stage, the bias, the fixed tank MIM and the decoupling are
-    not drawn yet, so the core is not yet a match for spice/lna_core.spice."""
+def xf(tr, box):
+    """A box through an instance's transformation."""
+    b = tr * db.Box(*box)
+    return (b.left, b.bottom, b.right, b.top)
+
+
+def draw_core(ly, bank, cas, s2d, bias):
+    """lna_core: ports g s tank outp outn tune2 tune1 tune0 tx iref vdd vss.
+    Left: the MIM field (XCSN in columns 0-1 on the snb plate, XCD in columns 2-5 on the vss
+    plate) under one met5 vdd sheet, the snubber resistors along its left edge. Between field
+    and blocks a met3 vss spine from the bottom strap to the top edge. Right, top down: the
+    cascode (mirrored, so tank sits beside the vdd sheet's port on the top edge, g and s beside
+    it), XCT right of it, the bank, the s2d (flipped: XCC1 faces the bank's tank strap), the
+    bias (mirrored: its ports face a channel of met3 risers at the right edge). Between bank
+    and s2d a gap of met4 lines (outputs, tune bits, s2d bias) and the met5 tank route."""
     d = Draw(ly, "lna_core")
-    d.place(bank, 0, 0)
-    _, bt = bank.pins["tank"]
-    ct = cas.tank_foot
-    dx = (bt[0] + bt[2]) // 2 - (ct[0] + ct[2]) // 2
-    dy = bt[3] + 2000 - cas.bottom
-    d.place(cas, dx, dy)
-    # tank: the bank's strap, 5.09 um of met5, runs on up under the cascode's tank drain
-    d.box("m5", bt[0], bt[1], bt[2], ct[3] + dy)
-    strap("lna_core", "tank", "met5", bt[2] - bt[0], ct[3] + dy - bt[3],
-          "the bank's strap continued up to the cascode's tank port")
-    d.pin("m5", bt[0], bt[1], bt[2], bt[3], "tank")
-    for name in ("g", "s"):
-        m, b = cas.pins[name]
-        d.pin(m, b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy, name)
-    for name in ("tune2", "tune1", "tune0", "vdd", "vss"):
-        m, b = bank.pins[name]
-        d.pin(m, *b, name)
+    M0, M90 = db.Trans.M0, db.Trans.M90
+    # ---- placement (nm)
+    C, YC = 270000, 245400                    # cascode, mirrored in x
+    tb = bank.pins["tank"][1]
+    BX = C - (cas.tank_foot[0] + cas.tank_foot[2]) // 2 - (tb[0] + tb[2]) // 2
+    BY = 159200                               # bank
+    SX, YS = 205000, 80500                    # s2d, flipped
+    B, YB = 332000, 6000                      # bias, mirrored in x
+    T = {"cas": db.Trans(M90, C, YC), "bank": db.Trans(BX, BY),
+         "s2d": db.Trans(M0, SX, YS + 52200), "bias": db.Trans(M90, B, YB)}
+    for k, c in (("cas", cas), ("bank", bank), ("s2d", s2d), ("bias", bias)):
+        d.cell.insert(db.CellInstArray(c.cell.cell_index(), T[k]))
+
+    def pin(c, k, n):
+        return xf(T[k], c.pins[n][1])
+
+    top = YC + cas.top                        # the top edge
+    x_right = 344000
+    spine = (200200, 203200)
+
+    # ---- the MIM field, the snubber and the vss spine
+    fx0, fy0 = 8000, 20000
+    assert 2 * FIELD_ROWS == CSN_N and (FIELD_COLS - 2) * FIELD_ROWS == CD_N
+    for c in range(FIELD_COLS):
+        for r in range(FIELD_ROWS):
+            mim(d, fx0 + c * FIELD_PITCH, fy0 + r * FIELD_PITCH, CD_W, via4=True, v3space=1000)
+    f_top = fy0 + (FIELD_ROWS - 1) * FIELD_PITCH + CD_W
+    snb = d.box("m3", fx0 - 1700, fy0 - 200, fx0 + FIELD_PITCH + CD_W + 200, f_top + 200)
+    d.box("m3", fx0 + 2 * FIELD_PITCH - 200, fy0 - 200, spine[1] - 1000, f_top + 200)
+    d.box("m3", spine[0], 0, spine[1], top)                                   # spine
+    d.box("m3", 0, 0, spine[1], 4000)                                         # bottom strap
+    strap("lna_core", "vss", "met3", spine[1] - spine[0], top,
+          "spine between the MIM field and the blocks, bottom strap to top edge")
+    strap("lna_core", "vss", "met3", 4000, spine[1], "bottom strap, left edge to the spine")
+    # snubber resistors: horizontal strips up the left edge, vss heads on a met3 line
+    span = int(RSN_L * 1000) + 4160
+    ry0, rp = fy0, RSN_W + 1200
+    for k in range(RSN_N):
+        h = res_strip(d, 1500, ry0 + k * rp, RSN_L, w=RSN_W)
+        yc_ = ry0 + k * rp + RSN_W // 2
+        pl = pad(d, (h[0][0] + h[0][2]) // 2, yc_, "m1", "m3", 1800, 2000)
+        d.box("m3", 0, pl[1], pl[2], pl[3])
+        pr = pad(d, (h[1][0] + h[1][2]) // 2, yc_, "m1", "m3", 1800, 2000)
+        d.box("m3", pr[0], pr[1], snb[0] + 10, pr[3])
+    res_field(d, 1500, ry0, 1500 + span, ry0 + (RSN_N - 1) * rp + RSN_W)
+    d.box("m3", 0, 0, 1400, ry0 + (RSN_N - 1) * rp + RSN_W)
+    # the cascode's bypass plate (vss) onto the spine, over its plate's whole height
+    cvp = pin(cas, "cas", "vss")
+    cv_lo = YC + CV_Y - 200
+    d.box("m3", spine[1] - 10, cv_lo, C - (CV_X + CV_W + 200) + 10, top)
+
+    # ---- vdd: one met5 sheet over the field, on over the bypass MIM to the top edge, and
+    # branches to the bank, the s2d and the bias
+    d.box("m5", fx0 - 200, fy0 - 200, spine[1], f_top + 200)
+    x_vdd = C - TANK_CH[1] - 1600             # the sheet's right edge: 1.6 um from the tank
+    d.box("m5", fx0 + 5 * FIELD_PITCH, cv_lo, x_vdd, top)
+    strap("lna_core", "vdd", "met5", x_vdd - fx0 + 200, top - fy0 + 200,
+          "sheet over the MIM field and the vcas bypass, vdd port at the top edge")
+    bv = pin(bank, "bank", "vdd")
+    d.box("m5", spine[0], bv[1], bv[2], bv[3])
+    strap("lna_core", "vdd", "met5", bv[3] - bv[1], bv[2] - spine[0], "branch to the bank")
+    # s2d: its rail at the flipped bottom, a met3-met5 stack at the rail's left end
+    rv = xf(T["s2d"], (20900, 42500, 22900, 44500))
+    d.stack(*rv, "m3", "m5")
+    d.box("m5", spine[0], rv[1], rv[2], rv[3])
+    strap("lna_core", "vdd", "met5", rv[3] - rv[1], rv[2] - spine[0], "branch to the s2d's rail")
+    # bias: its rail at the top, a stack at the rail's end by the channel
+    bvp = bias.pins["vdd"][1]
+    xt_end = bias.vdd_rail_x[0]
+    rb = xf(T["bias"], (xt_end, bvp[1] - 250, xt_end + 2000, bvp[3] + 250))   # met5 >= 1.6 um
+    d.stack(*rb, "m2", "m5")
+    d.box("m5", spine[0], rb[1], rb[2], rb[3])
+    strap("lna_core", "vdd", "met5", rb[3] - rb[1], rb[2] - spine[0], "branch to the bias rail")
+    # cascode: its M3 drain lead, down to a met4 line under the cascode, into the sheet
+    ym = YC + CV_Y - 200 - 2900               # met4 lines under the cascode: vdd, vg
+    cd = pin(cas, "cas", "vdd")
+    d.box("m3", cd[0], ym, cd[2], cd[3])
+    d.cuts("via3", cd[0] + 90, ym + 90, cd[2] - 90, ym + 1910, 200, 200)
+    d.box("m4", spine[0], ym, cd[2], ym + 2000)
+    d.cuts("via4", spine[0] + 310, ym + 310, spine[1] - 310, ym + 1690, 800, 800)
+    strap("lna_core", "vdd", "met4", 2000, cd[2] - spine[0], "line to the cascode's M3 drain")
+
+    # ---- vss: the s2d's and the bias's rails onto the spine; the bank's spine down onto the
+    # s2d's rail in met5
+    for r in (xf(T["s2d"], (300, 0, 2300, 2000)), xf(T["bias"], (125440, 0, 127440, 1500))):
+        d.box("m2", spine[0], r[1], r[2], r[3])
+        d.cuts("via2", spine[0] + 85, r[1] + 85, spine[1] - 85, r[3] - 85, 200, 200)
+    sv = pin(bank, "bank", "vss")
+    sr = xf(T["s2d"], (sv[0] - SX, 0, sv[2] - SX, 2000))
+    d.box("m5", sv[0], sr[1], sv[2], sv[3])
+    d.stack(sv[0], sr[1], sv[2], sr[3], "m2", "m5")
+    strap("lna_core", "vss", "met4+met5", sv[2] - sv[0], sv[1] - sr[1],
+          "the bank's spine down onto the s2d's rail")
+
+    # ---- tank: bank strap up to the cascode's foot, on right to XCT; down to XCC1
+    foot = xf(T["cas"], cas.tank_foot)
+    bt = pin(bank, "bank", "tank")
+    d.box("m5", bt[0], bt[1], bt[2], foot[3])
+    sv = pin(bank, "bank", "vss")
+    xct0, yct0 = sv[0], 222000                # XCT, its plate's branch onto the bank's spine
+    mim(d, xct0, yct0, CT_W, via4=True)
+    d.box("m3", xct0 - 200, yct0 - 1800, xct0 + CT_W + 200, yct0 + CT_W + 200)
+    d.box("m5", xct0, yct0, xct0 + CT_W, yct0 + CT_W)
+    d.box("m5", bt[0], foot[1], xct0 + 1000, foot[3])
+    strap("lna_core", "tank", "met5", bt[2] - bt[0], foot[3] - bt[1],
+          "the bank's strap up to the cascode's tank foot")
+    # XCT's plate: a branch down onto the bank's vss spine top (met4), via3
+    d.box("m3", sv[0], BY + 44000, sv[2], yct0 - 1800)     # onto the spine's top stack (met3)
+    g_y = (YS + 52200 + 1300, BY - 15700 - 500)       # the gap between s2d and bank
+    c1 = xf(T["s2d"], (695, 9395, 20305, 29005))
+    tk = (g_y[1] - 2000, g_y[1])
+    d.box("m5", bt[0], tk[0], bt[2], bt[1])
+    d.box("m5", c1[0], tk[0], bt[2], tk[1])
+    d.box("m5", c1[0], c1[3] - 2000, c1[0] + 5000, tk[1])
+    strap("lna_core", "tank", "met5", 2000, bt[2] - c1[0], "route in the gap to XCC1")
+
+    # ---- lines in the gap (met4), risers in the right channel (met3)
+    gl = {"outp": 0, "outn": 1, "vsf": 2, "vtailc": 3, "vtail": 4, "vcm": 5,
+          "tune2": 6, "tune1": 7, "tune0": 8}
+    gy = {n: g_y[0] + 500 + 1000 * i for n, i in gl.items()}
+    chx = {"vcm": 334000, "vtail": 335500, "vtailc": 337000, "vsf": 338500, "vcas": 340000,
+           "vg": 341500}
+
+    def line(y, x1, x2, w=500):
+        return d.box("m4", min(x1, x2), y - w // 2, max(x1, x2), y + w // 2)
+
+    for n in ("outp", "outn"):
+        p_ = pin(s2d, "s2d", n)
+        xc_ = (p_[0] + p_[2]) // 2
+        d.box("m3", p_[0], p_[1], p_[2], gy[n] + 300)
+        pad(d, xc_, gy[n], "m3", "m4", 600, 600)
+        line(gy[n], xc_ - 300, x_right)
+        d.pin("m4", x_right - 1000, gy[n] - 250, x_right, gy[n] + 250, n)
+    for n in ("tune2", "tune1", "tune0"):
+        p_ = pin(bank, "bank", n)
+        xc_ = (p_[0] + p_[2]) // 2
+        d.box("m2", p_[0], gy[n] - 300, p_[2], p_[3])
+        pad(d, xc_, gy[n], "m2", "m4", 600, 600)
+        line(gy[n], xc_ - 300, x_right)
+        d.pin("m4", x_right - 1000, gy[n] - 250, x_right, gy[n] + 250, n)
+    for n in ("vsf", "vtailc", "vtail", "vcm"):
+        p_ = pin(s2d, "s2d", n)
+        xc_ = (p_[0] + p_[2]) // 2
+        d.box("m3", p_[0], p_[1], p_[2], gy[n] + 300)
+        pad(d, xc_, gy[n], "m3", "m4", 600, 600)
+        line(gy[n], xc_ - 300, chx[n] + 300)
+    for n in ("vcm", "vtail", "vtailc", "vsf", "vcas", "vg", "iref", "tx"):
+        p_ = pin(bias, "bias", n)
+        yc_ = (p_[1] + p_[3]) // 2
+        if n in ("iref", "tx"):
+            line(yc_, p_[0], x_right)
+            d.pin("m4", x_right - 1000, p_[1], x_right, p_[3], n)
+            continue
+        line(yc_, p_[0], chx[n] + 300)
+        ytop = {"vcas": ym - 2500, "vg": ym + 1000}.get(n, gy.get(n))
+        d.box("m3", chx[n] - 300, yc_ - 300, chx[n] + 300, ytop + 300)
+        d.cuts("via3", chx[n] - 100, yc_ - 100, chx[n] + 100, yc_ + 100, 200, 200)
+        d.cuts("via3", chx[n] - 100, ytop - 100, chx[n] + 100, ytop + 100, 200, 200)
+    # vg: a met4 line under the cascode to its vg lead; vcas: one lower, up to the landing
+    vgp = pin(cas, "cas", "vg")
+    line(ym + 1000, vgp[0], chx["vg"] + 300, 1000)
+    d.box("m3", vgp[0], ym, vgp[2], vgp[3])
+    d.cuts("via3", vgp[0] + 100, ym + 600, vgp[2] - 100, ym + 1400, 200, 200)
+    vcp = pin(cas, "cas", "vcas")
+    xv = (vcp[0] + vcp[2]) // 2
+    line(ym - 2500, xv - 700, chx["vcas"] + 300, 1000)
+    d.box("m3", xv - 700, ym - 3000, xv + 700, vcp[3])
+    d.cuts("via3", xv - 600, ym - 2900, xv + 600, ym - 2100, 200, 200)
+
+    # ---- ports on the top edge, and vdd, vss
+    for n in ("g", "s", "tank"):
+        m, b_ = cas.pins[n]
+        d.pin(m, *xf(T["cas"], b_), n)
+    d.pin("m5", x_vdd - 6000, top - 1000, x_vdd, top, "vdd")
+    d.pin("m3", 0, 0, 4000, 4000, "vss")
+    d.size = (x_right, top)
     return d
 
 
@@ -1333,7 +1518,7 @@ def main():
     opt = db.SaveLayoutOptions()
     opt.select_cell(cas.cell.cell_index())
     ly.write(os.path.join(out, "lna_cascode.gds"), opt)
-    core = draw_core(ly, bank, cas)
+    core = draw_core(ly, bank, cas, s2d, bias)
     opt = db.SaveLayoutOptions()
     opt.select_cell(core.cell.cell_index())
     ly.write(os.path.join(out, "lna_core.gds"), opt)
