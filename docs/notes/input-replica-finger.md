@@ -1,13 +1,17 @@
 # lna_cascode bench: a one-finger replica biased M1 53% high
 
 What failed: a diode-connected single 5 um lvt finger at 3.5 mA / 64 set vg = 0.674 V and M1
-(64 fingers) drew 5.35 mA instead of 3.5 mA (block bench, tt, op).
+(64 fingers) drew 5.35 mA instead of 3.5 mA (block bench, plain `ngspice -b`, tt, op).
 
-Cause: in the kit's model a device with nf = 1 carries 13% less current a finger than the same
-finger inside nf >= 2 (54.7 uA against 62.8 uA at equal Vgs and Vds, op run); and M1's drain sat
-0.3 V above the diode's (gds / gm about 7%).
+Cause (corrected for design review B1): the block benches then ran without the kit's start-up
+setting `set ngbehavior=hsa`, under which ngspice bins a multi-finger device by its total width.
+Without it, nf >= 2 takes the model bin of the whole width and carries about 10% more current a
+finger than nf = 1. The model itself makes no such difference: a scratch op deck (tt, 27 C,
+Vgs 0.72 V, Vds 0.39 V, 5 um fingers at L 0.15) gives 80.5 uA a finger for nf = 1, 2 and 40 with
+the kit's setting, and 80.5 / 88.7 / 88.7 uA without it (both run here, plain ngspice, schematic).
+The other part of the old error stands: M1's drain sat 0.3 V above the diode's (gds / gm ~ 7%).
 
-Fix in the bench: the replica is 2 fingers (10 um, nf = 2) at 2/40 of 3.5 mA, and vcas puts M1's
-drain near vg (0.75 V against 0.70 V at tt: M1 3.63 mA). lna_bias needs the same: a replica of at
-least 2 fingers, and a vcas that tracks vg + Vgs(cascode); with vcas = vdd, M1 draws 3.1 mA at ss
-(1.62 V, 85 C) and 5.2 mA at ff (1.98 V, -40 C).
+Fix: the `.spiceinit` at the project's root now carries the kit's settings, so plain runs from
+the root match signoff's; the M1 replica in lna_bias is one 5 um finger at 3.5 mA / 40, its drain
+held by a cascode replica on vcas (docs/notes/bias-m1-replica.md). The 2-finger stand-in of the
+lna_cascode block bench needs no correction factor either.
