@@ -1,7 +1,8 @@
 # bloom-tank 2.4 GHz tunable LNA on SKY130.
 #   make          the main job: every bench at the typical corner (tt, 1.8 V, 27 C, schematic),
 #                 then the table of their figures
-#   make check    the measurement tests, then `signoff run` on every configuration in signoff/
+#   make check    the measurement tests, the drawn core (make gds), then `signoff run` on every
+#                 configuration in signoff/
 #   make blocks   each block's own short bench at tt (signoff sim, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
@@ -34,7 +35,7 @@ tt:
 	done
 	@python3 tools/results.py $(addprefix build/signoff/lna.sim.,$(BENCHES) $(SCHEMATIC_BENCHES))
 
-check: test signoff
+check: test gds signoff
 
 test:
 	python3 tests/run.py
