@@ -44,7 +44,7 @@ XCG vg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4       ; 1 pF: vg carries no 
 XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4     ; 1 pF: cascode gates' RF ground
 XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8      ; 0.5 pF: 130 ohm at 2.44 GHz against the gate resistors' 19.5 kohm
 XCT vtail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4    ; 1 pF
-XCTC vtailc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 1 pF: XMTC gate's RF ground
+XCTC vtailc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2  ; 3.6 pF: XMTC gate's RF ground; with 1 pF (65 ohm) its gate moved and added 0.2 mS to the tail's admittance at t
 XCS vsf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4      ; 1 pF
 * wire: nb 2 fF
 Cw_nb nb vss 2f

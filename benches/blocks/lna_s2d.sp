@@ -67,6 +67,7 @@ let m_p1 = @m.xs.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xs.xm1.msky130_fd_pr
 let m_p2 = @m.xs.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xs.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_pair = min(m_p1, m_p2)
 let t_v = v(xs.t)
+let vl_v = v(xs.vl)
 let out_v = v(outp)
 let vcm_v = v(vcm)
 echo "i_tail_ma = $&i_tail"
@@ -79,6 +80,7 @@ echo "tailc_vds_margin_v = $&m_tailc"
 echo "sink_vds_margin_v = $&m_sink"
 echo "pair_vds_margin_v = $&m_pair"
 echo "tail_node_v = $&t_v"
+echo "load_supply_v = $&vl_v"
 echo "vcm_v = $&vcm_v"
 echo "out_dc_v = $&out_v"
 * --- small signal at 2.44 GHz: gain and balance over the tank, input admittance, supply ripple

@@ -17,7 +17,9 @@
 - Fix: vcm is vdd through 5 kohm and 0.5 pF (no DC: the gates draw none), which lifts t by
   0.09-0.12 V at 1.62 V; the pair's drains still sit ~0.3 V under its gates, within its Vth, and
   its own margin stays >= 0.43 V. RT is 13.5 kohm (0.47 V) so that the split leaves both devices >= 0.06 V
-  at the two hot slow corners. blk_lna_bias, schematic, XMT / XMTC Vds - Vdsat (V):
-  tt 0.20 / 0.31, ss_hot 0.16 / 0.07, ss_cold 0.21 / 0.12, ff_cold 0.25 / 0.57,
-  ss_hot_cap_low 0.06 / 0.19. The bias drops its 20 uA vcm leg (0.25 mA in all at tt).
-- Still thin: 0.06-0.07 V at the two hot slow corners; the resistor split is what limits it.
+  at the two hot slow corners. blk_lna_bias, schematic, XMT / XMTC Vds - Vdsat (V), with the
+  B5 changes in (loads' filter, XCTC 3.6 pF): tt 0.20 / 0.31, ss_hot 0.16 / 0.06, ss_cold
+  0.21 / 0.11, ff_cold 0.25 / 0.56, ss_hot_cap_low 0.06 / 0.18; tran's operating point agrees
+  (ss_hot 0.155 / 0.064). The bias drops its 20 uA vcm leg (0.25 mA in all at tt).
+- Still thin: 0.06 V at the two hot slow corners; the resistor corner's swing of the split is
+  what limits it (t has only ~0.22 V over the two Vdsat there).
