@@ -8,12 +8,15 @@ xbias iref tx vg vcas vcm vtail vtailc vsf vdd vss lna_bias
 xcas g s tank vg vcas vdd vss lna_cascode
 xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
-* fixed tank capacitance, 0.76 pF: the blocks put only 0.3 pF on the tank (bank code 0, s2d
-* input, cascode, wire) where Ld = 3.7 nH needs 1.05 pF for code 0 to peak at 2.55 GHz; first
-* cut, a MIM, trimmed so that the tuning range sits midway between the ss and ff corners'
-* shifts. It raises the tank's MIM share to 87-89% at tt, against the plan's 65% (design
-* review R1): see docs/notes/tank-fixed-mim.md
-XCT tank vss sky130_fd_pr__cap_mim_m3_1 w=19.39 l=19.39
+* fixed tank capacitance, 0.75 pF (19.33 um square x 2 fF/um2): the blocks put only ~0.3 pF on
+* the tank where Ld = 3.7 nH needs 1.05 pF for code 0 to peak at 2.556 GHz. Trimmed so that the
+* range's two ends miss 2.44 GHz by the same amount at the worst corners: code 0 at ss_hot
+* 10.3 MHz below, code 7 at ss_hot_cap_low 10.1 MHz above (ac, schematic). It is the final trim
+* on the extracted netlist: +10 fF here moves code 0 at ss_hot by -10.8 MHz and code 7 at
+* ss_hot_cap_low by -8.7 MHz. Bottom plate (met3, second port) on the tank, top plate to vss.
+* The tank is 81-92% MIM at tt against the plan's 65% (design review R1, open):
+* docs/notes/tank-tuning-margin.md and docs/notes/tank-mim-share.md
+XCT vss tank sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18
 * decoupling at Ld's foot: 28 x 1.8 pF = 50.4 pF (R8 asks >= 50 pF); -j1.3 ohm at 2.44 GHz
 * against Ld's +j57 ohm, so it moves the tank by about 1%
 XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
