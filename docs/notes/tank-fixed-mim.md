@@ -15,3 +15,5 @@
   at ff_cold by 0.23 MHz. The specification allows only MIM capacitors, so the non-MIM share has
   to come from working transistors at the tank (a wider tank cascode with its partition noise
   handled, or a larger s2d input), or the span must grow within the 40 MHz step.
+- Since: the fixed MIM is 19.18 um (0.75 pF) with a wider bank, and tune_center holds by about
+  10 MHz at every corner; the MIM share stays open (tank-tuning-margin.md, tank-mim-share.md).

@@ -1,0 +1,41 @@
+# lna_bank, lna_core: tune_center held by 0-4 MHz at the corners (design review B2 / R1)
+
+- Failed: `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low`
+  (schematic) on main at f02ca4c gave tune_center 4.1 / 16.8 / 15.8 / 19.1 / 20.5 MHz: missed
+  (limit 20) at ss_hot_cap_low, and the drawn core will add capacitance on top.
+- Cause: the corners move the range further than it spans. Code 0 falls 5.05% at ss_hot and
+  code 7 rises 5.77% at ss_hot_cap_low, a spread of 10.8% of f, while the codes spanned
+  ln(2.5489 / 2.3228) = 9.3% at tt; so wherever the range is centred, its two ends miss 2.44 GHz
+  by about (10.8 - 9.3) / 2 % of 2.44 GHz at the worst corners. The same run repeated with the
+  passives at nominal (a copy of each corner's run.sp with the cap and res parameter files
+  swapped for nominal, scratch, not committed) splits the shifts: code 0 at ss_hot -4.64% from
+  the MIMs and -0.41% from the off switches' drain junctions (ss at 1.62 V: cd_b0_ff 44.0 fF
+  against 39.8 at tt, blk_lna_bank); code 7 at ss_hot_cap_low +5.79% from the MIMs, -0.02%
+  else. The MIM part is the tank's MIM share (0.81 at code 0, 0.92 at code 7:
+  tank-mim-share.md) times the MIM's move (cmim_unit_ff 58.97 at tt, 68.07 and 50.66 at the cap
+  corners: +15.4 / -14.1% for the bank's unit; about +12.6 / -11.9% for the 19 um fixed MIM).
+- Fix: the widest span the step limit allows, and the ends centred. Unit MIM 55 -> 59 fF and
+  unit switch 80 -> 86 um (on/off 2.48-2.55 kept): top step 36.3 -> 39.4 MHz at tt, span 10.0%;
+  in 20 mismatch samples at tt (`--samples 20`) the top step reads 39.27-39.49 MHz (limit 40).
+  The fixed tank MIM re-trimmed 19.39 -> 19.18 um so that code 0 at ss_hot and code 7 at
+  ss_hot_cap_low miss 2.44 GHz by the same 10 MHz. Both MIM plates turned (bottom plate, met3,
+  on the tank): no change on the schematic, where the kit's model has no plate parasitic.
+- Result (ac, schematic, each corner; gain and NF at the best code; noise bench for NF):
+
+  | corner | tune_center MHz | code 0 / code 7 GHz | top step MHz | gain dB | NF dB |
+  |---|---|---|---|---|---|
+  | tt | 2.29 | 2.5555 / 2.3127 | 39.4 | 16.15 | 2.80 |
+  | ss_hot | 10.32 | 2.4297 / 2.1881 | 39.3 | 14.58 | 3.73 |
+  | ss_cold | 9.30 | 2.4307 / 2.1870 | 39.7 | 17.21 | 2.13 |
+  | ff_cold | 8.83 | 2.6922 / 2.4488 | 39.3 | 17.68 | 1.98 |
+  | ss_hot_cap_low | 10.13 | 2.6743 / 2.4501 | 35.9 | 14.16 | 3.75 |
+
+- What the layout must keep: drain-net capacitance eats the span. A scratch run with 2 fF more
+  on each unit's drain (d0 +2, d1 +4, d2 +8 fF) put the top step at 38.3 MHz and the worst
+  tune_center, re-centred, at 12.7 MHz (from 10.2). So: short switch-drain nets, the MIM's bottom
+  plate (about 1.3 fF to substrate a unit) on the tank, not the drain. On the extracted netlist,
+  first re-grow the unit MIM until the top step is back near 39.4 MHz at tt, then re-trim the
+  fixed MIM: +10 fF of it moves code 0 at ss_hot by -10.8 MHz and code 7 at ss_hot_cap_low by
+  -8.7 MHz (tt: -11.5 at code 0 to -8.3 MHz at code 7; ac at each corner, schematic).
+- Still open: the ends stay within 10 MHz of the 20 MHz limit only while the tank capacitance
+  is right to about 9 fF; the lasting cure is a lower MIM share (tank-mim-share.md).
