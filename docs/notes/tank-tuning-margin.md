@@ -30,12 +30,16 @@
   | ff_cold | 8.83 | 2.6922 / 2.4488 | 39.3 | 17.68 | 1.98 |
   | ss_hot_cap_low | 10.13 | 2.6743 / 2.4501 | 35.9 | 14.16 | 3.75 |
 
-- What the layout must keep: drain-net capacitance eats the span. A scratch run with 2 fF more
-  on each unit's drain (d0 +2, d1 +4, d2 +8 fF) put the top step at 38.3 MHz and the worst
-  tune_center, re-centred, at 12.7 MHz (from 10.2). So: short switch-drain nets, the MIM's bottom
-  plate (about 1.3 fF to substrate a unit) on the tank, not the drain. On the extracted netlist,
-  first re-grow the unit MIM until the top step is back near 39.4 MHz at tt, then re-trim the
-  fixed MIM: +10 fF of it moves code 0 at ss_hot by -10.8 MHz and code 7 at ss_hot_cap_low by
-  -8.7 MHz (tt: -11.5 at code 0 to -8.3 MHz at code 7; ac at each corner, schematic).
+- On the drawn bank: drain-net capacitance cuts the span unless the unit grows with it. A scratch
+  run with 2 fF more on each unit's drain put the top step at 38.3 MHz and the worst corner, re-
+  centred, at 12.7 MHz (from 10.2). The layout's first extraction (layout-bank-drain-coupling.md:
+  15.0 fF to vss and 2.9 fF to the tank a unit's drain) put on the schematic as loads (scratch):
+  top step 34.9 MHz and the ss corners 47 MHz off with these sizes; with the unit re-grown to
+  5.40 um (switch kept) and the fixed MIM re-trimmed to 18.66 um, top step 39.0 MHz and both
+  ends 9.0 MHz off, as that wiring is capacitance that does not move with the corner. So on the
+  extracted netlist: first re-grow the unit until the top step is back near 39.4 MHz at tt, then
+  re-trim the fixed MIM: +10 fF of it moves code 0 at ss_hot by -10.8 MHz and code 7 at
+  ss_hot_cap_low by -8.7 MHz (tt: -11.5 at code 0 to -8.3 MHz at code 7; ac at each corner).
+  That drawing has each MIM's bottom plate on the drain; the schematic now puts it on the tank.
 - Still open: the ends stay within 10 MHz of the 20 MHz limit only while the tank capacitance
   is right to about 9 fF; the lasting cure is a lower MIM share (tank-mim-share.md).
