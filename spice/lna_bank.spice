@@ -1,7 +1,7 @@
 * lna_bank -- 3-bit binary switched MIM bank on the LNA load tank (bit k = 2^k unit cells).
 * Ports: tank tune2 tune1 tune0 vdd vss. Tune pin high = bit on = its MIMs grounded by the switch.
 * Serves: tank (163-413 fF), tuning (35-37 fF a step: peaks 2.313-2.556 GHz, top step 39.4 MHz, the
-* widest span under 40 MHz, a code within 10.3 MHz of 2.44 GHz at every corner), bank (on/off 2.5;
+* widest span under 40 MHz, a code within 10.6 MHz of 2.44 GHz at every corner), bank (on/off 2.5;
 * Q 55 least at tt, 50 at ss_hot), current (no DC). Figures at tt unless named, schematic: `signoff
 * sim signoff/lna.toml blk_lna_bank` and `... ac`; docs/notes/tank-tuning-margin.md.
 .subckt lna_bank tank tune2 tune1 tune0 vdd vss

@@ -10,8 +10,8 @@ xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
 * fixed tank capacitance, 0.75 pF (19.33 um square x 2 fF/um2): the blocks put only ~0.3 pF on
 * the tank where Ld = 3.7 nH needs 1.05 pF for code 0 to peak at 2.556 GHz. Trimmed so that the
-* range's two ends miss 2.44 GHz by the same amount at the worst corners: code 0 at ss_hot
-* 10.3 MHz below, code 7 at ss_hot_cap_low 10.1 MHz above (ac, schematic). It is the final trim
+* range's two ends miss 2.44 GHz by about the same at the worst corners: code 0 at ss_hot
+* 9.5 MHz below, code 7 at ss_hot_cap_low 10.6 MHz above (ac, schematic). It is the final trim
 * on the extracted netlist: +10 fF here moves code 0 at ss_hot by -10.8 MHz and code 7 at
 * ss_hot_cap_low by -8.7 MHz. Bottom plate (met3, second port) on the tank, top plate to vss.
 * The tank is 81-92% MIM at tt against the plan's 65% (design review R1, open):

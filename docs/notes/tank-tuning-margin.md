@@ -16,20 +16,22 @@
   corners: +15.4 / -14.1% for the bank's unit; about +12.6 / -11.9% for the 19 um fixed MIM).
 - Fix: the widest span the step limit allows, and the ends centred. Unit MIM 55 -> 59 fF and
   unit switch 80 -> 86 um (on/off 2.48-2.55 kept): top step 36.3 -> 39.4 MHz at tt, span 10.0%;
-  in 20 mismatch samples at tt (`--samples 20`) the top step reads 39.27-39.49 MHz (limit 40).
+  in 20 mismatch samples at tt (`--samples 20`) the top step reads 39.38-39.54 MHz (limit 40).
   The fixed tank MIM re-trimmed 19.39 -> 19.18 um so that code 0 at ss_hot and code 7 at
-  ss_hot_cap_low miss 2.44 GHz by the same 10 MHz. Both MIM plates turned (bottom plate, met3,
+  ss_hot_cap_low miss 2.44 GHz by about the same 10 MHz. Both MIM plates turned (bottom plate, met3,
   on the tank): no change on the schematic, where the kit's model has no plate parasitic.
-- Result (ac, schematic, each corner; gain and NF at the best code; noise bench for NF):
+- Result, after merging main with B1 (b4df51a; ac and noise at each corner, schematic; gain and
+  NF at the best code):
 
   | corner | tune_center MHz | code 0 / code 7 GHz | top step MHz | gain dB | NF dB |
   |---|---|---|---|---|---|
-  | tt | 2.29 | 2.5555 / 2.3127 | 39.4 | 16.15 | 2.80 |
-  | ss_hot | 10.32 | 2.4297 / 2.1881 | 39.3 | 14.58 | 3.73 |
-  | ss_cold | 9.30 | 2.4307 / 2.1870 | 39.7 | 17.21 | 2.13 |
-  | ff_cold | 8.83 | 2.6922 / 2.4488 | 39.3 | 17.68 | 1.98 |
-  | ss_hot_cap_low | 10.13 | 2.6743 / 2.4501 | 35.9 | 14.16 | 3.75 |
+  | tt | 2.21 | 2.5556 / 2.3125 | 39.45 | 16.26 | 2.75 |
+  | ss_hot | 9.51 | 2.4305 / 2.1887 | 39.4 | 14.53 | 3.73 |
+  | ss_cold | 8.90 | 2.4311 / 2.1871 | 39.8 | 17.29 | 2.11 |
+  | ff_cold | 8.60 | 2.6923 / 2.4486 | 39.3 | 17.79 | 1.95 |
+  | ss_hot_cap_low | 10.61 | 2.6751 / 2.4506 | 36.0 | 14.03 | 3.78 |
 
+  20 mismatch samples at tt: top step 39.38-39.54 MHz, gain 15.75 dB least.
 - On the drawn bank: drain-net capacitance cuts the span unless the unit grows with it. A scratch
   run with 2 fF more on each unit's drain put the top step at 38.3 MHz and the worst corner, re-
   centred, at 12.7 MHz (from 10.2). The layout's first extraction (layout-bank-drain-coupling.md:
