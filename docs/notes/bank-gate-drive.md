@@ -1,7 +1,7 @@
 # lna_bank: switch gates driven straight from the inverters cost the bank its Q
 
 What failed: first cut of lna_bank (64 um unit switch, gate driven directly by an inverter
-with a 1 um nfet / 2 um pfet, one 100 kohm hold resistor a bit), benches/blocks/lna_bank_tb.sp
+with a 1 um nfet / 2 um pfet, one 100 kohm hold resistor a bit), the bank's block bench (then benches/blocks/lna_bank_tb.sp, run by plain ngspice; now benches/blocks/lna_bank.sp)
 at tt: qbank_c0 = 18.9, qbank_c1 = 25.6 (target >= 25 at every code); code 7 was 107.
 
 Cause: the off codes lose it. An off switch's Cgd carries the drain's RF swing into its gate,

@@ -1,7 +1,7 @@
 # lna_bank: unequal code steps from parasitics that did not scale with the bit
 
 What failed: with one hold resistor a bit (and, in the very first cut, one gate driver size
-for all bits), the steps of benches/blocks/lna_bank_tb.sp at tt ran 30.4 to 36.1 fF
+for all bits), the steps of the bank's block bench (then benches/blocks/lna_bank_tb.sp, run by plain ngspice; now benches/blocks/lna_bank.sp) at tt ran 30.4 to 36.1 fF
 (ratio_b0 2.55, ratio_b2 2.85); with the 100 kohm gate feed and one 200 kohm hold a bit,
 30.8 to 35.5 fF. The largest step is 3 -> 4, where bit 2 turns on and bits 0 and 1 turn off.
 
