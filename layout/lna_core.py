@@ -15,8 +15,8 @@ import klayout.db as db
 
 # ---- bank sizes (spice/lna_bank.spice) -------------------------------------------------------
 BANK_UNITS = (1, 2, 4)      # unit cells a bit, bit 0 first
-MIM_W = 5090                # unit MIM capm side, w = l = 5.09 um (55 fF with the model's 0.15 um)
-SW_WF = 2000                # unit switch finger width, nfet_01v8
+MIM_W = 5280                # unit MIM capm side, w = l = 5.28 um (59 fF); bottom plate on the tank
+SW_WF = 2150                # unit switch finger width, nfet_01v8 (86 um in 40 fingers)
 SW_L = 150                  # switch gate length
 SW_NF = 40                  # fingers a unit switch (80 um); drawn as two halves of SW_NF/2
 HOLD_L = 200.0              # unit hold resistor, res_high_po 0.35 um, length in um
@@ -44,12 +44,15 @@ RB_L, RB_SEG = 20.0, 2      # XRB1, XRB2 res_high_po 0.35 x 20 um, two strips ea
 RS_W, RS_L = 5730, 0.52     # XRS1, XRS2 degeneration, res_high_po 5.73 um wide; the schematic's
                             # 0.4 um is under Magic's least body (docs/notes/layout-res-min-length.md)
 RL_W, RL_L = 5730, 0.75     # XRL1, XRL2 loads, res_high_po 5.73 x 0.75 um
-CN_W = 5300                 # XCN tail neutraliser MIM, 5.3 x 5.3 um
-RN_W, RN_L = 1410, 1.4      # XRN res_high_po 1.41 x 1.4 um
+CN_W = 5000                 # XCN tail neutraliser MIM, 5 x 5 um
+RN_W, RN_L = 1410, 0.8      # XRN res_high_po 1.41 x 0.8 um
+RF_W, RF_L, RF_N = 5730, 0.52, 3    # XRF: the loads' supply filter, 3 res_high_po 5.73 um in
+                            # parallel; the schematic's 0.5 um is under Magic's least body
+CF_W, CF_N = 30000, 12      # XCF: vl's 12 MIMs of 30 x 30 um, drawn in the core's MIM field
 MTC_NF, MTC_WF, MTC_L = 8, 10000, 150       # XMTC tail cascode, nfet_01v8_lvt 80 um
 MT_NF, MT_WF, MT_L, MT_ROWS = 100, 3000, 300, 2     # XMT tail, nfet_01v8_lvt 300 um, L 0.3
 MF_NF, MF_WF, MF_L = 32, 5000, 150          # XMF1, XMF2 followers, nfet_01v8 160 um each
-MS_NF, MS_WF, MS_L, MS_ROWS = 118, 3000, 300, 4     # XMS1, XMS2 sinks, nfet_01v8_lvt 354 um each
+MS_NF, MS_WF, MS_L, MS_ROWS = 121, 3000, 300, 4     # XMS1, XMS2 sinks, nfet_01v8_lvt 363 um each
 
 # ---- bias sizes (spice/lna_bias.spice) ------------------------------------------------------
 BN_W, BN_L, BNC_L = 4000, 1000, 500     # XMN0, XMN1 (L 1) and cascodes XMN0C, XMN1C (L 0.5), 4 um
@@ -62,16 +65,18 @@ MRC_W, MR1_W, MCD_W, MTCR_W = 1200, 5000, 420, 800     # nfet_01v8_lvt, L 0.15
 MTR_W, MTR_L = 3000, 300    # XMTR nfet_01v8_lvt, one 3 um finger of XMT
 MTX_W = 1000                # XMTX nfet_01v8
 R_IN, R_P, R_C, R_T, R_SF, R_CM = 4.06, 4.06, 17.0, 12.8, 4.06, 4.06   # res_high_po 0.35 um
-C_B = 22400                 # XCG, XCC, XCT, XCTC, XCS: 22.4 um MIMs (1 pF)
+C_B = 22400                 # XCG, XCC, XCT, XCS: 22.4 um MIMs (1 pF)
+CTC_W, CTC_N = 30000, 2     # XCTC: 2 MIMs of 30 x 30 um, drawn in the core's MIM field
 CM_W = 15800                # XCM
 
 # ---- the core's own parts (spice/lna_core.spice) ---------------------------------------------
-CT_W = 19390                # XCT fixed tank MIM, 19.39 x 19.39 um
+CT_W = 19180                # XCT fixed tank MIM, 19.18 x 19.18 um; top plate on vss, bottom on tank
 CD_W, CD_N = 30000, 28      # XCD decoupling: 28 MIMs of 30 x 30 um (50.4 pF)
 CSN_N = 14                  # XCSN snubber: 14 MIMs of 30 x 30 um
 RSN_W, RSN_L, RSN_N = 5730, 0.52, 30    # XRSN: 30 res_high_po 5.73 um wide in parallel; the
                             # schematic's 0.5 um is under Magic's least body (see XRS)
-FIELD_COLS, FIELD_ROWS, FIELD_PITCH = 6, 7, 32000   # MIM field: snubber columns 0-1, XCD 2-5
+FIELD_ROWS, FIELD_PITCH = 7, 32000     # MIM field, 8 columns: 0-1 XCF (12) and XCTC (2) on a vss
+                            # plate, the snubber resistors, 2-3 XCSN on snb, 4-7 XCD on vss
 
 RES_W = 350                 # res_high_po width used throughout (kit widths 0.35 0.69 1.41 2.85 5.73)
 
@@ -407,7 +412,7 @@ def mim_plate(d, x0, y0, w, ext=(0, 0, 0, 0), via4=False, v3space=1000):
 
 
 # ---- the bank --------------------------------------------------------------------------------
-ROW_PITCH = 6700            # one unit a row: MIM beside its switch; bottom plates 1.21 um apart
+ROW_PITCH = 7000            # one unit a row: MIM beside its switch; the bottom plates are one column
 
 
 def draw_bank(ly):
@@ -423,7 +428,8 @@ def draw_bank(ly):
     x_res = 0                                   # hold resistor field
     x_bb = [hold_span + 1250 + 1000 * k for k in range(3)]  # bb_k lines (met2, 0.5 um)
     x_mim = x_bb[-1] + 1200                     # met3 bottom plate's left edge
-    x_sw = x_mim + 200 + MIM_W + 1100           # switch diffusion's left edge
+    x_pad = x_mim + 200 + MIM_W + 1400          # d_k's met3 pad, 1.4 um from capm (Magic capm.11)
+    x_sw = x_pad + 1200                         # switch diffusion's left edge
     x_spine = x_sw + sw_w + 510                 # vss spine, met4 and met5, 4 um
     spine_w = 4000
     x_g = [x_spine + spine_w + 800 + 1000 * k for k in range(3)]  # g_k lines (met2)
@@ -441,10 +447,14 @@ def draw_bank(ly):
     for r in range(nunits):
         k = bit_of_row[r]
         y = r * ROW_PITCH
-        # unit MIM; its met3 bottom plate (d_k) reaches the via2 blocks of the drain buses
-        mim(d, x_mim + 200, y + cap_y, MIM_W)
-        plate = d.box("m3", x_mim, y + cap_y - 200, x_sw - 100, y + cap_y + MIM_W + 200)
-        dk_area += (plate[2] - plate[0]) * (plate[3] - plate[1])
+        # unit MIM: its bottom plate is the tank column (met3); its met4 top plate (d_k) has a
+        # tongue right to a met3 pad by the switch and a band left to the hold resistor
+        top = mim(d, x_mim + 200, y + cap_y, MIM_W, via4=False)
+        ymc = y + cap_y + MIM_W // 2
+        d.box("m4", top[2] - 10, ymc - 300, x_pad + 600, ymc + 300)
+        d.cuts("via3", x_pad + 90, ymc - 210, x_pad + 510, ymc + 210, 200, 200)
+        pad_ = d.box("m3", x_pad, y + ya + SW_WF // 2 - 300, x_pad + 600, y + yb + SW_WF // 2 + 300)
+        dk_area += (pad_[2] - pad_[0]) * (pad_[3] - pad_[1]) + (x_pad + 600 - top[2]) * 600
         # unit switch, two halves of SW_NF/2 fingers around a shared substrate tap
         ha = mos(d, x_sw, y + ya, "nfet", half, SW_WF, SW_L, bars=("bottom",), drain_m1=0.5)
         hb = mos(d, x_sw, y + yb, "nfet", half, SW_WF, SW_L, bars=("top",), drain_m1=0.5)
@@ -463,11 +473,11 @@ def draw_bank(ly):
         # the source strips and gate bars)
         for h in (ha, hb):
             yc = h["diff"][1] + SW_WF // 2
-            d.box("m2", x_mim + 200 + MIM_W + 150, yc - 300, h["sd"][-2] + 130, yc + 300)
+            d.box("m2", x_pad, yc - 300, h["sd"][-2] + 130, yc + 300)
             for i, x in enumerate(h["sd"]):
                 if i % 2 == 1:
                     d.cuts("via1", x - 75, yc - 75, x + 75, yc + 75, 150, 170)
-            d.cuts("via2", x_mim + 200 + MIM_W + 235, yc - 215, x_sw - 185, yc + 215, 200, 200)
+            d.cuts("via2", x_pad + 85, yc - 215, x_pad + 515, yc + 215, 200, 200)
         # gate bars to the g_k line right of the spine (met1 under the spine), via1 there
         for h, end in ((ha, "bottom"), (hb, "top")):
             b = h["bars"][end]
@@ -479,10 +489,13 @@ def draw_bank(ly):
         ry = y + ymid - (HOLD_SEG - 1) * 1200 // 2 - RES_W // 2
         ry = g5(ry)
         first, last, _ = res_chain(d, x_res, ry, HOLD_L, HOLD_SEG, ends=1)
-        # d_k: met3 from the bottom plate left over the bb lines to the first strip's head
+        # d_k: a met4 band from the top plate left over the tank column and the bb lines to the
+        # first strip's head, via3 down onto a met3 pad there
         hx1, hy1, hx2, hy2 = first
-        band = d.box("m3", hx1, hy1 - 150, x_mim + 10, hy2 + 150)
+        band = d.box("m4", hx1, hy1 - 150, top[0] + 10, hy2 + 150)
         dk_area += (band[2] - band[0]) * (band[3] - band[1])
+        d.box("m3", hx1, hy1 - 150, hx2, hy2 + 150)
+        d.cuts("via3", hx1 + 300, hy1 - 60, hx1 + 700, hy2 + 60, 200, 200)
         d.box("m2", hx1, hy1, hx2, hy2)
         if r > 0 and bit_of_row[r - 1] == k:
             # the bit's units share one d_k (one node in the schematic): met2 up from the
@@ -497,13 +510,20 @@ def draw_bank(ly):
     top_y = (nunits - 1) * ROW_PITCH + row_h
     res_field(d, x_res, 0, x_res + hold_span, top_y)
 
-    # tank strap: met5 over the MIM column (via4 on every top plate)
-    tank = d.box("m5", x_mim + 200, 0, x_mim + 200 + MIM_W, top_y + 2000)
-    strap("lna_bank", "tank", "met5", MIM_W, top_y + 2000,
-          "over the MIM column; unit r's via4 row at y = %.2f + r x %.2f um"
-          % ((cap_y + MIM_W // 2) / 1000, ROW_PITCH / 1000))
-    strap("lna_bank", "d_k", "met2", 600, x_sw + sw_w - (x_mim + 200 + MIM_W + 150),
-          "drain bus, one a half unit (2 a unit), via2 to the bottom plate at its MIM end")
+    # tank: the units' bottom plates as one met3 column, with a met3-met5 stack at each end
+    col = d.box("m3", x_mim, cap_y - 200, x_mim + MIM_W + 400,
+                (nunits - 1) * ROW_PITCH + cap_y + MIM_W + 200)
+    # (their met4 0.6 um from the nearest top plate: met4 over 3 um wide wants 0.4 um)
+    d.box("m3", x_mim, -2000, x_mim + MIM_W + 400, col[1])
+    d.stack(x_mim, -2000, x_mim + MIM_W + 400, col[1] - 200, "m3", "m5")
+    d.box("m3", x_mim, col[3], x_mim + MIM_W + 400, col[3] + 2200)
+    d.stack(x_mim, col[3] + 200, x_mim + MIM_W + 400, col[3] + 2200, "m3", "m5")
+    d.tank_bottom = (x_mim, -2000, x_mim + MIM_W + 400, col[1] - 200)
+    tank = (x_mim, col[3] + 200, x_mim + MIM_W + 400, col[3] + 2200)
+    strap("lna_bank", "tank", "met3", MIM_W + 400, col[3] - col[1],
+          "the units' bottom plates as one column; met5 stacks at both ends")
+    strap("lna_bank", "d_k", "met2", 600, x_sw + sw_w - x_pad,
+          "drain bus, one a half unit (2 a unit), via2 to the met3 pad under the top plate's tongue")
     strap("lna_bank", "vss", "met1+met2", (yb - 140) - (ya + SW_WF + 140), x_spine - x_sw,
           "source bar a unit (both halves' sources), into the vss spine")
     # vss spine: met4 and met5, from the bottom band to the top row
@@ -511,6 +531,7 @@ def draw_bank(ly):
     tracks = [y_band - 1000 * t for t in range(9)]
     y_bot = tracks[-1] - 1200
     d.box("m4", x_spine, y_bot, x_spine + spine_w, top_y)
+    d.spine_top = top_y
     strap("lna_bank", "vss", "met4+met5", spine_w, top_y - y_bot,
           "spine beside the switches, from the driver band to the top unit")
     d.box("m5", x_spine, y_bot, x_spine + spine_w, top_y)
@@ -800,7 +821,9 @@ def draw_s2d(ly):
     y_mt = [3700 + 4900 * r for r in range(MT_ROWS)]
     y_rs = 24000                # degeneration strips' poly bottom
     y_rl = y_p + 6100           # load strips' poly bottom
-    vdd_rail = (y_rl + 5800, y_rl + 7800)
+    y_rf = y_rl + int(RL_L * 1000) + 4160 + 900     # filter strips' poly bottom (vl under, vdd over)
+    rf_span = int(RF_L * 1000) + 4160
+    vdd_rail = (y_rf + rf_span + 900, y_rf + rf_span + 2900)
     vss_rail = (0, 2000)
     rl_span, rs_span = int(RL_L * 1000) + 4160, int(RS_L * 1000) + 4160
 
@@ -815,8 +838,9 @@ def draw_s2d(ly):
     xf0 = XF + 810
     fol_units = [1] + [2 * k for _, k in runs(abba(MF_NF // 2, MF_NF // 2))] + [1]
     per = MS_NF // 2                    # sink units (2 fingers) a device
+    odd = MS_NF % 2                     # an odd count: one more finger of A (row 0), of B (row 1)
     n_r = [2 * per // MS_ROWS + (1 if r < 2 * per % MS_ROWS else 0) for r in range(MS_ROWS)]
-    xf_end = xf0 + max(row_w(fol_units, MF_L), row_w([1, 2 * max(n_r), 1], MS_L))
+    xf_end = xf0 + max(row_w(fol_units, MF_L), row_w([1, 2 * max(n_r) + odd, 1], MS_L))
     xf_rt = xf_end + 400
     x_op, x_on = xf_rt + 1100, xf_rt + 2300      # output risers
     x_right = x_on + 1300
@@ -849,7 +873,6 @@ def draw_s2d(ly):
     # loads over the pair, degeneration under it: matched strips side by side, mirror images
     x_r1, x_r2 = xc - 500 - RL_W, xc + 500
     rl = [res_strip(d, x, y_rl, RL_L, vertical=True, w=RL_W) for x in (x_r1, x_r2)]
-    res_field(d, x_r1, y_rl, x_r2 + RL_W, y_rl + rl_span)
     rs = [res_strip(d, x, y_rs, RS_L, vertical=True, w=RS_W) for x in (x_r1, x_r2)]
     xr = [x_r1 + RL_W // 2, x_r2 + RL_W // 2]       # riser x: d1, s1 left; d2, s2 right
     for i, (dn, sn) in enumerate((("d1", "s1"), ("d2", "s2"))):
@@ -858,12 +881,24 @@ def draw_s2d(ly):
         pad(d, xr[i], y_p + (a + b) // 2, "m2", "m3", 600, b - a)
         hp = pad(d, xr[i], (h[1] + h[3]) // 2, "m1", "m3", 1000, 1000)
         d.box("m3", xr[i] - 300, y_p + a, xr[i] + 300, hp[3])
-        d.box("m1", h[0], rl[i][1][1], h[2], vdd_rail[0] + 100)        # top head to vdd
+
         a, b = band[sn]
         h = rs[i][1]
         pad(d, xr[i], y_p + (a + b) // 2, "m2", "m3", 600, b - a)
         hp = pad(d, xr[i], (h[1] + h[3]) // 2, "m1", "m3", 1000, 1000)
         d.box("m3", xr[i] - 300, hp[1], xr[i] + 300, y_p + b)
+    # vl: the loads' top heads and the filter strips' bottom heads in one met1 bar; the filter's
+    # top heads to the vdd rail; a met1-met5 stack at the bar's left end for XCF in the core
+    xf_ = [xc - (RF_N * RF_W + (RF_N - 1) * 1000) // 2 + i * (RF_W + 1000) for i in range(RF_N)]
+    rf = [res_strip(d, x, y_rf, RF_L, vertical=True, w=RF_W) for x in xf_]
+    res_field(d, min(xf_ + [x_r1]), y_rl, max(xf_ + [x_r2]) + RF_W, y_rf + rf_span)  # loads too
+    vlx1, vlx2 = min(xf_ + [x_r1]), max(xf_ + [x_r2]) + RF_W
+    vl = d.box("m1", vlx1, rl[0][1][1], vlx2, rf[0][0][3])
+    for h in rf:
+        d.box("m1", h[1][0], h[1][1], h[1][2], vdd_rail[0] + 100)
+    d.stack(vlx1, vl[1], vlx1 + 2000, vl[3], "m1", "m5")
+    d.vl = (vlx1, vl[1], vlx1 + 2000, vl[3])
+    d.vdd_rail = vdd_rail
     # t: both degeneration strips' bottom heads, joined in met1
     t0, t1 = rs[0][0], rs[1][0]
     d.box("m1", t0[0], t0[1], t1[2], t0[3])
@@ -915,7 +950,10 @@ def draw_s2d(ly):
     d.box("m3", x_vc - 300, 0, x_vc + 300, up[3])
     # supply rails: met1 + met2 (met3 too at vdd, which joins XCC2's plate)
     d.stack(300, vss_rail[0], x_right, vss_rail[1], "m1", "m2")
-    d.stack(20900, vdd_rail[0], x_right, vdd_rail[1], "m1", "m3")
+    # (met1 starts right of XRB2's top joint, which the rail's met2 and met3 pass over)
+    d.stack(24500, vdd_rail[0], x_right, vdd_rail[1], "m1", "m3")
+    d.box("m2", 20900, vdd_rail[0], 24600, vdd_rail[1])
+    d.box("m3", 20900, vdd_rail[0], 24600, vdd_rail[1])
 
     # ---- followers: 2-finger units D S D (D = vdd), ABBA; A = XMF1 (gate d2, outp)
     fnets = {"A": ("d2", "top", "outp"), "B": ("d1", "bottom", "outn")}
@@ -955,6 +993,8 @@ def draw_s2d(ly):
         snets = ["vss"]
         for c in seq:
             snets += ["outp" if c == "A" else "outn", "vss"]
+        if odd and r < 2:
+            snets += ["outp" if r == 0 else "outn"]
         isl, st = mos_row(d, xf0, y, "nfet_lvt", MS_WF, MS_L,
                           [dummy("bottom"), ("vsf", "top", snets), dummy("bottom")])
         to_tap(d, isl, st, y)
@@ -1261,7 +1301,7 @@ def draw_bias(ly):
     cap_bot = y_tn + 2550              # top row capm bottoms
     pitch = C_B + 2000
     right = xm0 + 3 * pitch - 2000 + 200 + 2000
-    for row, caps in ((0, (("vtail", C_B), ("vtailc", C_B), ("vsf", C_B))),
+    for row, caps in ((0, (("vtail", C_B), ("vsf", C_B))),     # XCTC: in the core's MIM field
                       (1, (("vg", C_B), ("vcas", C_B), ("vcm", CM_W)))):
         for i, (n, w) in enumerate(caps):
             x0 = xm0 + i * pitch
@@ -1309,89 +1349,100 @@ def xf(tr, box):
 
 def draw_core(ly, bank, cas, s2d, bias):
     """lna_core: ports g s tank outp outn tune2 tune1 tune0 tx iref vdd vss.
-    Left: the MIM field (XCSN in columns 0-1 on the snb plate, XCD in columns 2-5 on the vss
-    plate) under one met5 vdd sheet, the snubber resistors along its left edge. Between field
-    and blocks a met3 vss spine from the bottom strap to the top edge. Right, top down: the
-    cascode (mirrored, so tank sits beside the vdd sheet's port on the top edge, g and s beside
-    it), XCT right of it, the bank, the s2d (flipped: XCC1 faces the bank's tank strap), the
-    bias (mirrored: its ports face a channel of met3 risers at the right edge). Between bank
-    and s2d a gap of met4 lines (outputs, tune bits, s2d bias) and the met5 tank route."""
+    Left: the MIM field, 8 columns of 30 um units: XCF (vl) and XCTC (vtailc) on a vss plate,
+    the snubber resistors, XCSN on the snb plate, XCD on the vss plate; one met5 vdd sheet
+    over XCSN and XCD. Between field and blocks a met3 vss spine from the bottom strap to the
+    top edge. Right, top down: the cascode (mirrored, so tank sits beside the vdd sheet's port
+    on the top edge, g and s beside it), XCT right of it, the bank, the s2d (flipped: XCC1
+    faces the bank's tank), the bias (mirrored: its ports face a channel of met3 risers at
+    the right edge). Between bank and s2d a gap of met4 lines (outputs, tune bits, the s2d's
+    bias) and the met5 tank route."""
     d = Draw(ly, "lna_core")
     M0, M90 = db.Trans.M0, db.Trans.M90
-    # ---- placement (nm)
-    C, YC = 270000, 245400                    # cascode, mirrored in x
-    tb = bank.pins["tank"][1]
-    BX = C - (cas.tank_foot[0] + cas.tank_foot[2]) // 2 - (tb[0] + tb[2]) // 2
-    BY = 159200                               # bank
-    SX, YS = 205000, 80500                    # s2d, flipped
-    B, YB = 332000, 6000                      # bias, mirrored in x
+    # ---- the field's columns (x of capm, nm) and the spine
+    col = [2000, 34000] + [72000 + FIELD_PITCH * c for c in range(6)]
+    fy0 = 20000
+    rows = [fy0 + FIELD_PITCH * r for r in range(FIELD_ROWS)]
+    f_top = rows[-1] + CD_W
+    x_rs = col[1] + CD_W + 2000                   # snubber resistor column
+    spine = (col[7] + CD_W + 2200, col[7] + CD_W + 5200)
+    xs = spine[1]
+    # ---- placement, bottom up; the right column from the spine
+    hs = s2d.cell.bbox().top
+    YB, YS = 6000, 80500                          # bias (mirrored), s2d (flipped)
+    BY = YS + hs + 26500                          # bank: 9 met4 lines and the tank under it
+    ym = BY + bank.cell.bbox().top + 3500         # met4 lines under the cascode: vdd, vg; vcas
+    YC = ym - (CV_Y - 200 - 2900)                 # cascode (mirrored)
+    C = xs + 66800
+    BX = C - (cas.tank_foot[0] + cas.tank_foot[2]) // 2 - \
+        (bank.pins["tank"][1][0] + bank.pins["tank"][1][2]) // 2
+    SX, B = xs + 1800, xs + 128800
+    x_right = xs + 140800
     T = {"cas": db.Trans(M90, C, YC), "bank": db.Trans(BX, BY),
-         "s2d": db.Trans(M0, SX, YS + 52200), "bias": db.Trans(M90, B, YB)}
+         "s2d": db.Trans(M0, SX, YS + hs), "bias": db.Trans(M90, B, YB)}
     for k, c in (("cas", cas), ("bank", bank), ("s2d", s2d), ("bias", bias)):
         d.cell.insert(db.CellInstArray(c.cell.cell_index(), T[k]))
 
     def pin(c, k, n):
         return xf(T[k], c.pins[n][1])
 
-    top = YC + cas.top                        # the top edge
-    x_right = 344000
-    spine = (200200, 203200)
+    top = YC + cas.top                            # the top edge
 
-    # ---- the MIM field, the snubber and the vss spine
-    fx0, fy0 = 8000, 20000
-    assert 2 * FIELD_ROWS == CSN_N and (FIELD_COLS - 2) * FIELD_ROWS == CD_N
-    for c in range(FIELD_COLS):
+    # ---- the MIM field
+    assert 2 * FIELD_ROWS == CSN_N == CF_N + CTC_N and 4 * FIELD_ROWS == CD_N
+    for c in range(8):
         for r in range(FIELD_ROWS):
-            mim(d, fx0 + c * FIELD_PITCH, fy0 + r * FIELD_PITCH, CD_W, via4=True, v3space=1000)
-    f_top = fy0 + (FIELD_ROWS - 1) * FIELD_PITCH + CD_W
-    snb = d.box("m3", fx0 - 1700, fy0 - 200, fx0 + FIELD_PITCH + CD_W + 200, f_top + 200)
-    d.box("m3", fx0 + 2 * FIELD_PITCH - 200, fy0 - 200, spine[1] - 1000, f_top + 200)
-    d.box("m3", spine[0], 0, spine[1], top)                                   # spine
-    d.box("m3", 0, 0, spine[1], 4000)                                         # bottom strap
+            mim(d, col[c], rows[r], CD_W, via4=True, v3space=1000)
+    d.box("m3", col[0] - 200, 0, x_rs + 200, f_top + 200)                      # XCF, XCTC: vss
+    snb = d.box("m3", col[2] - 2000, fy0 - 200, col[3] + CD_W + 200, f_top + 200)
+    d.box("m3", col[4] - 200, fy0 - 200, spine[1] - 1000, f_top + 200)           # XCD: vss
+    d.box("m3", spine[0], 0, spine[1], top)                                       # spine
+    d.box("m3", 0, 0, spine[1], 4000)                                             # bottom strap
     strap("lna_core", "vss", "met3", spine[1] - spine[0], top,
           "spine between the MIM field and the blocks, bottom strap to top edge")
     strap("lna_core", "vss", "met3", 4000, spine[1], "bottom strap, left edge to the spine")
-    # snubber resistors: horizontal strips up the left edge, vss heads on a met3 line
+    # snubber resistors: horizontal strips up the column between the plates, snb to vss
     span = int(RSN_L * 1000) + 4160
-    ry0, rp = fy0, RSN_W + 1200
+    rp = RSN_W + 1200
     for k in range(RSN_N):
-        h = res_strip(d, 1500, ry0 + k * rp, RSN_L, w=RSN_W)
-        yc_ = ry0 + k * rp + RSN_W // 2
-        pl = pad(d, (h[0][0] + h[0][2]) // 2, yc_, "m1", "m3", 1800, 2000)
-        d.box("m3", 0, pl[1], pl[2], pl[3])
+        h = res_strip(d, x_rs, fy0 + k * rp, RSN_L, w=RSN_W)
+        yc_ = fy0 + k * rp + RSN_W // 2
+        pad(d, (h[0][0] + h[0][2]) // 2, yc_, "m1", "m3", 1800, 2000)            # vss plate
         pr = pad(d, (h[1][0] + h[1][2]) // 2, yc_, "m1", "m3", 1800, 2000)
-        d.box("m3", pr[0], pr[1], snb[0] + 10, pr[3])
-    res_field(d, 1500, ry0, 1500 + span, ry0 + (RSN_N - 1) * rp + RSN_W)
-    d.box("m3", 0, 0, 1400, ry0 + (RSN_N - 1) * rp + RSN_W)
+        d.box("m3", pr[0], pr[1], snb[0] + 10, pr[3])                            # snb plate
+    res_field(d, x_rs, fy0, x_rs + span, fy0 + (RSN_N - 1) * rp + RSN_W)
+    # met5 over the top plates: vl (XCF), vtailc (XCTC), vdd (XCSN, XCD)
+    d.box("m5", col[0], fy0, col[0] + CD_W, f_top)
+    d.box("m5", col[0], rows[2], col[1] + CD_W, f_top)
+    d.box("m5", col[1], fy0, col[1] + CD_W, rows[1] + CD_W)
+    d.box("m5", col[2] - 200, fy0 - 200, col[7] + CD_W + 200, f_top + 200)
+    strap("lna_core", "vdd", "met5", col[7] + CD_W - col[2] + 400, f_top - fy0 + 400,
+          "sheet over XCSN and XCD")
     # the cascode's bypass plate (vss) onto the spine, over its plate's whole height
-    cvp = pin(cas, "cas", "vss")
     cv_lo = YC + CV_Y - 200
     d.box("m3", spine[1] - 10, cv_lo, C - (CV_X + CV_W + 200) + 10, top)
 
-    # ---- vdd: one met5 sheet over the field, on over the bypass MIM to the top edge, and
-    # branches to the bank, the s2d and the bias
-    d.box("m5", fx0 - 200, fy0 - 200, spine[1], f_top + 200)
-    x_vdd = C - TANK_CH[1] - 1600             # the sheet's right edge: 1.6 um from the tank
-    d.box("m5", fx0 + 5 * FIELD_PITCH, cv_lo, x_vdd, top)
-    strap("lna_core", "vdd", "met5", x_vdd - fx0 + 200, top - fy0 + 200,
-          "sheet over the MIM field and the vcas bypass, vdd port at the top edge")
+    # ---- vdd: on from the sheet over the spine (above the vl crossing) and the vcas bypass to
+    # the top edge; branches to the bank, the s2d and the bias
+    x_vdd = C - TANK_CH[1] - 1600                 # the sheet's right edge: 1.6 um from the tank
+    d.box("m5", col[7], cv_lo, x_vdd, top)
+    d.box("m5", col[7] + CD_W, YS + hs, spine[1], top)
+    strap("lna_core", "vdd", "met5", x_vdd - col[7], top - cv_lo,
+          "over the vcas bypass to the vdd port at the top edge")
+    x_br = col[7] + CD_W + 200                    # branches start at the sheet's edge
     bv = pin(bank, "bank", "vdd")
-    d.box("m5", spine[0], bv[1], bv[2], bv[3])
-    strap("lna_core", "vdd", "met5", bv[3] - bv[1], bv[2] - spine[0], "branch to the bank")
-    # s2d: its rail at the flipped bottom, a met3-met5 stack at the rail's left end
-    rv = xf(T["s2d"], (20900, 42500, 22900, 44500))
+    d.box("m5", x_br, bv[1], bv[2], bv[3])
+    strap("lna_core", "vdd", "met5", bv[3] - bv[1], bv[2] - x_br, "branch to the bank")
+    rv = xf(T["s2d"], (20900, s2d.vdd_rail[0], 22900, s2d.vdd_rail[1]))
     d.stack(*rv, "m3", "m5")
-    d.box("m5", spine[0], rv[1], rv[2], rv[3])
-    strap("lna_core", "vdd", "met5", rv[3] - rv[1], rv[2] - spine[0], "branch to the s2d's rail")
-    # bias: its rail at the top, a stack at the rail's end by the channel
+    d.box("m5", x_br, rv[1], rv[2], rv[3])
+    strap("lna_core", "vdd", "met5", rv[3] - rv[1], rv[2] - x_br, "branch to the s2d's rail")
     bvp = bias.pins["vdd"][1]
     xt_end = bias.vdd_rail_x[0]
     rb = xf(T["bias"], (xt_end, bvp[1] - 250, xt_end + 2000, bvp[3] + 250))   # met5 >= 1.6 um
     d.stack(*rb, "m2", "m5")
-    d.box("m5", spine[0], rb[1], rb[2], rb[3])
-    strap("lna_core", "vdd", "met5", rb[3] - rb[1], rb[2] - spine[0], "branch to the bias rail")
-    # cascode: its M3 drain lead, down to a met4 line under the cascode, into the sheet
-    ym = YC + CV_Y - 200 - 2900               # met4 lines under the cascode: vdd, vg
+    d.box("m5", x_br, rb[1], rb[2], rb[3])
+    strap("lna_core", "vdd", "met5", rb[3] - rb[1], rb[2] - x_br, "branch to the bias rail")
     cd = pin(cas, "cas", "vdd")
     d.box("m3", cd[0], ym, cd[2], cd[3])
     d.cuts("via3", cd[0] + 90, ym + 90, cd[2] - 90, ym + 1910, 200, 200)
@@ -1411,34 +1462,53 @@ def draw_core(ly, bank, cas, s2d, bias):
     strap("lna_core", "vss", "met4+met5", sv[2] - sv[0], sv[1] - sr[1],
           "the bank's spine down onto the s2d's rail")
 
-    # ---- tank: bank strap up to the cascode's foot, on right to XCT; down to XCC1
+    # ---- tank: bank top up to the cascode's foot, on right to XCT's plate; bank bottom down
+    # through the gap to XCC1
     foot = xf(T["cas"], cas.tank_foot)
     bt = pin(bank, "bank", "tank")
     d.box("m5", bt[0], bt[1], bt[2], foot[3])
-    sv = pin(bank, "bank", "vss")
-    xct0, yct0 = sv[0], 222000                # XCT, its plate's branch onto the bank's spine
-    mim(d, xct0, yct0, CT_W, via4=True)
-    d.box("m3", xct0 - 200, yct0 - 1800, xct0 + CT_W + 200, yct0 + CT_W + 200)
-    d.box("m5", xct0, yct0, xct0 + CT_W, yct0 + CT_W)
-    d.box("m5", bt[0], foot[1], xct0 + 1000, foot[3])
     strap("lna_core", "tank", "met5", bt[2] - bt[0], foot[3] - bt[1],
-          "the bank's strap up to the cascode's tank foot")
-    # XCT's plate: a branch down onto the bank's vss spine top (met4), via3
-    d.box("m3", sv[0], BY + 44000, sv[2], yct0 - 1800)     # onto the spine's top stack (met3)
-    g_y = (YS + 52200 + 1300, BY - 15700 - 500)       # the gap between s2d and bank
+          "the bank's top stack up to the cascode's tank foot")
+    xct0, yct0 = sv[0], foot[1] - 16000          # XCT: bottom plate tank, top plate vss
+    mim(d, xct0, yct0, CT_W, via4=True)
+    d.box("m3", xct0 - 3700, yct0 - 200, xct0 + CT_W + 200, yct0 + CT_W + 200)
+    d.stack(xct0 - 3500, foot[1], xct0 - 1900, foot[3], "m3", "m5")
+    d.box("m5", bt[0], foot[1], xct0 - 1900, foot[3])
+    d.box("m5", xct0, yct0, xct0 + CT_W, yct0 + CT_W)                          # vss
+    d.box("m5", sv[0], BY + bank.spine_top - 2000, sv[2], yct0 + 10)          # onto the spine
+    g_y = (YS + hs + 1300, BY - 15700 - 500)      # the gap between s2d and bank
     c1 = xf(T["s2d"], (695, 9395, 20305, 29005))
+    tbot = xf(T["bank"], bank.tank_bottom)
     tk = (g_y[1] - 2000, g_y[1])
-    d.box("m5", bt[0], tk[0], bt[2], bt[1])
-    d.box("m5", c1[0], tk[0], bt[2], tk[1])
+    d.box("m5", tbot[0], tk[0], tbot[2], tbot[3])
+    d.box("m5", c1[0], tk[0], tbot[2], tk[1])
     d.box("m5", c1[0], c1[3] - 2000, c1[0] + 5000, tk[1])
-    strap("lna_core", "tank", "met5", 2000, bt[2] - c1[0], "route in the gap to XCC1")
+    strap("lna_core", "tank", "met5", 2000, tbot[2] - c1[0], "route in the gap to XCC1")
+
+    # ---- vl (XCF) and vtailc (XCTC) from the field's left columns: vl in met4 down the left
+    # edge, along the bottom and up beside the spine, met5 over XCC2 into the s2d's stack;
+    # vtailc in met5 along the bottom to the right channel
+    d.box("m5", 200, fy0, col[0], fy0 + 3000)
+    d.cuts("via4", 510, fy0 + 310, 1310, fy0 + 2690, 800, 800)
+    vls = xf(T["s2d"], s2d.vl)
+    xv1 = spine[0] - 200                          # 1.8 um clear of the vdd sheet (met5)
+    d.box("m4", 200, 200, 1600, fy0 + 2800)
+    d.box("m4", 200, 200, xv1 + 1400, 1000)
+    d.box("m4", xv1, 200, xv1 + 1400, vls[3])
+    d.cuts("via4", xv1 + 350, vls[1] + 310, xv1 + 1150, vls[3] - 310, 800, 800)
+    d.box("m5", xv1, vls[1], vls[2], vls[3])
+    strap("lna_core", "vl", "met4, then met5", 1400, (spine[1] + fy0) + vls[3],
+          "XCF's plate down the left edge, along the bottom, up the spine, into the s2d")
+    chx = {"vcm": xs + 130800, "vtail": xs + 132300, "vtailc": xs + 133800, "vsf": xs + 135300,
+           "vcas": xs + 136800, "vg": xs + 138300}
+    d.box("m5", col[1], 1500, col[1] + 2000, fy0)
+    d.box("m5", col[1], 1500, chx["vtailc"] + 800, 3500)
+    d.stack(chx["vtailc"] - 800, 1500, chx["vtailc"] + 800, 3500, "m3", "m5")
 
     # ---- lines in the gap (met4), risers in the right channel (met3)
     gl = {"outp": 0, "outn": 1, "vsf": 2, "vtailc": 3, "vtail": 4, "vcm": 5,
           "tune2": 6, "tune1": 7, "tune0": 8}
     gy = {n: g_y[0] + 500 + 1000 * i for n, i in gl.items()}
-    chx = {"vcm": 334000, "vtail": 335500, "vtailc": 337000, "vsf": 338500, "vcas": 340000,
-           "vg": 341500}
 
     def line(y, x1, x2, w=500):
         return d.box("m4", min(x1, x2), y - w // 2, max(x1, x2), y + w // 2)
@@ -1450,6 +1520,8 @@ def draw_core(ly, bank, cas, s2d, bias):
         pad(d, xc_, gy[n], "m3", "m4", 600, 600)
         line(gy[n], xc_ - 300, x_right)
         d.pin("m4", x_right - 1000, gy[n] - 250, x_right, gy[n] + 250, n)
+        strap("lna_core", n, "met3, then met4", 500, x_right - xc_,
+              "from the sinks' riser up to its line, on to the right edge")
     for n in ("tune2", "tune1", "tune0"):
         p_ = pin(bank, "bank", n)
         xc_ = (p_[0] + p_[2]) // 2
@@ -1472,7 +1544,8 @@ def draw_core(ly, bank, cas, s2d, bias):
             continue
         line(yc_, p_[0], chx[n] + 300)
         ytop = {"vcas": ym - 2500, "vg": ym + 1000}.get(n, gy.get(n))
-        d.box("m3", chx[n] - 300, yc_ - 300, chx[n] + 300, ytop + 300)
+        ybot = 2500 if n == "vtailc" else yc_
+        d.box("m3", chx[n] - 300, ybot - 300, chx[n] + 300, ytop + 300)
         d.cuts("via3", chx[n] - 100, yc_ - 100, chx[n] + 100, yc_ + 100, 200, 200)
         d.cuts("via3", chx[n] - 100, ytop - 100, chx[n] + 100, ytop + 100, 200, 200)
     # vg: a met4 line under the cascode to its vg lead; vcas: one lower, up to the landing
@@ -1527,7 +1600,7 @@ def main():
     for cell, net, metal, w, l, what in STRAPS:
         print("  %-11s %-5s %-40s w %6.2f  l %6.2f  %s" % (cell, net, metal, w / 1000, l / 1000,
                                                           what))
-    print("bank: unit d_k met3 (bottom plate and its run to the hold resistor) %.1f um2"
+    print("bank: unit d_k met3 pad, met4 tongue and band to the hold resistor %.1f um2"
           % bank.dk_area_um2)
 
 
