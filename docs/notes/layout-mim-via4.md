@@ -11,3 +11,6 @@
 - Fix: `mim()` puts one row of via4 across the middle of the top plate and the via3 array above
   and below it, 0.3 um clear of the via4 row (mimcc grows 0.06 um, via4's contact 0.19 um).
   LVS then matched; the tank strap stays met5 straight over the MIM column.
+- Since the tank's MIMs turned (bottom plate on the tank, spice/lna_bank.spice as merged), the
+  bank's units have no via4: their met3 plates are the tank column, with a met3-met5 stack at
+  each end. XCT, the MIM field and XCC1 still use mim()'s via4 row.
