@@ -6,8 +6,9 @@
 #   make blocks   each block's own short bench at tt (signoff sim, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
-#   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds, lna_bank.gds,
-#                 lna_cascode.gds (never committed); make layout-png draws docs/lna_core.png
+#   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
+#                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
+#                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
 BENCHES := ac noise iso p1db tran stab rxtx

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """lna_core layout: the drawn core of the 2.4 GHz LNA, by klayout.db alone.
 
-Writes build/gds/lna_core.gds (top cell lna_core) and, for the ac bench's probe of the drawn
-bank alone, build/gds/lna_bank.gds (top cell lna_bank), and lna_cascode.gds; prints the drawn
-straps' metal, width and length, from which their series resistance is derived. Sizes follow spice/lna_bank.spice and
-spice/lna_cascode.spice; each is a named number below, so a resize is an edit of one line.
+Writes build/gds/lna_core.gds (top cell lna_core: cascode, bank, s2d, bias, the MIM field of
+decoupling, snubber, XCF and XCTC, and XCT) and each block alone (lna_bank.gds, which the ac
+bench probes as its own listed cell, lna_cascode.gds, lna_s2d.gds, lna_bias.gds); prints the
+drawn straps' metal, width and length, from which their series resistance is derived. Sizes
+follow spice/*.spice; each is a named number below, so a resize is an edit of one line.
 Every coordinate is in nm (database unit 1 nm), on the kit's 5 nm grid.
 Run: $PYTHON_EXE layout/lna_core.py [outdir]   (default build/gds)
 """
