@@ -15,8 +15,8 @@ build/extracted/lna_core.spice). No bench has run on this netlist yet.
   the 40 fF estimate. Parts: the met3 plates that now sit on the tank (the bank's bottom-plate
   column, XCT's bottom plate) to the substrate, the met5 routes (bank to cascode 37 um, bank to
   XCC1 65 um), and XCC1's plate edges to its g1 plate (37 fF, in series with XCC1's 0.8 pF).
-  The fixed MIM XCT was trimmed to 9 fF of tank capacitance (tank-tuning-margin.md): it needs
-  its re-trim on the extracted netlist.
+  The tuning holds only while the tank's capacitance is right to about 9 fF
+  (tank-tuning-margin.md): XCT needs its re-trim on the extracted netlist.
 - Near the estimates: g 30 fF (to vss 13, s 9, d1 7.5) against 10; s 45 fF (32 of it to d1,
   layout-cascode-coupling.md); bank drains 22 / 44 / 87 fF for bits 0 / 1 / 2 (about 15 fF a
   unit to vss, layout-bank-drain-coupling.md); s2d drains d1, d2 51 and 50 fF.
