@@ -16,7 +16,7 @@ import klayout.db as db
 
 # ---- bank sizes (spice/lna_bank.spice) -------------------------------------------------------
 BANK_UNITS = (1, 2, 4)      # unit cells a bit, bit 0 first
-MIM_W = 5280                # unit MIM capm side, w = l = 5.28 um (59 fF); bottom plate on the tank
+MIM_W = 5340                # unit MIM capm side, w = l = 5.28 um (59 fF); bottom plate on the tank
 SW_WF = 2150                # unit switch finger width, nfet_01v8 (86 um in 40 fingers)
 SW_L = 150                  # switch gate length
 SW_NF = 40                  # fingers a unit switch (80 um); drawn as two halves of SW_NF/2
@@ -71,7 +71,7 @@ CTC_W, CTC_N = 30000, 2     # XCTC: 2 MIMs of 30 x 30 um, drawn in the core's MI
 CM_W = 15800                # XCM
 
 # ---- the core's own parts (spice/lna_core.spice) ---------------------------------------------
-CT_W = 19180                # XCT fixed tank MIM, 19.18 x 19.18 um; top plate on vss, bottom on tank
+CT_W = 17740                # XCT fixed tank MIM, 19.18 x 19.18 um; top plate on vss, bottom on tank
 CD_W, CD_N = 30000, 28      # XCD decoupling: 28 MIMs of 30 x 30 um (50.4 pF)
 CSN_N = 14                  # XCSN snubber: 14 MIMs of 30 x 30 um
 RSN_W, RSN_L, RSN_N = 5730, 0.52, 30    # XRSN: 30 res_high_po 5.73 um wide in parallel; the
@@ -80,6 +80,8 @@ FIELD_ROWS, FIELD_PITCH = 7, 32000     # MIM field, 8 columns: 0-1 XCF (12) and 
                             # plate, the snubber resistors, 2-3 XCSN on snb, 4-7 XCD on vss
 
 RES_W = 350                 # res_high_po width used throughout (kit widths 0.35 0.69 1.41 2.85 5.73)
+RES_HEADS_UM = 0.968        # a 0.35 um res_high_po strip's two heads, as body length: the kit's model
+                            # gives R = 0.963 k + 0.995 k/um x l at tt (0.987 um at res low, 0.960 high)
 
 # ---- layers (kit's sky130A.lyp) --------------------------------------------------------------
 LAYERS = {
@@ -312,7 +314,11 @@ def res_chain(d, x0, y0, total_um, seg, pitch=1200, vertical=False, ends=0, w=No
     ends sit on one side (ends 0: left or bottom; 1: right or top). Returns the met1 boxes of
     the first strip's and the last strip's end heads, and the poly field box."""
     assert seg % 2 == 0
-    body = total_um / seg
+    assert w in (None, RES_W) or seg == 1, "chains are drawn in RES_W strips"
+    # drawn to value: each strip brings its own two heads, so the seg strips are shortened by
+    # the (seg - 1) extra heads' worth to keep the chain at the value of one strip of total_um
+    # (the schematics list the strips as drawn)
+    body = round((total_um - (seg - 1) * RES_HEADS_UM) / seg / 0.005) * 0.005
     heads = []
     for i in range(seg):
         if vertical:

@@ -6,15 +6,16 @@
 * vcas (cascode gate; lna_bias pulls it to vss in tx), vdd, vss.
 * Budget lines: cascode 3.5 mA; F-1 of M1 + cascode 0.45, gate resistor 0.01; gain split +26 dB;
 * input match Re(Zin) = wT_eff * Ls = 50 ohm with every capacitance at g (Ls 0.6 nH, Lg 11.3 nH).
-* Wire loads of the inter-block nets (g, s, tank, vg, vcas) stand in lna_core.spice.
+* Drawn in layout/lna_core.py (M1 contacted at both ends): its wiring comes from the extraction.
 * Junctions: nf fingers of width wf, drains on ceil(nf/2) strips, sources on floor(nf/2)+1 strips:
 * ad = 0.29*wf*ceil(nf/2), as = 0.29*wf*(floor(nf/2)+1), pd/ps = 2*(wf+0.29) a strip.
 .subckt lna_cascode g s tank vg vcas vdd vss
 XM1  d1 g s vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; 40 x 5 um at 3.5 mA, gm 49 mS: 0.41 pF at g with Miller and switch -> input Q 1.75 with Lg 11.3 nH (320 um gave 0.7 pF, Q 1.25)
 XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; cascode to the tank: 12 of 25 um carries 0.48 of the signal (-6.4 dB, to +26 dB in the whole LNA); 3 um fingers, ~6 fF on the tank
 XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 ; steering cascode, same gate and Vds as XM2: the other 0.52 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
-XRG  vg g vss sky130_fd_pr__res_high_po w=0.35 l=110 ; 110 kohm (op run; >= 100 kohm, R3): its noise current sees |50 + j wLg|^2, F-1 about 0.005
+XRG1 vg rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=26.775 ; 4 strips of 26.775 um as drawn: the value of one 110 um strip -- 110 kohm (op run; >= 100 kohm, R3): its noise current sees |50 + j wLg|^2, F-1 about 0.005
+XRG2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=26.775
+XRG3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=26.775
+XRG4 rg_3 g vss sky130_fd_pr__res_high_po w=0.35 l=26.775
 XCV  vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF bypass: 20 ohm at 2.44 GHz against the cascodes' ~40 fF of gate
-* wire: d1 2 fF
-Cw_d1 d1 vss 2f
 .ends lna_cascode
