@@ -3,7 +3,7 @@
 #                 then the table of their figures
 #   make check    the measurement tests, the drawn core (make gds), then `signoff run` on every
 #                 configuration in signoff/
-#   make blocks   each block's own short bench at tt (signoff sim, schematic)
+#   make blocks   each block's own short bench at tt (benches/blocks/blocks.toml, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
 #   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
@@ -14,7 +14,9 @@
 BENCHES := ac noise iso p1db tran stab rxtx
 SCHEMATIC_BENCHES := txsig margins noiseshare
 BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(wildcard benches/blocks/*.sp))
+BLOCKS_CONFIG := benches/blocks/blocks.toml
 CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
+BLOCKS_CROSSINGS_CONFIG := benches/crossings/blocks_crossings.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
@@ -45,15 +47,20 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 blocks:
-	signoff sim signoff/lna.toml $(BLOCK_BENCHES) --corner tt --samples 0
+	signoff sim $(BLOCKS_CONFIG) $(BLOCK_BENCHES) --corner tt --samples 0
 
-# fast transistors hot at the low supply (passives low), and fast transistors against high passives
+# fast transistors hot at the low supply (passives low), and fast transistors against high passives:
+# the whole LNA's ac and noise on the extracted core, each block's bench on its schematic
 crossings:
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS_CONFIG) ac noise $(BLOCK_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 \
-	  --samples 0 --out build/crossings/ff_hot_lowv | tee build/crossings/ff_hot_lowv.log
-	signoff sim $(CROSSINGS_CONFIG) ac noise $(BLOCK_BENCHES) --corner ff_cold_cap_high \
-	  --samples 0 --out build/crossings/ff_cold_cap_high | tee build/crossings/ff_cold_cap_high.log
+	signoff sim $(CROSSINGS_CONFIG) ac noise --corner ff_cold --at temp=85 --at vdd=1.62 \
+	  --samples 0 --out build/crossings/lna_ff_hot_lowv | tee build/crossings/lna_ff_hot_lowv.log
+	signoff sim $(CROSSINGS_CONFIG) ac noise --corner ff_cold_cap_high \
+	  --samples 0 --out build/crossings/lna_ff_cold_cap_high | tee build/crossings/lna_ff_cold_cap_high.log
+	signoff sim $(BLOCKS_CONFIG) $(BLOCK_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 \
+	  --samples 0 --out build/crossings/blk_ff_hot_lowv | tee build/crossings/blk_ff_hot_lowv.log
+	signoff sim $(BLOCKS_CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner ff_cold_cap_high \
+	  --samples 0 --out build/crossings/blk_ff_cold_cap_high | tee build/crossings/blk_ff_cold_cap_high.log
 
 gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds

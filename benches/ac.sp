@@ -20,7 +20,12 @@ Itank 0 xlna.tank dc 0 ac 0
 * bank probe: the bank alone, as the LNA's tank drives it (DC at vdd)
 Vbp bp 0 dc {vdd} ac 0
 Vddp vddp 0 dc {vdd}
-Xbprobe bp tune2 tune1 tune0 vddp 0 lna_bank
+* the bank's tank straps, which a capacitance-only extraction leaves out (design review B3): the
+* met5 link from the tank port, 5.68 x 37.3 um (6.6 sq x 0.029 ohm/sq = 0.19 ohm), and the met3
+* column under the units' bottom plates, 5.68 x 47.68 um fed from both ends (8.4 sq x 0.047 =
+* 0.39 ohm, a twelfth of it for a load spread along it: 0.03 ohm); bank Q counts them
+Rbstrap bp bps 0.22
+Xbprobe bps tune2 tune1 tune0 vddp 0 lna_bank
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ import klayout.db as db
 
 # ---- bank sizes (spice/lna_bank.spice) -------------------------------------------------------
 BANK_UNITS = (1, 2, 4)      # unit cells a bit, bit 0 first
-MIM_W = 5340                # unit MIM capm side, w = l = 5.28 um (59 fF); bottom plate on the tank
+MIM_W = 5340                # unit MIM capm side, w = l = 5.34 um (60 fF); bottom plate on the tank
 SW_WF = 2150                # unit switch finger width, nfet_01v8 (86 um in 40 fingers)
 SW_L = 150                  # switch gate length
 SW_NF = 40                  # fingers a unit switch (80 um); drawn as two halves of SW_NF/2
@@ -29,8 +29,8 @@ BANK_VDD_X = 48000          # the bank's vdd pad (met5), left of the bb lines, u
 
 # ---- cascode sizes (spice/lna_cascode.spice) -------------------------------------------------
 M1_NF, M1_WF = 40, 5000     # M1 nfet_01v8_lvt 200 um, gate contacted at both ends
-M2_NF, M2_WF = 4, 3000      # tank cascode, 12 um
-M3_NF, M3_WF = 4, 3250      # steering cascode, 13 um
+M2_NF, M2_WF = 4, 3500      # tank cascode, 14 um
+M3_NF, M3_WF = 4, 2750      # steering cascode, 11 um
 CAS_L = 150
 RG_L = 110.0                # gate feed res_high_po 0.35 x 110 um
 RG_SEG = 4                  # vertical strips left of the g column
@@ -71,7 +71,7 @@ CTC_W, CTC_N = 30000, 2     # XCTC: 2 MIMs of 30 x 30 um, drawn in the core's MI
 CM_W = 15800                # XCM
 
 # ---- the core's own parts (spice/lna_core.spice) ---------------------------------------------
-CT_W = 17740                # XCT fixed tank MIM, 19.18 x 19.18 um; top plate on vss, bottom on tank
+CT_W = 17710                # XCT fixed tank MIM, 17.71 x 17.71 um; top plate on vss, bottom on tank
 CD_W, CD_N = 30000, 28      # XCD decoupling: 28 MIMs of 30 x 30 um (50.4 pF)
 CSN_N = 14                  # XCSN snubber: 14 MIMs of 30 x 30 um
 RSN_W, RSN_L, RSN_N = 5730, 0.52, 30    # XRSN: 30 res_high_po 5.73 um wide in parallel; the

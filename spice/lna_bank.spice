@@ -1,11 +1,12 @@
 * lna_bank -- 3-bit binary switched MIM bank on the LNA load tank (bit k = 2^k unit cells).
 * Ports: tank tune2 tune1 tune0 vdd vss. Tune pin high = bit on = its MIMs grounded by the switch.
-* Serves: tank (163-413 fF), tuning (35-37 fF a step: peaks 2.313-2.556 GHz, top step 39.4 MHz, the
-* widest span under 40 MHz, a code within 10.6 MHz of 2.44 GHz at every corner), bank (on/off 2.5;
-* Q 55 least at tt, 50 at ss_hot), current (no DC). Figures at tt unless named, schematic: `signoff
-* sim signoff/lna.toml blk_lna_bank` and `... ac`; docs/notes/tank-tuning-margin.md.
+* Serves: tank (drawn: 217-456 fF with its straps), tuning (about 34 fF a step: peaks 2.314-2.550
+* GHz, top step 39.4 MHz, the widest span under 40 MHz, a code within 5 MHz of 2.44 GHz at every
+* corner), bank (Q 92 least at tt), current (no DC). Figures at tt unless named, extracted core:
+* `signoff sim signoff/lna.toml ac --corner C`; docs/notes/tank-extracted-trim.md.
 .subckt lna_bank tank tune2 tune1 tune0 vdd vss
-* Unit: one MIM w = l = 5.28 um (the model adds 0.15 um: 5.43 x 5.43 um x 2 fF/um2 = 59 fF), 86 um
+* Unit: one MIM w = l = 5.34 um (the model adds 0.15 um: 5.49 x 5.49 um x 2 fF/um2 = 60 fF; 5.28 um
+* on the schematic's estimates, grown on the extracted core to keep the top step), 86 um
 * of nfet_01v8 switch (40 fingers of 2.15 um, L = 0.15) and one hold resistor.
 * Each MIM has its bottom plate (met3, the second port) on the tank: its ~1.3 fF to substrate (the
 * kit's extraction rules: met3 12.4 aF/um2, 41 aF/um) then adds to the tank, not to the switch
@@ -14,7 +15,7 @@
 * as = 0.29*wf*(nf/2+1), ps = (nf+2)*(wf+0.29); nf = 1: ad = as = 0.29*w, pd = ps = 2*(w+0.29).
 
 * bit 0: one unit. Off: drain at vdd via the hold R (junctions reverse-biased), gate at vss
-XC0a d0 tank sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34   ; unit MIM, 59 fF: step = Con - Coff = 59 - 23.8 = 35.2 fF (step_min_ff); top plate on the drain
+XC0a d0 tank sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34   ; unit MIM, 60 fF: a code step of about 34 fF on the extracted core (35 fF on the schematic); top plate on the drain
 XM0 d0 g0 vss vss sky130_fd_pr__nfet_01v8 w=86 l=0.15 nf=40 ad=12.47 as=13.09 pd=97.6 ps=102.5 ; unit switch: 0.46 fF/um off at Vd 1.8 V -> 39.8 fF at d0 in all (cd_b0_ff), on/off 2.48; Ron ~9 ohm (770 ohm um / 86 um) -> Q_on 122 (qbank_c7); Ron x Coff 0.36 ps
 XR0a1 d0 r0a_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.275 ; 4 strips of 49.275 um as drawn: the value of one 200 um strip -- unit hold, ~200 kohm (>= 20k): Q of R || 40 fF ~120, one a unit so its 3.5 fF scales with the bit
 XR0a2 r0a_1 r0a_2 vss sky130_fd_pr__res_high_po w=0.35 l=49.275

@@ -1,7 +1,7 @@
 * lna_cascode -- inductively degenerated cascode LNA core: M1 nfet_01v8_lvt, a cascode to the tank
-* and beside it a current-steering cascode to vdd on the same gate (vcas), which sends 13/25 of
-* the signal current to vdd so that incident -> tank is +26.0 dB in the whole LNA (ac, tt,
-* schematic: gain_tank_db), about +32 dB unsteered.
+* and beside it a current-steering cascode to vdd on the same gate (vcas), which sends 11/25 of
+* the signal current to vdd so that incident -> tank is +26.8 dB in the whole LNA (ac, tt,
+* extracted: gain_tank_db), about +32 dB unsteered.
 * Ports: g (M1 gate, after Lg), s (M1 source; Ls to vss outside), tank, vg (bias from M1's replica),
 * vcas (cascode gate; lna_bias pulls it to vss in tx), vdd, vss.
 * Budget lines: cascode 3.5 mA; F-1 of M1 + cascode 0.45, gate resistor 0.01; gain split +26 dB;
@@ -11,8 +11,8 @@
 * ad = 0.29*wf*ceil(nf/2), as = 0.29*wf*(floor(nf/2)+1), pd/ps = 2*(wf+0.29) a strip.
 .subckt lna_cascode g s tank vg vcas vdd vss
 XM1  d1 g s vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; 40 x 5 um at 3.5 mA, gm 49 mS: 0.41 pF at g with Miller and switch -> input Q 1.75 with Lg 11.3 nH (320 um gave 0.7 pF, Q 1.25)
-XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; cascode to the tank: 12 of 25 um carries 0.48 of the signal (-6.4 dB, to +26 dB in the whole LNA); 3 um fingers, ~6 fF on the tank
-XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 ; steering cascode, same gate and Vds as XM2: the other 0.52 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
+XM2  tank vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; cascode to the tank: 14 of 25 um carries 0.56 of the signal (-5.0 dB), set on the extracted core so that gain and P1dB share their margins; 3.5 um fingers, ~7 fF on the tank
+XM3  vdd vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 nf=4 ad=1.595 as=2.3925 pd=12.16 ps=18.24 ; steering cascode, same gate and Vds as XM2: the other 0.44 to vdd; 25 um in all at Vgs 1.05 V keeps gm2+gm3 at 12 mS (partition noise, tt op run)
 XRG1 vg rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=26.775 ; 4 strips of 26.775 um as drawn: the value of one 110 um strip -- 110 kohm (op run; >= 100 kohm, R3): its noise current sees |50 + j wLg|^2, F-1 about 0.005
 XRG2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=26.775
 XRG3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=26.775

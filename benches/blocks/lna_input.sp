@@ -82,7 +82,7 @@ let n_m1 = "onoise.m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt"^2
 let n_cas = "onoise.m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xc.xm3.msky130_fd_pr__nfet_01v8_lvt"^2
 let f_m1_cas = fm1*(n_m1 + n_cas)/tot
 let f_m1 = fm1*n_m1/tot
-let f_rg = fm1*onoise_r.xc.xrg.rbody^2/tot
+let f_rg = fm1*(onoise_r.xc.xrg1.rbody^2 + onoise_r.xc.xrg2.rbody^2 + onoise_r.xc.xrg3.rbody^2 + onoise_r.xc.xrg4.rbody^2)/tot
 let f_sw = fm1*"onoise.m.xsw.xsw.msky130_fd_pr__nfet_01v8"^2/tot
 let f_lg = fm1*onoise_r.xlg.r1^2/tot
 let f_ls = fm1*onoise_r.xls.r1^2/tot
