@@ -1,5 +1,6 @@
 # bloom-tank 2.4 GHz tunable LNA on SKY130.
-#   make          the main job: every bench at the typical corner (tt, 1.8 V, 27 C, schematic),
+#   make          the main job: the drawn core (make gds), then every bench at the typical corner
+#                 (tt, 1.8 V, 27 C) on its extracted netlist (the schematic-only benches on the schematic),
 #                 then the table of their figures
 #   make check    the measurement tests, the drawn core (make gds), then `signoff run` on every
 #                 configuration in signoff/
@@ -10,6 +11,10 @@
 #                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
 #                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
+
+# a failing run fails its recipe, also inside a pipe to tee
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 
 BENCHES := ac noise iso p1db tran stab rxtx
 SCHEMATIC_BENCHES := txsig margins noiseshare
@@ -28,15 +33,13 @@ PYTHON_EXE ?= python3
 
 all: tt
 
-tt:
+tt: gds
 	@mkdir -p build
-	@set -e; for b in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
-	done
-	@set -e; for b in $(SCHEMATIC_BENCHES); do \
-	  signoff sim signoff/lna.toml $$b --schematic --corner tt --samples 0 | tee build/tt.$$b.log | grep -v '^row ' ; \
-	done
-	@python3 tools/results.py $(addprefix build/signoff/lna.sim.,$(BENCHES) $(SCHEMATIC_BENCHES))
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/tt \
+	  | tee build/tt.log | grep -v '^row '
+	signoff sim signoff/lna.toml $(SCHEMATIC_BENCHES) --schematic --corner tt --samples 0 \
+	  --out build/signoff/tt_schematic | tee build/tt_schematic.log | grep -v '^row '
+	@python3 tools/results.py build/signoff/tt build/signoff/tt_schematic
 
 check: test gds signoff
 

@@ -20,6 +20,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lnameas as m  # noqa: E402
 import post  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import rows_table  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 POST = os.path.join(ROOT, "benches", "post.py")
@@ -351,6 +353,59 @@ class Transient(unittest.TestCase):
         # 0 dBm into 50 ohm: EMF rms = sqrt(1 mW x 200 ohm) = 0.4472 V, peak 0.6325 V
         self.assertAlmostEqual(m.dbm_to_emf_peak(0.0), 0.632456, places=5)
         self.assertAlmostEqual(m.dbm_to_emf_peak(10.0), 2.0, places=5)
+
+
+class RowsTable(Folder):
+    """tools/rows_table.py: the README's worst corner and margin, read from run folders."""
+
+    def write(self, run, bench, corner, text):
+        d = os.path.join(self.dir, run, "spec", bench, corner)
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, "post.log"), "w") as f:
+            f.write(text)
+
+    def table(self):
+        import contextlib
+        import io
+        out = io.StringIO()
+        cwd = os.getcwd()
+        os.chdir(ROOT)
+        try:
+            with contextlib.redirect_stdout(out):
+                rc = rows_table.main(["rows_table.py", os.path.join(self.dir, "s"),
+                                      os.path.join(self.dir, "e")])
+        finally:
+            os.chdir(cwd)
+        self.assertEqual(rc, 0)
+        return {ln.split(" | ")[0].strip("| "): ln for ln in out.getvalue().splitlines()}
+
+    def test_worst_and_margin_both_orders(self):
+        # nf (max 5 dB) worst at ss_hot, then at ff_cold: the margin is read from the worst
+        for hot, cold in ((4.2, 2.0), (2.0, 4.2)):
+            for c, v in zip(rows_table.CORNERS, (3.0, hot, 2.5, cold, 3.5)):
+                self.write("e", "noise", c, f"nf_db = {v}\n")
+                self.write("s", "noise", c, f"nf_db = {v - 0.1}\n")
+            row = self.table()["nf"]
+            self.assertTrue(row.endswith("| 4.2 | 0.8 |"), row)
+        # gain (min 12 dB): the least is the worst
+        for c, v in zip(rows_table.CORNERS, (16.0, 13.5, 17.0, 18.0, 14.0)):
+            self.write("e", "ac", c, f"gain_db = {v}\n")
+        self.assertTrue(self.table()["gain"].endswith("| 13.5 | 1.5 |"))
+
+    def test_void_run_is_none(self):
+        for c in rows_table.CORNERS:
+            self.write("e", "noise", c, "nf_db = 3.0\n")
+        self.write("e", "noise", "ss_cold", "Error: noise: garbled\nnf_db = 1.0\n")
+        row = self.table()["nf"]
+        self.assertIn("none / none", row)
+        self.assertTrue(row.endswith("| none | none |"), row)
+
+    def test_samples_least_and_greatest(self):
+        for k, v in enumerate((15.9, 14.2, 16.6)):
+            self.write("e", "ac", f"tt_sample_{k + 1}", f"gain_db = {v}\nstep_max_mhz = 39\n")
+        row = self.table()["gain_mismatch"]
+        self.assertIn("14.2 .. 16.6 (3 samples)", row)
+        self.assertTrue(row.endswith("| 14.2 | 2.2 |"), row)
 
 
 if __name__ == "__main__":

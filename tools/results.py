@@ -13,7 +13,7 @@ import os
 import re
 import sys
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_cap_low"]
 
 
 def read_log(path):

@@ -7,19 +7,20 @@ MIM bank, and drives a passive image-reject mixer's 60 ohm port differentially t
 single-to-differential stage and source followers. The specification asks a noise figure of
 5.0 dB or better, after extraction, at every corner.
 
-This is the first cut: every block is a hand-written SPICE subcircuit at transistor level, every
-row of the specification but the model's has its bench, and all figures below are from the
-schematic with estimated wire loads. The core is not drawn yet, the model is not written yet,
-and nothing is signed off (see "Sign-off" and `signoff/pending`).
+The core (cascode, bank, s2d stage, bias, fixed tank MIM, decoupling) is drawn by one klayout.db
+script, DRC clean in KLayout's and Magic's decks and LVS-matched, and every row of the
+specification runs on its extracted netlist at every corner; the TR switch and the coils stay
+outside the drawn core as schematics. The model and its row are the next piece of work (see
+"Sign-off" and `signoff/pending`).
 
 ## Block diagram
 
 ```
-            lna_trsw (outside the core)            lna_core (to be drawn)
+            lna_trsw (outside the core)            lna_core (drawn)
  ant ──┤XCS├── lg ─[Lg 11.3 nH]─┬─ g ──► lna_cascode ─► tank ─┬──► lna_s2d ──► outp
                                 │       M1 200 um lvt  │      │    pair, followers ──► outn
   tx ──► inverters ──► shunt ───┘       cascode +      │      ├── lna_bank ◄── tune2..0
-                       nfet             steering       │      │   1/2/4 x 55 fF MIM, switched
+       (gate at 0.92 vdd)  nfet         steering       │      │   1/2/4 x 60 fF MIM, switched
                                         s ─[Ls 0.6 nH]─ vss   └─[Ld 3.7 nH]─ vdd ─┤50 pF + snubber├─ vss
  iref (50 uA in) ──► lna_bias ──► vg, vcas (to vss in tx), vcm, vtail, vtailc, vsf
 ```
@@ -27,90 +28,152 @@ and nothing is signed off (see "Sign-off" and `signoff/pending`).
 | file | cell | what it is |
 |---|---|---|
 | spice/lna_bias.spice | lna_bias | low-voltage cascode mirrors from the 50 uA reference: M1's replica (vg), the cascode gate (vcas, pulled to vss in transmit), the s2d's bias; every output bypassed |
-| spice/lna_trsw.spice | lna_trsw | series MIM to Lg, shunt nfet_01v8 at M1's gate, on in transmit through CMOS inverters |
-| spice/lna_cascode.spice | lna_cascode | M1 (nfet_01v8_lvt, 200 um) fed through 110 kohm, a cascode to the tank and a steering cascode to vdd (48% of the signal to the tank) |
-| spice/lna_bank.spice | lna_bank | three binary bits of a 55 fF unit MIM, each with an nfet switch scaled with it, off drains held from the inverted bit, CMOS drivers |
-| spice/lna_s2d.spice | lna_s2d | MIM-coupled degenerated pair (both gates from vcm through equal RC), cascoded tail, nfet followers |
-| spice/lna_core.spice | lna_core | the four blocks above, a fixed tank MIM, 50 pF of decoupling at Ld's foot and an RC snubber |
-| spice/lna.spice | lna | top level: core, switch, Lg, Ls, Ld |
+| spice/lna_trsw.spice | lna_trsw | series MIM to Lg, shunt nfet_01v8 at M1's gate, on in transmit through CMOS inverters and a divider that holds its gate at 0.92 vdd |
+| spice/lna_cascode.spice | lna_cascode | M1 (nfet_01v8_lvt, 200 um, contacted at both ends) fed through 110 kohm, a cascode to the tank and a steering cascode to vdd (56% of the signal to the tank) |
+| spice/lna_bank.spice | lna_bank | three binary bits of a 60 fF unit MIM, each with an nfet switch scaled with it, off drains held from the inverted bit, CMOS drivers |
+| spice/lna_s2d.spice | lna_s2d | MIM-coupled degenerated pair (both gates from vcm through equal RC), loads on their own filtered supply, cascoded tail, nfet followers |
+| spice/lna_core.spice | lna_core | the four blocks above, a fixed tank MIM, 50 pF of decoupling at Ld's foot and an RC snubber: the drawn cell |
+| spice/lna.spice | lna | top level: core, switch, Lg, Ls, Ld, and the drawn input loop's series metal (M1's gate poly and metal, the s strap) |
 | spice/coil.spice | coil | lumped coil: L in series with 2 pi 2.44 GHz L / Q (Lg, Ls Q = 30; Ld Q = 10) |
+| layout/lna_core.py | lna_core, lna_bank, ... | the drawing (klayout.db): writes build/gds/lna_core.gds and each block alone (`make gds`) |
 
+Resistors drawn as several strips stand in the schematics as those strips, and each chain is
+drawn to the value of one strip of its total length (docs/notes/layout-resistor-strips.md).
 The IP has no clocked logic: the tune code and the transmit pin are static, and CMOS drivers
 inside the blocks (lna_bank, lna_trsw, lna_bias) turn them into switch gate levels, so there is
 no RTL and no digital flow.
 
+## Layout
+
+lna_core is 408 x 256 um (104,530 um2, signoff's lna_core.area_um2) and carries 7.39 pF of
+extracted wiring capacitance. The bank stands as rows of one unit MIM with each bit's switch
+beside its caps; the s2d pair and followers are interdigitated with dummies, its loads and
+degeneration are matched strips; the mirrors are in common centroid; the decoupling MIM field
+lies under the vdd sheet on met5; one vss. `make layout-png` draws docs/lna_core.png.
+
+![lna_core](docs/lna_core.png)
+
 ## Results
 
-All figures are from the schematic netlists with the `* wire:` load estimates, run by
-`signoff run signoff/lna.toml` (which `make check` calls) on 2026-12-22, one column a corner:
-tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res and cap high), ss_cold (ss, 1.62 V, -40 C,
-res and cap high), ff_cold (ff, 1.98 V, -40 C, res and cap low). Rows set at tt alone were run
-at tt alone. The model row has no figure yet.
+Run on 2026-12-22. Extracted: `signoff run signoff/lna.toml` (lna_core from its layout,
+capacitance only; lna_trsw and the coils as schematics). Schematic: `signoff sim signoff/lna.toml
+ac noise iso stab p1db tran --schematic --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
+--samples 0 --out build/signoff/sch`. Each cell is schematic / extracted; the last two columns are
+the extracted worst over the row's corners and its margin to the limit. Corners: tt (tt, 1.80 V,
+27 C), ss_hot (ss, 1.62 V, 85 C, res and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+ff_cold (ff, 1.98 V, -40 C, res and cap low), ss_hot_cap_low (ss, 1.62 V, 85 C, res and cap low).
+Rows set at tt alone were judged at tt alone. The table is printed by `python3 tools/rows_table.py
+build/signoff/sch build/signoff/lna`.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| nf (dB) | <= 5.0 | 2.64 | 3.60 | 2.00 | 1.82 | noise |
-| gain (dB) | >= 12 | 16.31 | 14.68 | 17.33 | 17.84 | ac |
-| s11 (dB, 2.40-2.48 GHz) | <= -7 | -22.0 | -22.1 | -22.6 | -18.7 | ac |
-| tune_center (MHz) | <= 20 | 3.3 | 17.4 | 16.6 | 18.2 | ac |
-| tune_low (GHz) | <= 2.34 | 2.3223 | | | | ac |
-| tune_high (GHz) | >= 2.54 | 2.5478 | | | | ac |
-| tune_step (MHz) | <= 40 | 36.2 | | | | ac |
-| isolation (dB) | >= 30 | 93.1 | 91.0 | 97.2 | 96.0 | iso |
-| p1db (dBm) | >= -25 | -21.4 | | | | p1db |
-| power (mW) | <= 32 | 28.4 | | | | tran |
-| main_tt, main (dB) | >= 12 | 16.02 | 14.16 | 16.83 | 17.70 | tran |
-| stability (mu) | >= 1.0 | 4.30 | 5.45 | 3.84 | 2.76 | stab |
-| gain_mismatch (dB, 20 samples at tt) | >= 12 | 15.88 least, 16.60 greatest | | | | ac |
-| step_mismatch (MHz, 20 samples at tt) | <= 40 | 36.30 greatest | | | | ac |
-| model_agreement (dB) | <= 1.0 | not built | | | | model |
-| nf_tt, stretch (dB) | <= 3.5 | 2.64 | | | | noise |
-| iip3, stretch (dBm) | >= -15 | not built | | | | model |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_cap_low | worst (extracted) | margin |
+|---|---|---|---|---|---|---|---|---|
+| nf | <= 5 dB | 2.486 / 2.659 | 3.408 / 3.646 | 1.91 / 2.041 | 1.963 / 1.85 | 3.968 / 3.681 | 3.681 | 1.319 |
+| gain | >= 12 dB | 17.28 / 16.34 | 15.25 / 14.41 | 18.12 / 17.27 | none / 18.16 | 12.58 / 13.97 | 13.97 | 1.969 |
+| s11 | <= -7 dB | -18.66 / -15.61 | -22.8 / -14.26 | -19.25 / -14.28 | none / -16.68 | -17.15 / -16.38 | -14.26 | 7.256 |
+| tune_center | <= 20 MHz | 0.17 / 0.74 | 17.17 / 4.841 | 16.68 / 3.645 | none / 1.503 | 152.8 / 4.491 | 4.841 | 15.16 |
+| tune_low | <= 2.34 GHz | 2.44 / 2.314 |  |  |  |  | 2.314 | 0.02593 |
+| tune_high | >= 2.54 GHz | 2.76 / 2.551 |  |  |  |  | 2.551 | 0.01062 |
+| tune_step | <= 40 MHz | 54.63 / 39.4 |  |  |  |  | 39.4 | 0.6 |
+| isolation | >= 30 dB | 107.1 / 87.63 | 100.9 / 84.49 | 115 / 88.35 | 115.9 / 91.05 | 100.4 / 83.98 | 83.98 | 53.98 |
+| p1db | >= -25 dBm | -23.82 / -23.05 |  |  |  |  | -23.05 | 1.946 |
+| power | <= 32 mW | 29.22 / 29.22 |  |  |  |  | 29.22 | 2.78 |
+| main_tt | >= 12 dB | 16.95 / 16 |  |  |  |  | 16 | 3.998 |
+| main | >= 12 dB | 16.95 / 16 | 14.77 / 14.03 | 17.62 / 16.89 | 17.45 / 17.86 | 13.2 / 13.68 | 13.68 | 1.684 |
+| stability | >= 1 | 4.161 / 3.241 | 5.339 / 2.611 | 3.819 / 2.91 | 2.647 / 2.607 | 4.928 / 2.877 | 2.607 | 1.607 |
+| gain_mismatch | >= 12 dB | 15.73 .. 16.95 (20 samples) |  |  |  |  | 15.73 | 3.729 |
+| step_mismatch | <= 40 MHz | 39.31 .. 39.5 (20 samples) |  |  |  |  | 39.5 | 0.501 |
+| model_agreement | <= 1 dB | none / none | none / none | none / none | none / none | none / none | none | none |
+| nf_tt (stretch) | <= 3.5 dB | 2.486 / 2.659 |  |  |  |  | 2.659 | 0.8406 |
+| iip3 (stretch) | >= -15 dBm | none / none |  |  |  |  | none | none |
 
-Other figures of the same run, for the design review (docs/design-review.md):
+The schematic has no wiring capacitance since the core is drawn (the extraction supplies it,
+about 110 fF on the tank), and the tank is trimmed on the extracted netlist, so on the schematic
+the tuning range sits about 5% high: its ac run at ff_cold finds code 0's peak above the 2.9 GHz
+sweep and is void ('none'), and tune_center misses at ss_hot_cap_low. The extracted column is
+the one signed off. `signoff run signoff/lna_core.toml` (drc, lvs, pex and the locked row on the
+core alone, NF at tt / ss_hot / ss_cold / ff_cold with lna_core extracted) ends SIGNOFF PASS.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| gain peaks, code 0 .. 7 (GHz) | 2.548 .. 2.322 | 2.423 .. 2.198 | 2.423 .. 2.197 | 2.684 .. 2.458 |
-| best code | 3 | 0 | 0 | 7 |
-| incident to tank / tank to output (dB) | 25.96 / -9.65 | 24.96 / -10.27 | 26.49 / -9.15 | 26.57 / -8.73 |
-| bank Q, least over the codes | 57.2 | 52.8 | 52.4 | 59.9 |
-| output imbalance (dB / deg) | -1.58 / -5.8 | -2.43 / -15.4 | -1.45 / -10.2 | -1.87 / -4.2 |
-| vdd ripple at -25 dBm (mV) | 7.2 | 5.8 | 6.9 | 8.4 |
-| antenna impedance in transmit (ohm) | 14.8 + j159 | 18.2 + j161 | 14.8 + j162 | 11.7 + j156 |
-| settle time from power-up (ns) | 1667 | 1737 | 2042 | 1322 |
-| reference headroom (V) | 0.62 | 0.39 | 0.41 | 0.86 |
-| s2d tail / tail cascode / sink Vds - Vdsat (V) | 0.13 / 0.21 / 0.54 | 0.09 / 0.02 / 0.30 | 0.15 / 0.08 / 0.33 | 0.18 / 0.35 / 0.83 |
-| supply power (mW) | 28.4 | 24.3 | 24.7 | 32.4 |
+Gain and bank Q at every code (ac, extracted, tt; bank Q through its drawn straps):
 
-Transmit mode under +10 dBm from the transmitter (`signoff sim signoff/lna.toml txsig --corner
-C`, schematic; no locked row uses txsig, so `signoff run` does not run it): the gate's peak is
-0.098 V at tt and 0.062 V at ff_cold; the largest voltage across a transistor on the signal path
-is 1.857 V at tt and 2.016 V at ff_cold (the shunt switch's gate, at the 1.98 V supply, against
-its swinging drain), over the plan's 1.98 V.
+| code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF |
+|---|---|---|---|---|---|---|---|
+| 0 | 2.5506 | 2.5558 | 14.89 | 16.31 | 217.2 | 86.6 | 1045 |
+| 1 | 2.5112 | 2.5145 | 15.66 | 16.34 | 251.8 | 88.0 | 1082 |
+| 2 | 2.4743 | 2.4757 | 16.17 | 16.35 | 285.9 | 88.2 | 1117 |
+| 3 | 2.4393 | 2.4388 | 16.34 | 16.34 | 320.0 | 90.0 | 1154 |
+| 4 | 2.4058 | 2.4035 | 16.11 | 16.30 | 354.1 | 89.9 | 1189 |
+| 5 | 2.3735 | 2.3693 | 15.54 | 16.25 | 388.7 | 92.3 | 1225 |
+| 6 | 2.3434 | 2.3374 | 14.77 | 16.19 | 422.3 | 93.3 | 1261 |
+| 7 | 2.3141 | 2.3065 | 13.87 | 16.10 | 456.4 | 94.9 | 1297 |
 
-`make` prints the whole table of every bench's figures at tt (per code too), and
-`python3 tools/results.py build/signoff/lna` the same for every corner after `make check`.
+Other figures of the same extracted run, for the design review (docs/design-review.md):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_cap_low |
+|---|---|---|---|---|---|
+| gain peaks, code 0 .. 7 (GHz) | 2.551 .. 2.314 | 2.435 .. 2.196 | 2.436 .. 2.196 | 2.674 .. 2.442 | 2.663 .. 2.444 |
+| best code | 3 | 0 | 0 | 7 | 7 |
+| incident to tank / tank to output (dB) | 26.78 / -10.44 | 25.72 / -11.31 | 27.39 / -10.12 | 27.46 / -9.30 | 25.54 / -11.57 |
+| bank Q, least over the codes | 86.6 | 60.6 | 80.8 | 87.2 | 76.6 |
+| output imbalance (dB / deg) | -0.34 / -0.9 | -0.97 / -11.0 | -0.45 / -7.8 | -0.58 / +2.0 | -0.96 / -5.6 |
+| vdd ripple at -25 dBm (mV) | 7.4 | 6.1 | 7.3 | 8.7 | 6.9 |
+| antenna impedance in transmit (ohm) | 15.6 + j159 | 19.7 + j161 | 16.0 + j161 | 12.2 + j156 | 19.7 + j156 |
+| settle time from power-up (ns) | 1557 | 1397 | 1927 | 1267 | 1347 |
+| reference headroom (V) | 0.62 | 0.39 | 0.41 | 0.86 | 0.44 |
+| supply power (mW) | 29.2 | 24.0 | 24.3 | 34.4 | 26.3 |
+
+The output balance misses the plan's 5 degrees at three corners on the drawn core (held on the
+schematic): docs/notes/s2d-balance-extracted.md, and a row in signoff/pending. Supply power is a
+row at tt only; at ff_cold it is 34.4 mW.
+
+From schematic runs (they probe inside the core, `--schematic`, every corner): the s2d tail, its
+cascode and the follower sinks keep at least 0.060, 0.053 and 0.184 V over Vdsat (margins); in
+transmit under +10 dBm from the transmitter the gate's peak is at most 0.162 V and no transistor
+sees more than 1.973 V (txsig: ff_cold, a bank switch at the on-chip supply). Receive after
+transmit (rxtx, extracted, tt: tx falls with a -40 dBm tone at the antenna): the gain is back
+within 1 dB 585 ns later and within 0.05 dB after 1440 ns, set by M1's gate recharging through
+its 110 kohm feed (docs/notes/rxtx-recovery.md).
+
+## Crossings
+
+Run once, outside CI (`make crossings`, 2026-12-22): the whole LNA's ac and noise on the
+extracted core, and each block's bench (benches/blocks/, schematic), at the two crossings of the
+specification's ranges that no locked corner covers. Both meet every row; neither needed a
+corner of its own.
+
+| crossing | NF (dB) | gain (dB) | S11 (dB) | tune_center (MHz) | peaks (GHz) | top step (MHz) | imbalance (dB / deg) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C, res and cap low (ff_cold with --at temp=85 --at vdd=1.62) | 3.38 | 14.39 | -17.96 | 0.0 | 2.440 .. 2.668 | 37.8 | -0.92 / +0.9 |
+| ff, 1.98 V, -40 C, res and cap high (ff_cold_cap_high) | 1.90 | 18.40 | -14.44 | 8.9 | 2.195 .. 2.449 | 42.8 | -0.10 / +3.1 |
+
+The tuning steps and span are rows at tt only. The block benches ran at both crossings (currents,
+margins, bank C and Q, input match): the least margin there is the s2d tail's 0.163 V over Vdsat
+at the hot one.
 
 ## On a fresh machine
 
-    make          # the main job: every bench at tt (schematic), then the table of their figures
-    make check    # the measurement tests, then `signoff run` on every configuration in signoff/
+    make          # the main job: the drawn core, then every bench at tt, then the table of their figures
+    make check    # the measurement tests, the drawn core, then `signoff run` on every configuration in signoff/
 
-Both need ngspice 45, python3, make, the SKY130 kit under `PDK_ROOT` (default /opt/pdk) and the
-`signoff` command, which the project needs and does not ship: it is the sign-off tool of these
-machines (`signoff help`). `make blocks` runs each block's own short bench under
-benches/blocks/. CI (`.ci/run`) installs what it uses, prints `signoff/pending`, and runs
-`make check`.
+Both need ngspice 45, python3 with KLayout's module (`PYTHON_EXE`, default python3), make, Magic,
+netgen and KLayout, the SKY130 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff`
+command, which the project needs and does not ship: it is the sign-off tool of these machines
+(`signoff help`). `make blocks` runs each block's own short bench (benches/blocks/blocks.toml),
+`make crossings` the crossings above. CI (`.ci/run`) installs what it uses, prints
+`signoff/pending`, and runs `make check` (about 26 minutes on 8 cores, most of it the transient
+from power-up on the extracted core).
 
 ## Sign-off
 
-`signoff run signoff/lna.toml` judges every row of the specification; its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending` with its reason; that is the state now (the model's row), and the
-pending list also names the parts not built yet: the layout of lna_core, the model, the planted
-faults and the crossings run. The locked limits are `signoff/lna.limits.toml`, an equal copy of
-the project's lock, never edited.
+`signoff run signoff/lna.toml` judges every row of the specification on the extracted core, and
+`signoff run signoff/lna_core.toml` the drawn core's DRC, LVS, extraction and its own noise row;
+the last line of each is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending` with its reason: that is the state
+of signoff/lna.toml now (the model's row, not built yet); signoff/lna_core.toml ends SIGNOFF PASS.
+The pending list also names the model, its planted fault, and the plan figures still missed (the
+output balance on the drawn core, the tank's MIM share). The locked limits are
+`signoff/lna.limits.toml` and `signoff/lna_core.limits.toml`, equal copies of the project's lock,
+never edited. Planted faults, each a patch applied to a copy: the tune bits swapped in lna.spice
+(fails tune_step) and a via left out of the bank's drawing (fails lvs); both are caught.
 
 ## Benches and measurements
 
@@ -118,10 +181,13 @@ Plain ngspice decks under benches/, each with the plan's fixture (`benches/fixtu
 antenna source, supply through 1 nH and 0.5 ohm, 50 uA reference, tune and tx pins through
 1 kohm, 60 ohm and 2 x 100 fF load). Each finds the best code itself (`benches/bestcode.inc`),
 stepping the codes with `alter` on the pin sources and no reset, so all codes share one mismatch
-draw. `benches/post.py` reads what a deck wrote and prints the figures; its measurements
-(`benches/lnameas.py`) are tested by `tests/test_meas.py` on known answers: a matched 3 dB pad
-for the noise method, parallel RLC tanks in rising and falling order for the peak and step
-finder, a tank outside the sweep, two-ports with a -10 mS input for the stability method, and
+draw. The row benches read the core's ports only; margins, noiseshare and txsig probe inside the
+core and run with `--schematic`; rxtx measures receive after transmit. `benches/post.py` reads
+what a deck wrote and prints the figures; its measurements (`benches/lnameas.py`) and the table
+generator (`tools/rows_table.py`) are tested by `tests/test_meas.py` on known answers: a matched
+3 dB pad for the noise method, parallel RLC tanks in rising, falling and bit-swapped order for
+the peak and step finder, a tank outside the sweep, two-ports with a -10 mS input for the
+stability method, a tone recovering from a known release, worst corners in both orders, and
 missing or garbled files, which must fail.
 
 Design failures met on the way are in docs/notes/, the design review's findings with the runs

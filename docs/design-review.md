@@ -1,82 +1,60 @@
-# Design review: the plan's findings and the runs that answer them
+# Design review: the findings and the runs that answer them
 
 The plan's review (the architecture's companion, "Design review of the plan", findings R1 to
-R14) found fourteen faults before any circuit existed. This table names, for each, the run of
-this project that shows it handled, its figure, and its status: handled, open (a run shows it is
-not yet answered), or pending (not built yet, with the reason). The second review's two cases
-are in doc/design_review.rst.
+R14), the review of the first landing (B1 to B8, in the corners-and-drawn-core issue) and the
+review of the next issues' plan (P1 to P5) each name a fault; this table names, for each, the
+run of this project that shows it handled, its figure, and its status: handled, open (a run
+shows it is not yet answered) or pending (not built yet, with the reason). The second review's
+two cases are in doc/design_review.rst.
 
-Unless a row says otherwise, the run is `signoff run signoff/lna.toml` (through `make check`) on
-2026-12-22, on the schematic netlists with estimated wire loads, at the corners named.
+Unless a row says otherwise the run is `signoff run signoff/lna.toml` on 2026-12-22, every row
+bench on the extracted core (lna_core drawn by layout/lna_core.py, capacitance-only extraction;
+lna_trsw and the coils as schematics), at the five locked corners. "schematic" marks a run with
+`--schematic`, which needs the schematic's device names.
 
 | finding | run | figure | status |
 |---|---|---|---|
-| R1 tank that cannot tune over the corners | ac at tt, ss_hot, ff_cold (tables below) | tune_center 3.3 / 17.4 / 16.6 / 18.2 MHz at tt / ss_hot / ss_cold / ff_cold (limit 20); Ld 3.7 nH, tank 1.05-1.30 pF at tt; fixed MIM plus bank 87-89% of the tank's capacitance at tt | open: the rows are met, but with 2-3 MHz to spare, because the tank is mostly MIM (plan: <= 65%): the blocks put only 0.3 pF on the tank and a fixed 0.76 pF MIM fills it (docs/notes/tank-fixed-mim.md) |
-| R2 gain peak moves less than the tank | ac at tt: fpk_cK_ghz against ftank_cK_ghz | peaks span 2.548-2.322 = 226 MHz for a tank span of 2.550-2.310 = 240 MHz: the peaks follow the tank by 94% (plan: >= 80%); the bank is sized on the peaks (docs/notes/bank-span.md) | handled |
-| R3 gate bias resistor noise | noise at tt and ss_hot: share_rg | 0.0048 and 0.0052 of F-1 (budget 0.01), 110 kohm res_high_po | handled |
-| R4 second stage's noise left out | noise at tt and ss_hot: shares by block | NF 2.64 dB at tt (budget 2.9), 3.60 dB at ss_hot (budget 4.3); s2d 0.225 + followers 0.090 of F-1 at tt (budget 0.20 + 0.02), 0.392 + 0.167 at ss_hot | handled for NF; the s2d's own line is over its budget (docs/notes/s2d-noise.md) |
-| R5 floating bias ports, no tail headroom | tran's operating point at ss_cold | tail 0.145 V, tail cascode 0.084 V, sinks 0.331 V of Vds over Vdsat; at ss_hot the tail cascode has only 0.023 V | handled at ss_cold; the tail cascode's margin at ss_hot is thin (open) |
-| R6 NF referred to the wrong source temperature | tests/test_meas.py NoiseMethod (`make test`): the matched 3 dB pad through the noise bench's method | 3.48 dB at 85 C, 2.55 dB at -40 C, as the plan's known answers | handled |
-| R7 "alter, reset" simulated one code eight times | ac at tt: fpk_c0..c7 | eight distinct, monotonic peaks 2.548 ... 2.322 GHz; code 0 run again after the others repeats its sweep exactly (or the run is void) | handled |
-| R8 tank current through the bond wire | ac: vdd_ripple_mv; stab: mu_min | on-chip vdd ripple 7.2 mV at tt for a -25 dBm tone (8.4 at ff_cold); mu_min 2.76 (ff_cold) to 5.45, 0.1-10 GHz, every code, with the fixture's terminations taken off | handled |
-| R9 ss_hot gain allowance | ac at every corner: gain_tank_db, gain_s2d_db | tank +25.96 / +24.96 dB, s2d and followers -9.65 / -10.27 dB at tt / ss_hot: a drop of 1.63 dB (ac; 1.86 dB in tran), within the 3 dB allowance | handled, with plain mirrors (no gm-holding bias yet) and the coils' Q held; the metal tempco sensitivity run for the datasheet is not done |
-| R10 followers' current rule and power | tran pdc_mw, p1db ip1db_dbm at tt | 28.4 mW (limit 32), -21.4 dBm (limit -25); follower signal current 0.42 of bias at 0.36 V on the tank (block bench benches/blocks/lna_s2d_tb.sp, tt) | handled |
-| R11 transmit mode judged only in small signal | txsig at tt and ff_cold (`signoff sim signoff/lna.toml txsig --corner C`); iso | v(g) 0.098 V peak at tt (limit 0.2); largest transistor voltage 1.857 V at tt, 2.016 V at ff_cold (limit 1.98); Ztx 14.8 + j159 ohm; rx - tx 91.0 dB least (ss_hot) | open at ff_cold: the shunt switch's gate sits at the 1.98 V supply while its drain swings |
-| R12 AC-coupled pair settled unevenly | tran at ss_cold: settle_ns | 2042 ns, found in the run; gain measured after it. The pair's gates step together (XCC2 returns to vdd: docs/notes/s2d-powerup-kick.md); the long tail is M1's gate RC (docs/notes/tran-powerup.md) | handled (the method); the wake-up time is long (open) |
-| R13 mirror input headroom at ss_cold | tran at ss_cold: iref_headroom_v | 0.412 V (limit 0.25) | handled |
-| R14 model sampled the carrier too slowly | the model's Verilator bench | none | pending: the model is not built yet |
+| R1 tank that cannot tune over the corners | ac at every corner; the two crossings (`make crossings`) | tune_center 0.74 / 4.84 / 3.65 / 1.50 / 4.49 MHz at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (limit 20; 15.2 MHz to spare), 0.0 and 8.9 MHz at the crossings; Ld 3.7 nH, tank 1045-1297 fF at tt | the rows are met with margin; the tank's MIM share (about 80-90%) stays above the plan's 65% (open, docs/notes/tank-mim-share.md) |
+| R2 gain peak moves less than the tank | ac at tt: fpk_cK_ghz against ftank_cK_ghz | peaks 2.5506-2.3141 GHz (237 MHz) for tank resonances 2.5558-2.3065 GHz (249 MHz): 95% (plan: >= 80%) | handled |
+| R3 gate bias resistor noise | noiseshare at tt and ss_hot (schematic) | share_rg 0.008 and 0.010 of F-1 (budget 0.01): 110 kohm res_high_po in four strips | handled |
+| R4 second stage's noise left out | noise at every corner; noiseshare at tt and ss_hot (schematic) | NF 2.66 dB at tt, 3.68 dB worst (ss_hot_cap_low), limit 5.0; s2d 0.174 + followers 0.071 of F-1 at tt (budget 0.20 + 0.02), 0.323 + 0.143 at ss_hot | handled for NF; the followers' own line is over its budget |
+| R5 floating bias ports, no tail headroom | margins at every corner (schematic) | Vds - Vdsat at ss_cold: tail 0.209 V, tail cascode 0.097 V, sinks 0.214 V; least over the corners: tail cascode 0.053 V (ss_hot), tail 0.060 V (ss_hot_cap_low) | handled (docs/notes/bias-tail-headroom.md) |
+| R6 NF referred to the wrong source temperature | tests/test_meas.py NoiseMethod (`make test`) | the matched 3 dB pad reads 3.48 dB at 85 C and 2.55 dB at -40 C | handled |
+| R7 "alter, reset" simulated one code eight times | ac at tt | eight distinct peaks 2.5506 ... 2.3141 GHz; code 0 run again after the others repeats its sweep exactly (or the run is void) | handled |
+| R8 tank current through the bond wire | ac: vdd_ripple_mv; stab: mu_min | on-chip vdd ripple 7.4 mV at tt for a -25 dBm tone (8.7 at ff_cold); mu_min 2.61 (ff_cold) to 3.24, 0.1-10 GHz, every code | handled |
+| R9 ss_hot gain allowance | ac: gain_tank_db, gain_s2d_db | tank +26.78 / +25.72 dB, s2d and followers -10.44 / -11.31 dB at tt / ss_hot: a drop of 1.93 dB (limit 3 dB) | handled, with plain mirrors and the coils' Q held; the metal tempco sensitivity run for the datasheet is not done |
+| R10 followers' current rule and power | tran pdc_mw and p1db at tt | 29.22 mW (limit 32), -23.05 dBm (limit -25) | handled |
+| R11 transmit mode judged only in small signal | txsig at every corner (schematic); iso | v(g) 0.162 V peak at worst (ss_hot_cap_low; plan 0.2 V); largest transistor voltage 1.973 V (ff_cold, a bank switch at the on-chip supply; limit 1.98); Ztx 15.6 + j159 ohm at tt; rx - tx 84.0 dB least | handled (B4) |
+| R12 AC-coupled pair settled unevenly | tran: settle_ns | 1927 ns at ss_cold, 1267-1557 ns elsewhere, found in the run; gain measured after it | handled (the method); the wake-up is M1's gate RC (B8) |
+| R13 mirror input headroom at ss_cold | tran: iref_headroom_v | 0.411 V at ss_cold, 0.389 V least (ss_hot); limit 0.25 V | handled |
+| R14 model sampled the carrier too slowly | the model's Verilator bench | none | pending: the model is the next issue |
+| B1 plain runs not in the kit's mode | .spiceinit at the root; margins at tt (schematic) | M1 3.494 mA, tail 3.499 mA, sinks 4.517 mA (budgets 3.5 / 3.5 / 4.5) in signoff's own run; notes input-replica-finger.md, bias-m1-replica.md corrected | handled |
+| B2 tuning held by 2 to 3 MHz | ac at every corner and the crossings | 4.84 MHz worst (15.2 MHz to spare against the issue's 8); tune_low 2.3141 GHz, tune_high 2.5506 GHz, top step 39.40 MHz at tt (39.31-39.50 in 20 samples); re-trimmed on the extracted core (docs/notes/tank-extracted-trim.md) | handled |
+| B3 series resistance of the input loop | noiseshare at tt (schematic); ac's bank probe | lna.spice carries M1's gate poly 3.35 ohm, its gate metal 0.57 ohm, the s strap 0.01 ohm and 1 pH, each derived from the drawn widths and lengths: share_lines 0.065 of F-1 at tt; bank Q with its 0.22 ohm of straps 60.6 least (ss_hot, code 7), 86.6-94.9 at tt | handled |
+| B4 transmit mode overstressed the shunt switch | txsig at every corner (schematic) | 1.973 V at most, at ff_cold (was 2.016 V): the switch gate is held at 0.92 vdd (docs/notes/trsw-gate-overstress.md) | handled |
+| B5 output balance at tt only | ac at every corner | schematic: within 1 dB and 5 deg at all five corners (docs/notes/s2d-imbalance-in-lna.md); extracted: -0.34 dB / -0.9 deg at tt, -0.97 dB / -11.0 deg at ss_hot, -0.45 / -7.8 at ss_cold, -0.58 / +2.0 at ff_cold, -0.96 / -5.6 at ss_hot_cap_low | open on the drawn core: the phase misses at three corners (docs/notes/s2d-balance-extracted.md) |
+| B6 row benches probe the core's insides | every row bench | ac, noise, iso, p1db, tran, stab read the core's ports only and run on the extracted core; device probes in margins, noise shares in noiseshare, core nets in txsig, all `--schematic`; bank C and Q from the drawn bank listed as its own cell | handled |
+| B7 block benches copied per corner | `make blocks`; `make crossings` | one deck a block (benches/blocks/*.sp) in benches/blocks/blocks.toml, run at any corner | handled |
+| B8 wake-up and receive after transmit | rxtx at tt; tran settle_ns | wake-up 1267-1927 ns; receive after transmit within 1 dB after 585 ns and within 0.05 dB after 1440 ns (rxtx, extracted, tt) | measured; not shortened (docs/notes/rxtx-recovery.md) |
+| P1 tune-bit fault could not be caught | `signoff run signoff/lna.toml` faults; tests PeakAndSteps | tune_bits_swapped fails tune_step (caught); a swapped order gives 185 MHz either way in the test | handled |
+| P2 benches probe the core's insides | as B6 | as B6 | handled |
+| P3 the model's fault not caught by its row | none | none | pending: the next issue |
+| P4 centre-frequency gain read two ways | none | none | pending: the next issue |
+| P5 capacitance-only extraction misses series metal | as B3 | as B3 | handled |
 
-Also noted by the plan's review and taken up: the outputs' DC level is stated (about 0.69 V at
-tt, the followers' level); the bank's on/off ratio is about 2.5 with Q 52-212 over codes and
-corners. Not met: outp and outn are -1.58 dB and -5.8 degrees apart at tt and -2.43 dB and
--15.4 degrees at ss_hot, against the plan's 1 dB and 5 degrees (open).
+## Gain peak, tank and bank per code
 
-## R1: gain peak, tank and bank per code
-
-From the same run (benches/post.py ac). ctank is the tank's capacitance at its own resonance
-from the slope of its susceptance; the last column is the fixed MIM (763.6 fF nominal) and the
-bank over the tank, an upper bound of the MIM share at tt.
-
-tt:
-
-| code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF | MIM share |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.5478 | 2.5499 | 15.01 | 16.41 | 152.7 | 57.2 | 1054 | 87% |
-| 1 | 2.5116 | 2.5114 | 15.69 | 16.40 | 185.3 | 63.8 | 1088 | 87% |
-| 2 | 2.4762 | 2.4737 | 16.17 | 16.37 | 218.7 | 73.5 | 1123 | 87% |
-| 3 | 2.4433 | 2.4386 | 16.31 | 16.32 | 251.4 | 78.2 | 1158 | 88% |
-| 4 | 2.4102 | 2.4032 | 16.13 | 16.28 | 285.7 | 109.6 | 1193 | 88% |
-| 5 | 2.3800 | 2.3711 | 15.61 | 16.18 | 318.3 | 112.0 | 1227 | 88% |
-| 6 | 2.3502 | 2.3395 | 14.86 | 16.08 | 351.7 | 120.7 | 1262 | 88% |
-| 7 | 2.3223 | 2.3098 | 14.01 | 15.95 | 384.4 | 122.0 | 1296 | 89% |
-
-ss_hot:
+From the same run (benches/post.py ac, extracted core, tt). ctank is the tank's capacitance at
+its own resonance from the slope of its susceptance; cbank and qbank are the drawn bank alone,
+through its straps, at 2.44 GHz.
 
 | code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF |
 |---|---|---|---|---|---|---|---|
-| 0 | 2.4226 | 2.4181 | 14.68 | 14.73 | 172.1 | 52.8 | 1174 |
-| 1 | 2.3864 | 2.3796 | 14.15 | 14.63 | 210.4 | 53.9 | 1214 |
-| 2 | 2.3512 | 2.3421 | 13.27 | 14.50 | 249.7 | 57.8 | 1254 |
-| 3 | 2.3182 | 2.3071 | 12.25 | 14.35 | 288.0 | 58.0 | 1294 |
-| 4 | 2.2854 | 2.2721 | 11.16 | 14.22 | 328.2 | 73.9 | 1336 |
-| 5 | 2.2553 | 2.2402 | 10.12 | 14.04 | 366.5 | 72.1 | 1375 |
-| 6 | 2.2257 | 2.2090 | 9.12 | 13.84 | 405.7 | 73.8 | 1416 |
-| 7 | 2.1979 | 2.1797 | 8.20 | 13.63 | 444.1 | 72.3 | 1455 |
-
-ff_cold:
-
-| code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF |
-|---|---|---|---|---|---|---|---|
-| 0 | 2.6838 | 2.6938 | 13.89 | 17.77 | 134.2 | 59.9 | 942 |
-| 1 | 2.6477 | 2.6553 | 14.58 | 17.84 | 161.7 | 71.6 | 971 |
-| 2 | 2.6124 | 2.6176 | 15.30 | 17.89 | 190.0 | 87.8 | 1001 |
-| 3 | 2.5794 | 2.5824 | 15.98 | 17.92 | 217.5 | 99.7 | 1030 |
-| 4 | 2.5463 | 2.5467 | 16.68 | 17.97 | 246.6 | 152.5 | 1061 |
-| 5 | 2.5160 | 2.5144 | 17.22 | 17.95 | 274.1 | 167.8 | 1090 |
-| 6 | 2.4861 | 2.4824 | 17.64 | 17.93 | 302.3 | 196.3 | 1121 |
-| 7 | 2.4581 | 2.4525 | 17.84 | 17.89 | 329.8 | 211.8 | 1150 |
-
-The whole tuning range moves by -4.9% at ss_hot and +5.3% at ff_cold (code 0's peak), against
-a range of +/-4.6% about its centre at tt: the cap corners move the fixed MIM and the bank
-together. That is the R1 fault the plan's review predicted for a tank of mostly MIM; the rows
-hold now only because the range was centred between the corners.
+| 0 | 2.5506 | 2.5558 | 14.89 | 16.31 | 217.2 | 86.6 | 1045 |
+| 1 | 2.5112 | 2.5145 | 15.66 | 16.34 | 251.8 | 88.0 | 1082 |
+| 2 | 2.4743 | 2.4757 | 16.17 | 16.35 | 285.9 | 88.2 | 1117 |
+| 3 | 2.4393 | 2.4388 | 16.34 | 16.34 | 320.0 | 90.0 | 1154 |
+| 4 | 2.4058 | 2.4035 | 16.11 | 16.30 | 354.1 | 89.9 | 1189 |
+| 5 | 2.3735 | 2.3693 | 15.54 | 16.25 | 388.7 | 92.3 | 1225 |
+| 6 | 2.3434 | 2.3374 | 14.77 | 16.19 | 422.3 | 93.3 | 1261 |
+| 7 | 2.3141 | 2.3065 | 13.87 | 16.10 | 456.4 | 94.9 | 1297 |

@@ -1,7 +1,8 @@
 # Receive after transmit: 1.6 us, set by M1's gate feed (design review B8)
 
 - Measured: after tx falls, the receive gain is back within 0.05 dB in 1595 ns and within 1 dB
-  in 695 ns at tt (`signoff sim signoff/lna.toml rxtx --corner tt`, schematic).
+  in 695 ns at tt on the first cut (`signoff sim signoff/lna.toml rxtx --corner tt`, schematic);
+  on the drawn core, 1440 ns and 585 ns (the same command, extracted, after the steering re-split).
 - Cause: in transmit the shunt switch holds g at vss; on release g recharges from vg through the
   110 kohm gate feed against about 3.3 pF (the 2.9 pF series MIM, whose antenna side sits at 0 V
   DC, and M1's gate): tau about 360 ns, and 0.05 dB needs about 5 tau.
