@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""datasheet_table.py RUN_DIR -- the datasheet's table: every locked row at every corner it is
+judged at, with its worst and margin, from one run folder.
+
+Reads the rows (figure, limit, corners, samples) from signoff/lna.limits.toml and each figure
+from RUN/spec/BENCH/CORNER/post.log through tools/rows_table.py's reading (a folder left by
+`signoff run` or `signoff sim --out`). Each cell is marked with the netlist that made it, as
+the run's own cells.spice says: 'ext' (lna_core extracted from its layout), 'sch' (lna_core's
+schematic) or 'model' (the model bench). A row whose bench was not run, or whose run is void,
+prints 'none' (never a number), and then its worst and margin are 'none' too. The caption
+names the folder, the benches found in it and the dates of their runs.
+"""
+
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import rows_table as rt  # noqa: E402
+import datasheet_plots as dp  # noqa: E402
+
+LIMITS = os.path.join(ROOT, "signoff", "lna.limits.toml")
+MARK = {"extracted": "ext", "schematic": "sch"}
+
+
+def mark(run, bench, corner):
+    """The netlist mark of one run's figure: ext, sch, model (model/ext, model/sch), or None
+    where it cannot be told (then the figure is not printed)."""
+    d = os.path.join(run, "spec", bench, corner)
+    try:
+        kind = MARK[dp.netlist_kind(d)]
+    except dp.m.MeasureError:
+        kind = None
+    if bench == "model":
+        return "model" if kind is None else f"model/{kind}"
+    return kind
+
+
+def cell(run, bench, corner, name):
+    """(text, value): the figure with its mark, or ('none', None)."""
+    v = rt.value(run, bench, corner, name)
+    k = mark(run, bench, corner) if v is not None else None
+    if v is None or k is None:
+        return "none", None
+    return f"{rt.fmt(v)} {k}", v
+
+
+def worst_margin(values, lo, hi):
+    """The worst of the judged values against the limit, and its margin (negative: a miss).
+    None, None when any judged value is missing."""
+    if not values or any(v is None for v in values):
+        return None, None
+    if lo is not None:
+        w = min(values)
+        return w, w - lo
+    w = max(values)
+    return w, hi - w
+
+
+def row_cells(run, row):
+    """One locked row: (cells by corner, '' where not judged; worst; margin)."""
+    bench, name = row["figure"].split(".")
+    lo, hi = row.get("min"), row.get("max")
+    corners = row.get("corners", ["tt"] if row.get("samples") else rt.CORNERS)
+    cells, vals = [], []
+    for c in rt.CORNERS:
+        if c not in corners:
+            cells.append("")
+            continue
+        if row.get("samples"):
+            got = rt.samples(run, bench, c, name)
+            good = [v for v in got if v is not None]
+            kinds = sorted({mark(run, bench, s) or "none" for s in _sample_folders(run, bench, c)})
+            if not got or len(good) < len(got) or "none" in kinds:
+                cells.append(f"none ({len(good)} of {len(got)} samples)" if got else "none")
+                vals.append(None)
+            else:
+                cells.append(f"{rt.fmt(min(good))} .. {rt.fmt(max(good))} {'/'.join(kinds)} "
+                             f"({len(good)} samples)")
+                vals.extend(good)
+            continue
+        text, v = cell(run, bench, c, name)
+        cells.append(text)
+        vals.append(v)
+    w, mg = worst_margin(vals, lo, hi)
+    return cells, w, mg
+
+
+def _sample_folders(run, bench, corner):
+    """The sample folders that rows_table.samples reads (CORNER_sample_N)."""
+    d = os.path.join(run, "spec", bench)
+    if not os.path.isdir(d):
+        return []
+    return [s for s in os.listdir(d) if re.fullmatch(re.escape(corner) + r"_sample_\d+", s)]
+
+
+def caption(run):
+    spec = os.path.join(run, "spec")
+    benches = sorted(b for b in os.listdir(spec) if os.path.isdir(os.path.join(spec, b))) \
+        if os.path.isdir(spec) else []
+    dates = set()
+    for b in benches:
+        for c in os.listdir(os.path.join(spec, b)):
+            p = os.path.join(spec, b, c, "run.log")
+            if os.path.isfile(p):
+                dates.add(dp.run_date(os.path.join(spec, b, c)))
+    when = " .. ".join(sorted(dates)) if dates else "no finished run"
+    return (f"Every locked row of the specification (signoff/lna.limits.toml) from the runs in "
+            f"{os.path.normpath(run)} (benches {', '.join(benches) or 'none'}; {when}). Each "
+            "figure is marked with its netlist: ext = lna_core extracted from its layout "
+            "(capacitance only), with lna_trsw and the coils as schematics; sch = lna_core's "
+            "schematic; model = the SystemVerilog model. 'none': the bench was not run there or "
+            "its run is void. Worst and margin are over the corners the row is judged at; a "
+            "negative margin is a miss; stretch rows gate nothing.")
+
+
+def table(run):
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    lines = [caption(run), "",
+             "| row | what | limit | " + " | ".join(rt.CORNERS) + " | worst | margin |",
+             "|---|---|---|" + "---|" * len(rt.CORNERS) + "---|---|"]
+    for row in lim["spec"]:
+        lo, hi = row.get("min"), row.get("max")
+        limit = ((f">= {lo:g}" if lo is not None else f"<= {hi:g}") + " "
+                 + row.get("unit", "")).strip()
+        tag = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        cells, w, mg = row_cells(run, row)
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| {tag} | {about} | {limit} | " + " | ".join(cells)
+                     + f" | {rt.fmt(w)} | {rt.fmt(mg)} |")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: datasheet_table.py RUN_DIR", file=sys.stderr)
+        return 2
+    if not os.path.isdir(os.path.join(argv[1], "spec")):
+        print(f"Error: datasheet_table: {argv[1]} holds no run (no spec folder)", file=sys.stderr)
+        return 1
+    print("\n".join(table(argv[1])))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
