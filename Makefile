@@ -7,6 +7,9 @@
 #   make blocks   each block's own short bench at tt (benches/blocks/blocks.toml, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
+#   make plots    the datasheet's curves: ac, noise, iso, p1db and nfsweep at the five corners on the
+#                 extracted core into build/char, then docs/plots/*.png (matplotlib in build/venv)
+#                 and the table of every locked row (build/datasheet_table.md)
 #   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
 #                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
 #                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
@@ -29,7 +32,12 @@ export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 
-.PHONY: all tt check test signoff blocks crossings gds layout-png clean
+CHAR_BENCHES := ac noise iso p1db nfsweep
+CHAR_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
+VENV := build/venv
+MATPLOTLIB := matplotlib==3.11.2
+
+.PHONY: all tt check test signoff blocks crossings gds layout-png plots clean
 
 all: tt
 
@@ -70,6 +78,19 @@ gds:
 
 layout-png: gds
 	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
+
+plots: gds $(VENV)/.matplotlib
+	@mkdir -p build
+	signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
+	  --out build/char | tee build/char.log | grep -v '^row '
+	$(VENV)/bin/python tools/datasheet_plots.py build/char docs/plots
+	python3 tools/datasheet_table.py build/char > build/datasheet_table.md
+	@echo "wrote build/datasheet_table.md"
+
+$(VENV)/.matplotlib:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(MATPLOTLIB)
+	touch $@
 
 clean:
 	rm -rf build
