@@ -190,7 +190,8 @@ class AcCurves(Run):
 
 class Compression(Run):
     """A stepped run whose gain is 20 dB for twelve steps, then falls 0.4 dB a step: the 1 dB
-    point lies half-way between the steps at -27 and -26 dBm, at -26.5 dBm."""
+    point lies half-way between the steps at -27 and -26 dBm, at -26.5 dBm. The first half of
+    each step is 3 dB low (settling), which a read outside the last half would show."""
 
     @staticmethod
     def gain_of_step(k):
@@ -209,6 +210,8 @@ class Compression(Run):
                 k = min(int(t / step), post.P1DB_STEPS - 1)
                 pin = post.P1DB_START_DBM + k
                 amp = 10 ** (self.gain_of_step(k) / 20) * m.dbm_to_emf_peak(pin) / 2
+                if t - k * step < step / 2:
+                    amp *= 0.7           # still settling: the bench reads the last half alone
                 fh.write(f" {t:.10e}  {amp * math.sin(2 * math.pi * f * t + 0.3):.10e}\n")
         return d
 
