@@ -18,7 +18,8 @@ KNOWN_MISSES = {}
 
 
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromNames(["tests.test_meas", "tests.test_datasheet"])
+    suite = unittest.defaultTestLoader.loadTestsFromNames(
+        ["tests.test_meas", "tests.test_datasheet"])
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     bad = result.failures + result.errors
     listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]
