@@ -128,7 +128,8 @@ def nf_point(run, corner):
 
 def compression_curve(run, corner):
     """Gain in dB at each input power of the stepped run, as the p1db bench measures it (the
-    last half of each step); its P1dB must be the one the bench printed. Returns (pin_dbm, gain_db, ip1db_dbm, small-signal gain dB)."""
+    last half of each step); its P1dB must be the one the bench printed.
+    Returns (pin_dbm, gain_db, ip1db_dbm, small-signal gain dB)."""
     d = bench_dir(run, "p1db", corner)
     t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
     step = post.P1DB_STEP_NS * 1e-9
