@@ -388,3 +388,172 @@ def read_print(path):
     if not out:
         raise MeasureError(f"{path}: empty")
     return out
+
+
+# ---------------------------------------------------------------- the model's parameters
+#
+# The fits that turn the transistor runs into the real-number model's parameters, and the
+# comparison of the model with the transistors. The model (model/lna_model.sv) works on the
+# complex envelope of the incident wave at the antenna (V peak, 50 ohm) and of the differential
+# output (V peak); these functions use the same units.
+
+HALF_POWER_DB = 10.0 * math.log10(2.0)    # the one pole's band edge: half the peak's power
+COMP_1DB = 1.0 - 10.0 ** (-1.0 / 20.0)    # the cubic's share of a1 A lost at its 1 dB point
+
+
+def incident_peak(p_dbm, r_source=50.0):
+    """Peak of the incident wave (half the EMF) for an available power: 10 log10(10 A^2) dBm."""
+    return dbm_to_emf_peak(p_dbm, r_source) / 2.0
+
+
+def bandwidth_3db(freqs, gains_db):
+    """A code's 3 dB bandwidth: between the half-power points either side of its gain peak.
+
+    The peak is lnameas.peak's (parabola through the top three points); the level is the peak
+    gain less 10 log10(2) = 3.01 dB, the band edge of the model's one pole; each side's crossing
+    is the first grid interval out from the highest point that falls through that level,
+    interpolated linearly in dB. A side with no crossing inside the sweep fails.
+    Returns (f_low, f_high).
+    """
+    f_pk, g_pk = peak(freqs, gains_db)
+    i = max(range(len(freqs)), key=lambda k: gains_db[k])
+    level = g_pk - HALF_POWER_DB
+
+    def cross(j_out, j_in):
+        ga, gb = gains_db[j_out], gains_db[j_in]
+        return freqs[j_out] + (freqs[j_in] - freqs[j_out]) * (level - ga) / (gb - ga)
+
+    f_low = f_high = None
+    for j in range(i - 1, -1, -1):
+        if gains_db[j] <= level:
+            f_low = cross(j, j + 1)
+            break
+    for j in range(i + 1, len(freqs)):
+        if gains_db[j] <= level:
+            f_high = cross(j, j - 1)
+            break
+    if f_low is None or f_high is None:
+        side = "below" if f_low is None else "above"
+        raise MeasureError(f"no 3 dB point {side} the peak at {f_pk / 1e9:.4f} GHz inside "
+                           f"{freqs[0] / 1e9:.3f}-{freqs[-1] / 1e9:.3f} GHz")
+    return f_low, f_high
+
+
+def soft_limit(a, a1, a3, vsat):
+    """The model's AM-AM magnitude m(A) for an input envelope amplitude A (V peak).
+
+    The cubic a1 A - a3 A^3 up to its 1 dB point ak = sqrt((1 - 10^(-1/20)) a1 / a3); above it
+    mk + (vsat - mk) tanh(sk (A - ak) / (vsat - mk)) with mk = a1 ak - a3 ak^3 and
+    sk = a1 - 3 a3 ak^2, so that value and slope run on through the knee.
+    """
+    if not (a1 > 0 and a3 > 0):
+        raise MeasureError(f"the cubic needs a1 > 0 and a3 > 0 (a1 = {a1}, a3 = {a3})")
+    if a < 0:
+        raise MeasureError(f"an envelope amplitude is not negative ({a})")
+    ak = math.sqrt(COMP_1DB * a1 / a3)
+    if a <= ak:
+        return a1 * a - a3 * a ** 3
+    mk = a1 * ak - a3 * ak ** 3
+    if not vsat > mk:
+        raise MeasureError(f"vsat {vsat:.6g} V is not above the knee's output {mk:.6g} V")
+    sk = a1 - 3.0 * a3 * ak * ak
+    return mk + (vsat - mk) * math.tanh(sk * (a - ak) / (vsat - mk))
+
+
+def _finite(name, values):
+    for v in values:
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise MeasureError(f"{name}: {v!r} is not a finite number")
+
+
+def compression_fit(pin_dbm, gain_db, p1db_dbm, n_small=3):
+    """The model's compression parameters from a stepped-power run.
+
+    pin_dbm, gain_db: each step's available power and its gain |out| / incident in dB (as
+    benches/post.py's post_p1db measures them); p1db_dbm: the run's input P1dB.
+    a1 = the mean of the first n_small steps' gains, linear (V/V); a3 such that the cubic
+    a1 A - a3 A^3 is 1 dB below a1 A at the P1dB's incident amplitude; vsat by least squares in
+    dB over the steps above the P1dB, with the soft limit of soft_limit(), searched between the
+    knee's output mk and 100 mk. A fit that runs to either bound fails.
+    Returns dict: a1, a3, vsat_v, ak_v, mk_v, rms_db (the fit's rms error over its steps),
+    n_fit (how many steps it used).
+    """
+    _finite("power steps", pin_dbm)
+    _finite("gains", gain_db)
+    _finite("P1dB", [p1db_dbm])
+    if len(pin_dbm) != len(gain_db) or len(pin_dbm) < n_small + 2:
+        raise MeasureError("too few power steps")
+    if any(b <= a for a, b in zip(pin_dbm, pin_dbm[1:])):
+        raise MeasureError("the power steps do not rise")
+    if not pin_dbm[n_small - 1] < p1db_dbm < pin_dbm[-1]:
+        raise MeasureError(f"P1dB {p1db_dbm:g} dBm is not inside the run's steps above its "
+                           f"small-signal ones ({pin_dbm[n_small - 1]:g}..{pin_dbm[-1]:g} dBm)")
+    a1 = sum(10.0 ** (g / 20.0) for g in gain_db[:n_small]) / n_small
+    ak = incident_peak(p1db_dbm)
+    a3 = COMP_1DB * a1 / (ak * ak)
+    mk = a1 * ak - a3 * ak ** 3
+    fit = [(incident_peak(p), g) for p, g in zip(pin_dbm, gain_db) if p > p1db_dbm]
+    if len(fit) < 2:
+        raise MeasureError(f"{len(fit)} step above P1dB: too few to fit vsat")
+
+    def cost(vsat):
+        return sum((db20(soft_limit(a, a1, a3, vsat) / a) - g) ** 2 for a, g in fit)
+
+    # vsat = mk (1 + x), x searched on a log grid from 1e-4 to 99, then refined by golden section
+    # between the grid neighbours of the best point
+    xs = [1e-4 * (99.0 / 1e-4) ** (k / 400.0) for k in range(401)]
+    costs = [cost(mk * (1 + x)) for x in xs]
+    k = min(range(len(xs)), key=lambda j: costs[j])
+    if k == 0 or k == len(xs) - 1:
+        where = "the knee's output mk" if k == 0 else "100 mk"
+        raise MeasureError(f"vsat's fit ran to its bound ({where}): the steps above P1dB do "
+                           "not set a saturation")
+    lo, hi = math.log(xs[k - 1]), math.log(xs[k + 1])
+    g = (math.sqrt(5.0) - 1.0) / 2.0
+    c, d = hi - g * (hi - lo), lo + g * (hi - lo)
+    fc, fd = cost(mk * (1 + math.exp(c))), cost(mk * (1 + math.exp(d)))
+    for _ in range(80):
+        if fc <= fd:
+            hi, d, fd = d, c, fc
+            c = hi - g * (hi - lo)
+            fc = cost(mk * (1 + math.exp(c)))
+        else:
+            lo, c, fc = c, d, fd
+            d = lo + g * (hi - lo)
+            fd = cost(mk * (1 + math.exp(d)))
+    vsat = mk * (1 + math.exp((lo + hi) / 2))
+    if not vsat > mk:
+        raise MeasureError(f"vsat {vsat:.6g} V is not above the knee's output {mk:.6g} V")
+    return {"a1": a1, "a3": a3, "vsat_v": vsat, "ak_v": ak, "mk_v": mk,
+            "rms_db": math.sqrt(cost(vsat) / len(fit)), "n_fit": len(fit)}
+
+
+def iip3_dbm(a1, a3):
+    """IIP3 of the envelope cubic a1 x - a3 x |x|^2: two tones of amplitude A each give a
+    third-order product a3 A^3 beside a fundamental a1 A, equal at A^2 = a1 / a3;
+    dBm = 10 log10(10 A^2) (incident wave, 50 ohm)."""
+    _finite("a1, a3", [a1, a3])
+    if not (a1 > 0 and a3 > 0):
+        raise MeasureError(f"IIP3 needs a1 > 0 and a3 > 0 (a1 = {a1}, a3 = {a3})")
+    return 10.0 * math.log10(10.0 * a1 / a3)
+
+
+def onepole_gain_db(f, f0, g0_db, bw):
+    """The model's one-pole bandpass equivalent at a tone frequency f:
+    g0 - 10 log10(1 + (2 (f - f0) / bw)^2)."""
+    if not bw > 0:
+        raise MeasureError(f"bandwidth {bw} is not positive")
+    return g0_db - 10.0 * math.log10(1.0 + (2.0 * (f - f0) / bw) ** 2)
+
+
+def gain_err(model_db, transistor_db):
+    """The model's agreement with the transistors (plan review P4): the largest over the codes
+    of |model gain - transistor gain|, both at 2.44 GHz, in dB. Returns (err_db, code)."""
+    if len(model_db) != len(transistor_db) or not model_db:
+        raise MeasureError(f"{len(model_db)} model gains against {len(transistor_db)} "
+                           "transistor gains")
+    _finite("model gains", model_db)
+    _finite("transistor gains", transistor_db)
+    errs = [abs(mo - tr) for mo, tr in zip(model_db, transistor_db)]
+    code = max(range(len(errs)), key=lambda k: errs[k])
+    return errs[code], code

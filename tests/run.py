@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""run.py -- runs the measurement tests (tests/test_meas.py) and prints their tally.
+"""run.py -- runs the measurement tests (tests/test_meas.py) and the model's fit and bench tests
+(tests/test_model.py), and prints their tally.
 
 A case listed in KNOWN_MISSES that fails is printed as a listed miss and does not fail the run;
 any other failure does. The last line is 'N passed, N failed'.
@@ -17,7 +18,7 @@ KNOWN_MISSES = {}
 
 
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromName("tests.test_meas")
+    suite = unittest.defaultTestLoader.loadTestsFromNames(["tests.test_meas", "tests.test_model"])
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     bad = result.failures + result.errors
     listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]
@@ -27,7 +28,7 @@ def main():
     for t, _ in unlisted:
         print(f"FAILED: {t.id()}")
     passed = result.testsRun - len(bad)
-    print(f"meas: {passed} passed, {len(unlisted)} failed")
+    print(f"tests: {passed} passed, {len(unlisted)} failed")
     return 1 if unlisted or result.testsRun == 0 else 0
 
 

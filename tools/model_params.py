@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""model_params.py RUN_DIR OUT_DIR [--note TEXT] -- the real-number model's parameter sets.
+
+RUN_DIR is a folder left by
+    signoff sim signoff/lna.toml ac noise iso p1db \\
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 --out RUN_DIR
+(`make model-params` makes it under build/model/runs). For each corner this reads
+  RUN_DIR/spec/values.csv                      nf (noise.nf_db) and isolation (iso.rx_tx_db)
+  RUN_DIR/spec/ac/CORNER/ac_main_*.txt         each code's gain curve: f0, g0, bw (one pole)
+  RUN_DIR/spec/p1db/CORNER/p1db.txt, post.log  the stepped compression run: a1, a3, vsat, P1dB
+fits them (benches/lnameas.py) and writes OUT_DIR/lna_CORNER.txt in the model's format: '#'
+comments, then one 'name value' line a key (the model's interface fixes the keys). A corner
+missing from the runs, a void run (its post.log missing or holding an Error line), a run not
+on the extracted core, or a fit that fails stops the script with 'Error: ...' and exit 1, and
+writes nothing. --note adds a line to each file's header (where the runs were made).
+"""
+
+import csv
+import math
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lnameas as m  # noqa: E402
+import post  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_cap_low"]
+CODES = range(8)
+KEYS = (["fc_hz"] + [f"f0_c{k}_hz" for k in CODES] + [f"g0_c{k}_db" for k in CODES]
+        + [f"bw_c{k}_hz" for k in CODES]
+        + ["nf_db", "iso_db", "a1", "a3", "vsat_v", "p1db_dbm"])
+COMMAND = ("signoff sim signoff/lna.toml ac noise iso p1db "
+           "--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0")
+P1DB_AGREE_DB = 0.002        # post.log prints ip1db_dbm to 3 decimals
+
+
+# ---------------------------------------------------------------- the parameter file
+
+def write_params(path, params, header):
+    """Write a parameter file: the header lines as '# ' comments, then every key in KEYS order
+    as 'name value' (%.10g). A key missing, extra or not finite fails before anything is
+    written."""
+    extra = sorted(set(params) - set(KEYS))
+    missing = [k for k in KEYS if k not in params]
+    if extra or missing:
+        raise m.MeasureError(f"parameters: missing {missing}, unknown {extra}")
+    for k in KEYS:
+        v = params[k]
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise m.MeasureError(f"parameter {k} = {v!r} is not a finite number")
+    lines = [("# " + h).rstrip() for h in header]
+    lines += [f"{k} {params[k]:.10g}" for k in KEYS]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Read a parameter file as the model reads it: '#' lines and blank lines skipped, every
+    other line 'name value'; a key unknown, missing, repeated or unparsable fails."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise m.MeasureError(f"cannot read {path}: {e.strerror}")
+    out = {}
+    for n, ln in enumerate(text.splitlines(), start=1):
+        s = ln.strip()
+        if not s or s.startswith("#"):
+            continue
+        parts = s.split()
+        if len(parts) != 2:
+            raise m.MeasureError(f"{path}:{n}: not 'name value': {s[:60]}")
+        name, val = parts
+        if name not in KEYS:
+            raise m.MeasureError(f"{path}:{n}: unknown key {name}")
+        if name in out:
+            raise m.MeasureError(f"{path}:{n}: key {name} repeated")
+        try:
+            v = float(val)
+        except ValueError:
+            raise m.MeasureError(f"{path}:{n}: {name}: not a number: {val}")
+        if not math.isfinite(v):
+            raise m.MeasureError(f"{path}:{n}: {name}: not finite")
+        out[name] = v
+    missing = [k for k in KEYS if k not in out]
+    if missing:
+        raise m.MeasureError(f"{path}: missing {' '.join(missing)}")
+    return out
+
+
+# ---------------------------------------------------------------- reading the runs
+
+def read_values(path):
+    """signoff's values.csv (row, where, value, unit, netlist) as {(row, where): value}; a
+    row standing twice at one place, or a value that is no number, fails."""
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.reader(f))
+    except OSError as e:
+        raise m.MeasureError(f"cannot read {path}: {e.strerror}")
+    if not rows or rows[0][:3] != ["row", "where", "value"]:
+        raise m.MeasureError(f"{path}: not signoff's values table (header {rows[:1]})")
+    out = {}
+    for n, r in enumerate(rows[1:], start=2):
+        if len(r) < 3:
+            raise m.MeasureError(f"{path}:{n}: {len(r)} fields")
+        key = (r[0], r[1])
+        if key in out:
+            raise m.MeasureError(f"{path}:{n}: {r[0]} at {r[1]} stands twice")
+        try:
+            v = float(r[2])
+        except ValueError:
+            v = None                 # a void run's 'error' or 'none': read as missing
+        out[key] = v if v is not None and math.isfinite(v) else None
+    return out
+
+
+def value(values, row, corner):
+    v = values.get((row, corner))
+    if v is None:
+        raise m.MeasureError(f"values.csv has no figure for {row} at {corner}")
+    return v
+
+
+def run_dir(run, bench, corner):
+    d = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(d):
+        raise m.MeasureError(f"no {bench} run at {corner} ({d})")
+    log = os.path.join(d, "post.log")
+    if not os.path.isfile(log):
+        raise m.MeasureError(f"the {bench} run at {corner} has no post.log (void run)")
+    with open(log) as f:
+        for ln in f:
+            if ln.startswith("Error:"):
+                raise m.MeasureError(f"the {bench} run at {corner} is void: {ln.strip()}")
+    return d
+
+
+def check_extracted(run):
+    """The runs must be on the extracted core (the netlist signoff wrote for lna_core)."""
+    path = os.path.join(run, "netlists", "lna_core.spice")
+    try:
+        with open(path) as f:
+            first = f.readline()
+    except OSError:
+        raise m.MeasureError(f"{path} is missing: the runs are not on the extracted lna_core")
+    if "extracted" not in first:
+        raise m.MeasureError(f"{path} does not say it is extracted: {first.strip()[:60]}")
+
+
+def fit_ac(d):
+    """Each code's one pole from its gain curve: f0 and g0 (lnameas.peak), bw (bandwidth_3db);
+    and the worst, over the codes, of the one pole's gain at 2.44 GHz against the curve's."""
+    f0, g0, bw, g244 = [], [], [], []
+    for k in CODES:
+        f, c = m.columns(os.path.join(d, f"ac_main_{post.bits(k)}.txt"), ["gd"])
+        gdb = [m.db20(abs(x)) for x in c["gd"]]
+        try:
+            fp, gp = m.peak(f, gdb)
+            lo, hi = m.bandwidth_3db(f, gdb)
+        except m.MeasureError as e:
+            raise m.MeasureError(f"{d}: code {k}: {e}")
+        f0.append(fp)
+        g0.append(gp)
+        bw.append(hi - lo)
+        g244.append(m.db20(abs(m.value_at(f, c["gd"], m.F_CENTER))))
+    pole = [m.onepole_gain_db(m.F_CENTER, f0[k], g0[k], bw[k]) for k in CODES]
+    err, code = m.gain_err(pole, g244)
+    return f0, g0, bw, err, code
+
+
+def p1db_steps(d):
+    """The stepped compression run as benches/post.py's post_p1db reads it: each step's power
+    and its gain in dB (the output's 2.44 GHz amplitude over the last 5 ns of the step)."""
+    t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
+    pins, gains = [], []
+    for k in range(post.P1DB_STEPS):
+        pin = post.P1DB_START_DBM + k
+        t0 = k * post.P1DB_STEP_NS * 1e-9
+        amp = m.tone_amplitude(t, c["vd"], m.F_CENTER, t0 + 5e-9, t0 + post.P1DB_STEP_NS * 1e-9)
+        pins.append(pin)
+        gains.append(m.db20(amp / m.incident_peak(pin)))
+    return pins, gains
+
+
+def fit_corner(run, corner, values):
+    """Every parameter of one corner, and a few lines on how well the fits sit."""
+    f0, g0, bw, pole_err, pole_code = fit_ac(run_dir(run, "ac", corner))
+    run_dir(run, "noise", corner)
+    run_dir(run, "iso", corner)
+    d = run_dir(run, "p1db", corner)
+    figs = m.read_print(os.path.join(d, "post.log"))
+    if "ip1db_dbm" not in figs:
+        raise m.MeasureError(f"p1db's post.log at {corner} has no ip1db_dbm")
+    p1 = figs["ip1db_dbm"]
+    pins, gains = p1db_steps(d)
+    again, _ = m.p1db(pins, gains)
+    if abs(again - p1) > P1DB_AGREE_DB:
+        raise m.MeasureError(f"p1db.txt at {corner} gives P1dB {again:.4f} dBm, its post.log "
+                             f"{p1:.3f}: not the run that post.log measured")
+    comp = m.compression_fit(pins, gains, p1)
+    params = {"fc_hz": m.F_CENTER}
+    for k in CODES:
+        params[f"f0_c{k}_hz"] = f0[k]
+        params[f"g0_c{k}_db"] = g0[k]
+        params[f"bw_c{k}_hz"] = bw[k]
+    params.update({"nf_db": value(values, "nf", corner),
+                   "iso_db": value(values, "isolation", corner),
+                   "a1": comp["a1"], "a3": comp["a3"], "vsat_v": comp["vsat_v"],
+                   "p1db_dbm": p1})
+    notes = [f"one pole at 2.44 GHz against the ac curve: worst {pole_err:.3f} dB (code {pole_code});",
+             f"vsat's fit: rms {comp['rms_db']:.3f} dB over the {comp['n_fit']} steps above P1dB; "
+             f"IIP3 of the cubic {m.iip3_dbm(comp['a1'], comp['a3']):.2f} dBm"]
+    return params, notes
+
+
+def header(corner, run, notes, note):
+    h = [f"lna_{corner}.txt -- parameters of the real-number model (model/lna_model.sv) at corner "
+         f"{corner}.",
+         "GENERATED: do not edit. Made by tools/model_params.py (make model-params) from the runs of",
+         f"  {COMMAND} --out {run}",
+         "on the extracted netlist of lna_core (capacitance only, from its layout), with lna_trsw",
+         "and the coils as schematics.",
+         "f0, g0, bw: ac (each code's gain peak by a parabola in dB, its half-power points);",
+         "nf_db: noise.nf_db; iso_db: iso.rx_tx_db; a1, a3, vsat_v: the p1db run's steps;",
+         "p1db_dbm: p1db.ip1db_dbm."]
+    if note:
+        h.append(note)
+    return h + ["Fit: " + notes[0], "     " + notes[1]]
+
+
+def main(argv):
+    args = argv[1:]
+    note = None
+    if "--note" in args:
+        i = args.index("--note")
+        if i + 1 >= len(args):
+            print("Error: --note needs its text")
+            return 2
+        note = args[i + 1]
+        del args[i:i + 2]
+    if len(args) != 2:
+        print("Error: usage: model_params.py RUN_DIR OUT_DIR [--note TEXT]")
+        return 2
+    run, out = args
+    try:
+        check_extracted(run)
+        values = read_values(os.path.join(run, "spec", "values.csv"))
+        sets = {c: fit_corner(run, c, values) for c in CORNERS}
+    except m.MeasureError as e:
+        print(f"Error: {e}")
+        return 1
+    os.makedirs(out, exist_ok=True)
+    shown = os.path.relpath(os.path.abspath(run), ROOT) if os.path.abspath(run).startswith(ROOT) else run
+    for c, (params, notes) in sets.items():
+        path = os.path.join(out, f"lna_{c}.txt")
+        write_params(path, params, header(c, shown, notes, note))
+        print(f"{path}: {notes[0]} {notes[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
