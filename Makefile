@@ -10,6 +10,10 @@
 #   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
 #                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
 #                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
+#   make model-params  the model's parameter sets: ac, noise, iso and p1db at the five corners on
+#                 the extracted core (build/model/runs), fitted by tools/model_params.py into
+#                 model/params/lna_<corner>.txt (committed; the model bench compares them with
+#                 fresh transistor runs)
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
 # a failing run fails its recipe, also inside a pipe to tee
@@ -24,12 +28,13 @@ CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
 BLOCKS_CROSSINGS_CONFIG := benches/crossings/blocks_crossings.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 
-.PHONY: all tt check test signoff blocks crossings gds layout-png clean
+.PHONY: all tt check test signoff blocks crossings gds layout-png model-params clean
 
 all: tt
 
@@ -67,6 +72,14 @@ crossings:
 
 gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds
+
+# the runs that the model's parameters come from, then the fits; the note names the commit
+model-params: gds
+	@mkdir -p build/model
+	signoff sim signoff/lna.toml ac noise iso p1db --corner $(MODEL_CORNERS) --samples 0 -j 5 \
+	  --out build/model/runs | tee build/model/runs.log | grep -v '^row '
+	python3 tools/model_params.py build/model/runs model/params \
+	  --note "Runs made from commit $$(git describe --always --dirty 2>/dev/null || echo unknown)."
 
 layout-png: gds
 	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
