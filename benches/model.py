@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""model.py -- the model bench: the committed real-number model against fresh transistor runs.
+
+A command bench of signoff/lna.toml (`command = "python3 benches/model.py"`), run once a corner
+from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER
+set. In SIGNOFF_DIR it
+  1. writes a .spiceinit (the kit's settings, one thread) and a deck: the corner's models
+     ($SIGNOFF_HEADER), the cells signoff netlisted ($SIGNOFF_NETLIST: lna_core extracted,
+     lna_trsw), the top level, the coils and the plan's fixture, with the antenna's incident
+     wave at 1 V (EMF AC 2 V), so that v(outp) - v(outn) is the gain;
+  2. runs ngspice once on it: an operating point, then for each tune code (alter on the tune
+     pin sources, no reset) an ac sweep of 2.43, 2.44 and 2.45 GHz, writing the gain;
+  3. builds the model's Verilator top (model/lna_model.sv, model/lna_model_meas.sv) and runs
+     it on the committed model/params/lna_CORNER.txt;
+and prints tr_gain_cK_db and model_gain_cK_db for each code, gain_err_db (the largest over the
+codes of |model - transistor| at 2.44 GHz, plan review P4) with gain_err_code, and iip3_dbm
+(the model's, two tones). The model is never refitted here (plan review P3): a circuit slip
+moves the transistors and not the committed model. Any failure prints 'Error: ...' and exits 1.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import lnameas as m  # noqa: E402
+
+CODES = [(k >> 2 & 1, k >> 1 & 1, k & 1) for k in range(8)]   # (tune2, tune1, tune0)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+NGSPICE_TIMEOUT_S = 600
+VERILATOR_TIMEOUT_S = 900
+MODEL_RUN_TIMEOUT_S = 600
+LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(k):
+    return "".join(str(b) for b in CODES[k])
+
+
+def deck(header, netlist):
+    inc = lambda p: f".include {p}"  # noqa: E731
+    lines = [
+        "* model bench: the LNA's gain at 2.44 GHz at every tune code (receive), for the model's",
+        "* agreement row; incident wave 1 V (EMF AC 2 V), gain = v(outp) - v(outn)",
+        inc(header),
+        inc(netlist),
+        inc(os.path.join(ROOT, "spice", "lna.spice")),
+        inc(os.path.join(ROOT, "spice", "coil.spice")),
+        "Vsup vsup 0 {vdd}",
+        "Vsrc emf 0 dc 0 ac 2",
+        inc(os.path.join(ROOT, "benches", "fixture.inc")),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let vddv = v(vsup)",
+        "echo \"model: supply $&vddv V\"",
+    ]
+    for k, (b2, b1, b0) in enumerate(CODES):
+        lines += [
+            f"let vt2 = {b2} * vddv",
+            f"let vt1 = {b1} * vddv",
+            f"let vt0 = {b0} * vddv",
+            "alter vtune2 dc = $&vt2",
+            "alter vtune1 dc = $&vt1",
+            "alter vtune0 dc = $&vt0",
+            "ac lin 3 2.43e9 2.45e9",
+            "let gd = v(outp) - v(outn)",
+            f"wrdata model_ac_{bits(k)}.txt gd",
+            "setplot op1",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(cmd, cwd, log, timeout, what):
+    try:
+        r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise BenchError(f"{what}: {cmd[0]} not found")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{what}: no end after {timeout} s")
+    with open(log, "w") as f:
+        f.write(r.stdout)
+        f.write(r.stderr)
+    if r.returncode != 0:
+        tail = (r.stdout + r.stderr).strip().splitlines()[-5:]
+        raise BenchError(f"{what} exited {r.returncode} (see {log}): {' | '.join(tail)}")
+    return r.stdout + r.stderr
+
+
+def transistor_gains(d, header, netlist):
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    with open(os.path.join(d, "model_ac.sp"), "w") as f:
+        f.write(deck(header, netlist))
+    out = run(["ngspice", "-b", "model_ac.sp"], d, os.path.join(d, "ngspice.log"),
+              NGSPICE_TIMEOUT_S, "ngspice")
+    bad = [ln for ln in out.splitlines() if re.search(r"\berror\b", ln, re.IGNORECASE)]
+    if bad:
+        raise BenchError(f"ngspice: {bad[0].strip()[:120]}")
+    gains = []
+    for k in range(len(CODES)):
+        f, c = m.columns(os.path.join(d, f"model_ac_{bits(k)}.txt"), ["gd"])
+        gains.append(m.db20(abs(m.value_at(f, c["gd"], m.F_CENTER))))
+    if len(set(gains)) != len(gains):
+        raise BenchError("two codes give the same gain: the codes were not simulated apart")
+    return gains
+
+
+def model_figures(d, params):
+    obj = os.path.join(d, "obj")
+    run(["verilator", "--binary", "-j", "1", "--Mdir", obj, "-o", "lna_model_meas",
+         "--top-module", "lna_model_meas", "model/lna_model.sv", "model/lna_model_meas.sv"],
+        ROOT, os.path.join(d, "verilator.log"), VERILATOR_TIMEOUT_S, "verilator build")
+    out = run([os.path.join(obj, "lna_model_meas"), f"+lna_params={params}"], ROOT,
+              os.path.join(d, "model_meas.log"), MODEL_RUN_TIMEOUT_S, "the model's run")
+    figs = {}
+    for ln in out.splitlines():
+        mt = LINE.match(ln.strip())
+        if not mt:
+            continue
+        try:
+            v = float(mt.group(2))
+        except ValueError:
+            raise BenchError(f"the model's run: not a number: {ln.strip()[:80]}")
+        if not math.isfinite(v):
+            raise BenchError(f"the model's run: not finite: {ln.strip()[:80]}")
+        figs[mt.group(1)] = v
+    want = [f"model_gain_c{k}_db" for k in range(len(CODES))] + ["model_iip3_dbm"]
+    missing = [w for w in want if w not in figs]
+    if missing:
+        raise BenchError(f"the model's run printed no {' '.join(missing)}")
+    return [figs[f"model_gain_c{k}_db"] for k in range(len(CODES))], figs["model_iip3_dbm"]
+
+
+def main():
+    env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST", "CORNER")}
+    try:
+        unset = [f"SIGNOFF_{k}" for k, v in env.items() if not v]
+        if unset:
+            raise BenchError(f"{' '.join(unset)} not set (run by signoff)")
+        for k in ("HEADER", "NETLIST"):
+            if not os.path.isfile(env[k]):
+                raise BenchError(f"SIGNOFF_{k} {env[k]} is missing")
+        params = os.path.join("model", "params", f"lna_{env['CORNER']}.txt")
+        if not os.path.isfile(os.path.join(ROOT, params)):
+            raise BenchError(f"no parameter set {params} for corner {env['CORNER']}")
+        tr = transistor_gains(env["DIR"], env["HEADER"], env["NETLIST"])
+        mo, iip3 = model_figures(env["DIR"], params)
+        err, code = m.gain_err(mo, tr)
+    except (BenchError, m.MeasureError) as e:
+        print(f"Error: model: {e}")
+        return 1
+    for k in range(len(CODES)):
+        print(f"tr_gain_c{k}_db = {tr[k]:.4f}")
+        print(f"model_gain_c{k}_db = {mo[k]:.4f}")
+    print(f"gain_err_db = {err:.4f}")
+    print(f"gain_err_code = {code:d}")
+    print(f"iip3_dbm = {iip3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
