@@ -401,6 +401,12 @@ HALF_POWER_DB = 10.0 * math.log10(2.0)    # the one pole's band edge: half the p
 COMP_1DB = 1.0 - 10.0 ** (-1.0 / 20.0)    # the cubic's share of a1 A lost at its 1 dB point
 
 
+def _finite(name, values):
+    for v in values:
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise MeasureError(f"{name}: {v!r} is not a finite number")
+
+
 def incident_peak(p_dbm, r_source=50.0):
     """Peak of the incident wave (half the EMF) for an available power: 10 log10(10 A^2) dBm."""
     return dbm_to_emf_peak(p_dbm, r_source) / 2.0
@@ -415,6 +421,8 @@ def bandwidth_3db(freqs, gains_db):
     interpolated linearly in dB. A side with no crossing inside the sweep fails.
     Returns (f_low, f_high).
     """
+    _finite("frequencies", freqs)
+    _finite("gains", gains_db)
     f_pk, g_pk = peak(freqs, gains_db)
     i = max(range(len(freqs)), key=lambda k: gains_db[k])
     level = g_pk - HALF_POWER_DB
@@ -458,12 +466,6 @@ def soft_limit(a, a1, a3, vsat):
         raise MeasureError(f"vsat {vsat:.6g} V is not above the knee's output {mk:.6g} V")
     sk = a1 - 3.0 * a3 * ak * ak
     return mk + (vsat - mk) * math.tanh(sk * (a - ak) / (vsat - mk))
-
-
-def _finite(name, values):
-    for v in values:
-        if not (isinstance(v, (int, float)) and math.isfinite(v)):
-            raise MeasureError(f"{name}: {v!r} is not a finite number")
 
 
 def compression_fit(pin_dbm, gain_db, p1db_dbm, n_small=3):

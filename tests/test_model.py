@@ -88,6 +88,16 @@ class Bandpass(unittest.TestCase):
         with self.assertRaisesRegex(m.MeasureError, "below"):
             m.bandwidth_3db(GRID, g)
 
+    def test_garbled_and_short_curves_fail(self):
+        g = [onepole_db(f, 2.45e9, 15.0, 0.3e9) for f in GRID]
+        g[100] = float("nan")
+        with self.assertRaises(m.MeasureError):
+            m.bandwidth_3db(GRID, g)
+        with self.assertRaises(m.MeasureError):
+            m.bandwidth_3db(GRID[:2], [1.0, 2.0])
+        with self.assertRaises(m.MeasureError):
+            m.bandwidth_3db(GRID[:3], [1.0, 2.0])
+
     def test_onepole_gain(self):
         self.assertAlmostEqual(m.onepole_gain_db(2.5e9, 2.5e9, 16.0, 0.3e9), 16.0, places=9)
         self.assertAlmostEqual(m.onepole_gain_db(2.65e9, 2.5e9, 16.0, 0.3e9),
