@@ -10,6 +10,9 @@
 #   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
 #                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
 #                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
+#   make model-tb the real-number model's self-checking bench (Verilator) on every parameter set
+#                 model/params/lna_*.txt, its refusal of each bad set under tests/cases/, and the
+#                 model bench's top on the example set against figures worked by hand
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
 # a failing run fails its recipe, also inside a pipe to tee
@@ -29,7 +32,7 @@ export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 
-.PHONY: all tt check test signoff blocks crossings gds layout-png clean
+.PHONY: all tt check test signoff blocks crossings gds layout-png model-tb clean
 
 all: tt
 
@@ -70,6 +73,33 @@ gds:
 
 layout-png: gds
 	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
+
+model-tb:
+	@mkdir -p build/model/tb build/model/meas
+	verilator --binary -j 1 --Mdir build/model/tb -o lna_model_tb --top-module lna_model_tb \
+	  model/lna_model.sv model/lna_model_tb.sv > build/model/tb/build.log
+	@sets="$$(ls model/params/lna_*.txt 2>/dev/null || true)"; \
+	if [ -z "$$sets" ]; then echo "model-tb: FAIL: no parameter set model/params/lna_*.txt"; exit 1; fi; \
+	rc=0; for f in $$sets; do echo "== lna_model_tb +lna_params=$$f"; \
+	  build/model/tb/lna_model_tb +lna_params=$$f || rc=1; done; exit $$rc
+	@for f in tests/cases/lna_model_params_bad_*.txt tests/cases/no_such_params.txt; do \
+	  want="cannot open"; [ ! -f $$f ] || want="$$(sed -n 's/^# expect: //p' $$f)"; \
+	  if build/model/tb/lna_model_tb +lna_params=$$f > build/model/tb/bad.log 2>&1; then \
+	    echo "model-tb: FAIL: $$f was accepted"; exit 1; fi; \
+	  grep -qF -- "$$want" build/model/tb/bad.log || { cat build/model/tb/bad.log; \
+	    echo "model-tb: FAIL: $$f stopped the model without '$$want'"; exit 1; }; \
+	  echo "model-tb: $$f refused, as it must: $$(grep -m1 -o 'lna_model: .*' build/model/tb/bad.log)"; done
+	verilator --binary -j 1 --Mdir build/model/meas/obj -o lna_model_meas --top-module lna_model_meas \
+	  model/lna_model.sv model/lna_model_meas.sv > build/model/meas/build.log
+	build/model/meas/obj/lna_model_meas +lna_params=tests/cases/lna_model_params_example.txt \
+	  > build/model/meas/example.log
+	@awk 'NR == FNR { if ($$1 !~ /^#/ && NF == 3) { want[$$1] = $$2; tol[$$1] = $$3; n++ } next } \
+	  $$2 == "=" { got++; d = $$3 - want[$$1]; \
+	    if (!($$1 in want) || d > tol[$$1] || -d > tol[$$1]) { bad++; \
+	      print "model-tb: meas " $$0 " (want " want[$$1] " +/- " tol[$$1] ")" } } \
+	  END { if (bad || got != n) { print "model-tb: FAIL: the meas on the example set"; exit 1 } \
+	    print "model-tb: the meas on the example set: " got " figures as worked by hand" }' \
+	  tests/cases/lna_model_meas_example.txt build/model/meas/example.log
 
 clean:
 	rm -rf build
