@@ -297,6 +297,28 @@ class ParamFile(unittest.TestCase):
             with self.assertRaises(m.MeasureError, msg=what):
                 mp.read_params(self.path)
 
+    def test_reader_agrees_with_the_models_cases(self):
+        # the model's own cases (tests/cases/lna_model_params_*.txt): its example set reads,
+        # and every set that the model refuses is refused here too
+        cases = os.path.join(ROOT, "tests", "cases")
+        got = mp.read_params(os.path.join(cases, "lna_model_params_example.txt"))
+        self.assertEqual(got["fc_hz"], 2.44e9)
+        bad = sorted(f for f in os.listdir(cases) if f.startswith("lna_model_params_bad_"))
+        self.assertGreaterEqual(len(bad), 6)
+        for f in bad:
+            with self.assertRaises(m.MeasureError, msg=f):
+                mp.read_params(os.path.join(cases, f))
+
+    def test_reader_refuses_low_vsat_and_bad_cubic(self):
+        mp.write_params(self.path, known_params(), ["h"])
+        good = self.text()
+        for what, text in {"vsat below mk": good.replace("vsat_v 0.186", "vsat_v 0.1"),
+                           "a3 negative": good.replace("a3 1390", "a3 -1390"),
+                           "a1 negative": good.replace("a1 6.3", "a1 -6.3")}.items():
+            self.put(text)
+            with self.assertRaises(m.MeasureError, msg=what):
+                mp.read_params(self.path)
+
     def test_reader_missing_file_fails(self):
         with self.assertRaises(m.MeasureError):
             mp.read_params(os.path.join(self.dir, "none.txt"))

@@ -58,7 +58,8 @@ def write_params(path, params, header):
 
 def read_params(path):
     """Read a parameter file as the model reads it: '#' lines and blank lines skipped, every
-    other line 'name value'; a key unknown, missing, repeated or unparsable fails."""
+    other line 'name value'; a key unknown, missing, repeated or unparsable fails, and so does
+    a vsat_v not above the cubic's output at its 1 dB point."""
     try:
         with open(path) as f:
             text = f.read()
@@ -87,6 +88,13 @@ def read_params(path):
     missing = [k for k in KEYS if k not in out]
     if missing:
         raise m.MeasureError(f"{path}: missing {' '.join(missing)}")
+    a1, a3 = out["a1"], out["a3"]
+    if not (a1 > 0 and a3 > 0):
+        raise m.MeasureError(f"{path}: the cubic needs a1 > 0 and a3 > 0 (a1 = {a1}, a3 = {a3})")
+    try:
+        m.soft_limit(2 * math.sqrt(m.COMP_1DB * a1 / a3), a1, a3, out["vsat_v"])   # above the knee
+    except m.MeasureError as e:
+        raise m.MeasureError(f"{path}: {e}")
     return out
 
 
