@@ -2,17 +2,24 @@
 #   make          the main job: the drawn core (make gds), then every bench at the typical corner
 #                 (tt, 1.8 V, 27 C) on its extracted netlist (the schematic-only benches on the schematic),
 #                 then the table of their figures
-#   make check    the measurement tests, the drawn core (make gds), then `signoff run` on every
-#                 configuration in signoff/
+#   make check    the tests (make test: the measurement tests and make model-tb), the drawn core
+#                 (make gds), then `signoff run` on every configuration in signoff/
 #   make blocks   each block's own short bench at tt (benches/blocks/blocks.toml, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
-#   make plots    the datasheet's curves: ac, noise, iso, p1db and nfsweep at the five corners on the
-#                 extracted core into build/char, then docs/plots/*.png (matplotlib in build/venv)
-#                 and the table of every locked row (build/datasheet_table.md)
+#   make char     signoff's own ac, noise, iso, p1db and nfsweep at the five corners on the extracted
+#                 core, into build/char: the runs behind the model's parameters and the datasheet
+#   make plots    from those runs: docs/plots/*.png (matplotlib in build/venv) and the table of every
+#                 locked row (build/datasheet_table.md)
 #   make gds      the drawn core from layout/lna_core.py: build/gds/lna_core.gds and each block
 #                 alone (lna_bank.gds, which the ac bench probes, lna_cascode, lna_s2d, lna_bias;
 #                 never committed); make layout-png draws docs/lna_core.png from lna_core.gds
+#   make model-params  the model's parameter sets: the runs of make char, fitted by
+#                 tools/model_params.py into model/params/lna_<corner>.txt (committed; the model bench compares them with
+#                 fresh transistor runs)
+#   make model-tb the real-number model's self-checking bench (Verilator) on every parameter set
+#                 model/params/lna_*.txt, its refusal of each bad set under tests/cases/, and the
+#                 model bench's top on the example set against figures worked by hand
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 
 # a failing run fails its recipe, also inside a pipe to tee
@@ -27,17 +34,18 @@ CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
 BLOCKS_CROSSINGS_CONFIG := benches/crossings/blocks_crossings.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 
 CHAR_BENCHES := ac noise iso p1db nfsweep
-CHAR_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
+CHAR_CORNERS := $(MODEL_CORNERS)
 VENV := build/venv
 MATPLOTLIB := matplotlib==3.11.2
 
-.PHONY: all tt check test signoff blocks crossings gds layout-png plots clean
+.PHONY: all tt check test signoff blocks crossings gds layout-png char model-params model-tb plots clean
 
 all: tt
 
@@ -53,6 +61,7 @@ check: test gds signoff
 
 test:
 	python3 tests/run.py
+	$(MAKE) --no-print-directory model-tb
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -76,13 +85,22 @@ crossings:
 gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds
 
-layout-png: gds
-	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
-
-plots: gds $(VENV)/.matplotlib
+# the corner runs that the model's parameters and the datasheet's curves come from: signoff's own
+# benches at the five corners on the extracted core
+char: gds
 	@mkdir -p build
 	signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
 	  --out build/char | tee build/char.log | grep -v '^row '
+
+# the fits of those runs; the note names the commit
+model-params: char
+	python3 tools/model_params.py build/char model/params \
+	  --note "Runs made from commit $$(git describe --always --dirty 2>/dev/null || echo unknown)."
+
+layout-png: gds
+	$(PYTHON_EXE) layout/layout_png.py build/gds/lna_core.gds docs/lna_core.png 900
+
+plots: char $(VENV)/.matplotlib
 	$(VENV)/bin/python tools/datasheet_plots.py build/char docs/plots
 	python3 tools/datasheet_table.py build/char > build/datasheet_table.md
 	@echo "wrote build/datasheet_table.md"
@@ -91,6 +109,35 @@ $(VENV)/.matplotlib:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet $(MATPLOTLIB)
 	touch $@
+
+model-tb:
+	@mkdir -p build/model/tb build/model/meas
+	verilator --binary -j 1 --Mdir build/model/tb -o lna_model_tb --top-module lna_model_tb \
+	  model/lna_model.sv model/lna_model_tb.sv > build/model/tb/build.log
+	@sets="$$(ls model/params/lna_*.txt 2>/dev/null || true)"; \
+	if [ -z "$$sets" ]; then echo "model-tb: FAIL: no model/params/lna_*.txt"; exit 1; fi; \
+	rc=0; for f in $$sets; do echo "== lna_model_tb +lna_params=$$f"; \
+	  build/model/tb/lna_model_tb +lna_params=$$f || rc=1; done; exit $$rc
+	@for f in tests/cases/lna_model_params_bad_*.txt tests/cases/no_such_params.txt; do \
+	  want="cannot open"; [ ! -f $$f ] || want="$$(sed -n 's/^# expect: //p' $$f)"; \
+	  if build/model/tb/lna_model_tb +lna_params=$$f > build/model/tb/bad.log 2>&1; then \
+	    echo "model-tb: FAIL: $$f was accepted"; exit 1; fi; \
+	  grep -qF -- "$$want" build/model/tb/bad.log || { cat build/model/tb/bad.log; \
+	    echo "model-tb: FAIL: $$f stopped the model without '$$want'"; exit 1; }; \
+	  echo "model-tb: refused, as it must: $$(grep -m1 -o 'lna_model: .*' build/model/tb/bad.log)"; \
+	done
+	verilator --binary -j 1 --Mdir build/model/meas/obj -o lna_model_meas \
+	  --top-module lna_model_meas model/lna_model.sv model/lna_model_meas.sv > build/model/meas/build.log
+	build/model/meas/obj/lna_model_meas +lna_params=tests/cases/lna_model_params_example.txt \
+	  +verilator+quiet > build/model/meas/example.log
+	@awk 'NR == FNR { if ($$1 !~ /^#/ && NF == 3) { want[$$1] = $$2; tol[$$1] = $$3; n++ } next } \
+	  { lines++ } $$2 == "=" && NF == 3 { got++; \
+	    if (!($$1 in want)) { bad++; print "model-tb: meas printed " $$0 ", not known"; next } \
+	    if ($$3 - want[$$1] > tol[$$1] || want[$$1] - $$3 > tol[$$1]) { bad++; \
+	      print "model-tb: meas " $$0 " (want " want[$$1] " +/- " tol[$$1] ")" } } \
+	  END { if (bad || got != n || lines != n) { print "model-tb: FAIL: meas on the example set"; \
+	    exit 1 } print "model-tb: meas on the example set: " got " figures as worked by hand" }' \
+	  tests/cases/lna_model_meas_example.txt build/model/meas/example.log
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""run.py -- runs the measurement tests (tests/test_meas.py, tests/test_datasheet.py) and prints
+"""run.py -- runs the measurement tests (tests/test_meas.py), the model's fit and bench tests
+(tests/test_model.py) and the datasheet readers' tests (tests/test_datasheet.py), and prints
 their tally.
 
 A case listed in KNOWN_MISSES that fails is printed as a listed miss and does not fail the run;
@@ -19,7 +20,7 @@ KNOWN_MISSES = {}
 
 def main():
     suite = unittest.defaultTestLoader.loadTestsFromNames(
-        ["tests.test_meas", "tests.test_datasheet"])
+        ["tests.test_meas", "tests.test_model", "tests.test_datasheet"])
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     bad = result.failures + result.errors
     listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]
@@ -29,7 +30,7 @@ def main():
     for t, _ in unlisted:
         print(f"FAILED: {t.id()}")
     passed = result.testsRun - len(bad)
-    print(f"meas: {passed} passed, {len(unlisted)} failed")
+    print(f"tests: {passed} passed, {len(unlisted)} failed")
     return 1 if unlisted or result.testsRun == 0 else 0
 
 
