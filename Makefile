@@ -79,7 +79,7 @@ model-tb:
 	verilator --binary -j 1 --Mdir build/model/tb -o lna_model_tb --top-module lna_model_tb \
 	  model/lna_model.sv model/lna_model_tb.sv > build/model/tb/build.log
 	@sets="$$(ls model/params/lna_*.txt 2>/dev/null || true)"; \
-	if [ -z "$$sets" ]; then echo "model-tb: FAIL: no parameter set model/params/lna_*.txt"; exit 1; fi; \
+	if [ -z "$$sets" ]; then echo "model-tb: FAIL: no model/params/lna_*.txt"; exit 1; fi; \
 	rc=0; for f in $$sets; do echo "== lna_model_tb +lna_params=$$f"; \
 	  build/model/tb/lna_model_tb +lna_params=$$f || rc=1; done; exit $$rc
 	@for f in tests/cases/lna_model_params_bad_*.txt tests/cases/no_such_params.txt; do \
@@ -88,17 +88,19 @@ model-tb:
 	    echo "model-tb: FAIL: $$f was accepted"; exit 1; fi; \
 	  grep -qF -- "$$want" build/model/tb/bad.log || { cat build/model/tb/bad.log; \
 	    echo "model-tb: FAIL: $$f stopped the model without '$$want'"; exit 1; }; \
-	  echo "model-tb: $$f refused, as it must: $$(grep -m1 -o 'lna_model: .*' build/model/tb/bad.log)"; done
-	verilator --binary -j 1 --Mdir build/model/meas/obj -o lna_model_meas --top-module lna_model_meas \
-	  model/lna_model.sv model/lna_model_meas.sv > build/model/meas/build.log
+	  echo "model-tb: refused, as it must: $$(grep -m1 -o 'lna_model: .*' build/model/tb/bad.log)"; \
+	done
+	verilator --binary -j 1 --Mdir build/model/meas/obj -o lna_model_meas \
+	  --top-module lna_model_meas model/lna_model.sv model/lna_model_meas.sv > build/model/meas/build.log
 	build/model/meas/obj/lna_model_meas +lna_params=tests/cases/lna_model_params_example.txt \
-	  > build/model/meas/example.log
+	  +verilator+quiet > build/model/meas/example.log
 	@awk 'NR == FNR { if ($$1 !~ /^#/ && NF == 3) { want[$$1] = $$2; tol[$$1] = $$3; n++ } next } \
-	  $$2 == "=" { got++; d = $$3 - want[$$1]; \
-	    if (!($$1 in want) || d > tol[$$1] || -d > tol[$$1]) { bad++; \
+	  { lines++ } $$2 == "=" && NF == 3 { got++; \
+	    if (!($$1 in want)) { bad++; print "model-tb: meas printed " $$0 ", not known"; next } \
+	    if ($$3 - want[$$1] > tol[$$1] || want[$$1] - $$3 > tol[$$1]) { bad++; \
 	      print "model-tb: meas " $$0 " (want " want[$$1] " +/- " tol[$$1] ")" } } \
-	  END { if (bad || got != n) { print "model-tb: FAIL: the meas on the example set"; exit 1 } \
-	    print "model-tb: the meas on the example set: " got " figures as worked by hand" }' \
+	  END { if (bad || got != n || lines != n) { print "model-tb: FAIL: meas on the example set"; \
+	    exit 1 } print "model-tb: meas on the example set: " got " figures as worked by hand" }' \
 	  tests/cases/lna_model_meas_example.txt build/model/meas/example.log
 
 clean:

@@ -4,6 +4,8 @@
 //   model_iip3_dbm    2.44 GHz +/- 2 MHz, -35 dBm each, at the code of highest gain above:
 //                     Pin + (P_fund - P_im3) / 2 from a DFT over one period, both sides averaged
 // Settling is 30 time constants of the narrowest code; a figure that is not finite is $fatal.
+// After the figures the simulator's runtime adds a three-line summary ("- S i m u l a t i o n
+// R e p o r t ...") unless the run is given +verilator+quiet.
 `timescale 1ps / 1fs
 
 module lna_model_meas;
@@ -89,6 +91,6 @@ module lna_model_meas;
     up = -35.0 + 10.0 * $log10(amp[0] / amp[2]);  // (P_fund - P_im3) / 2 = 10 log10 of the ratio
     lo = -35.0 + 10.0 * $log10(amp[1] / amp[3]);
     say("model_iip3_dbm", (up + lo) / 2.0);
-    $finish;
+    // no $finish (Verilator prints a line for it): the run ends here, with no event left
   end
 endmodule
