@@ -6,7 +6,8 @@
       -      b_in[c] = 10.0 ** (g0_db[c] / 20.0) * (1.0 - r);
       +      b_in[c] = 10.0 ** ((g0_db[c] + (c == 3 ? 1.0 : 0.0)) / 20.0) * (1.0 - r);
 
-- Run (2026-12-23, once by hand; the copy from `git archive` of branch h8-model at 50b1361, which holds the patch):
+- Run (2026-12-23, once by hand, in a copy made by `git archive` of branch h8-model at
+  50b1361, which holds the patch):
 
       mkdir -p copy && git archive HEAD | tar -x -C copy && cd copy
       patch -p1 < tests/faults/model_param_1db.patch
