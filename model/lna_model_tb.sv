@@ -13,10 +13,11 @@
 //   (b) at p1db_dbm compressed by 1 dB within 0.1 dB: the cubic's knee is its 1 dB point when
 //       a3 is fitted as the interface says; left is the file's rounding of a3 and p1db_dbm.
 //       At p1db_dbm - 10 dB the cubic compresses 0.095 dB: under 0.15 dB (and not expanded).
-//   (c) IIP3 = 10 log10(10 a1 / a3) within 0.3 dB: the two-tone method reads low by
-//       -10 log10(1 - 3 q), q = (a3/a1) A^2, the fundamentals' own compression: 0.09 dB at the
-//       example's P1dB, 0.14 dB at the specification's least (-25 dBm); the bandpass's slope
-//       between the 2 and 6 MHz products adds under 0.01 dB.
+//   (c) IIP3 = 10 log10(10 a1 / a3) within 0.1 dB, tones at 2.44 GHz +/- 2 MHz, each 20 dB
+//       under p1db_dbm: the two-tone method reads low by -10 log10(1 - 3 q), q = (a3/a1) A^2,
+//       the fundamentals' own compression, 0.014 dB there whatever P1dB is (at the model bench's
+//       fixed -35 dBm it is 0.09 dB for P1dB -23 dBm and 0.33 dB for -28.5 dBm); the bandpass's
+//       slope between the 2 and 6 MHz products cancels to under 0.01 dB over the two sides.
 //   (d) NF from the output noise over (pi/2) bw and g0 within 0.05 dB: the estimate of the mean
 //       power over NNOISE = 2^20 samples has a relative spread sqrt((1 + r^2) / (1 - r^2) / N),
 //       0.28% at bw 320 MHz, 0.006 dB of NF at 2.66 dB: 0.05 dB is eight spreads. The sampled
@@ -187,9 +188,9 @@ module lna_model_tb;
           "code %0d at %.2f dBm: compressed %.4f dB (want 0 .. 0.15)", cb, p1db_dbm - 10.0,
           gs - g));
 
-    // (c) two tones at 2.44 GHz +/- 2 MHz, -35 dBm each: IIP3 from a DFT over one period
+    // (c) two tones at 2.44 GHz +/- 2 MHz, 20 dB under P1dB each: IIP3 from a DFT over one period
     begin
-      automatic real a = amp_of(-35.0), w0 = 2.0 * PI * (F_RX - fc_hz) * TS_S;
+      automatic real pin = p1db_dbm - 20.0, a = amp_of(pin), w0 = 2.0 * PI * (F_RX - fc_hz) * TS_S;
       automatic real wd = 2.0 * PI / NTWO, want = 10.0 * $log10(10.0 * a1 / a3);
       automatic int k[4] = '{1, -1, 3, -3};  // bins at w0 + k wd: fundamentals, then IM3
       real xi, xq, ph, bin_re[4], bin_im[4], amp[4], up, lo;
@@ -212,12 +213,12 @@ module lna_model_tb;
           end
       end
       foreach (k[j]) amp[j] = $sqrt(bin_re[j] ** 2 + bin_im[j] ** 2) / NTWO;
-      up = -35.0 + (db20(amp[0]) - db20(amp[2])) / 2.0;
-      lo = -35.0 + (db20(amp[1]) - db20(amp[3])) / 2.0;
-      judge("c", near((up + lo) / 2.0, want, 0.3), $sformatf(
-            "code %0d, 2 x -35 dBm at +/-%.3f MHz: IIP3 %.3f dBm (upper %.3f, lower %.3f), %s",
-            cb, 1e-6 / (NTWO * TS_S), (up + lo) / 2.0, up, lo,
-            $sformatf("10 log10(10 a1/a3) %.3f dBm (tol 0.3)", want)));
+      up = pin + (db20(amp[0]) - db20(amp[2])) / 2.0;
+      lo = pin + (db20(amp[1]) - db20(amp[3])) / 2.0;
+      judge("c", near((up + lo) / 2.0, want, 0.1), $sformatf(
+            "code %0d, 2 x %.2f dBm at +/-%.3f MHz: IIP3 %.3f dBm (upper %.3f, lower %.3f), %s",
+            cb, pin, 1e-6 / (NTWO * TS_S), (up + lo) / 2.0, up, lo,
+            $sformatf("10 log10(10 a1/a3) %.3f dBm (tol 0.1)", want)));
     end
 
     // (d) noise alone, best code: NF from the output power over (pi/2) bw and g0
