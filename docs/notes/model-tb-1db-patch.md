@@ -7,7 +7,7 @@
       +      b_in[c] = 10.0 ** ((g0_db[c] + (c == 3 ? 1.0 : 0.0)) / 20.0) * (1.0 - r);
 
 - Run (2026-12-23, once by hand, in a copy made by `git archive` of branch h8-model at
-  50b1361, which holds the patch):
+  4f0eeba, which holds the patch and the final bench):
 
       mkdir -p copy && git archive HEAD | tar -x -C copy && cd copy
       patch -p1 < tests/faults/model_param_1db.patch
@@ -22,7 +22,7 @@
       FAIL (a) code 3 at 2.44 GHz: tone gain 17.3397 dB, gain_db 16.3399 dB, diff 0.9998 dB (tol 0.1)
       FAIL (d) code 3, seed 1, 1048576 samples: NF 3.1377 dB, nf_db 2.6600 dB, diff 0.4777 dB (tol 0.05)
       FAIL (d) code 3, seed 2: NF 3.1430 dB, diff 0.4830 dB (tol 0.05); samples equal to seed 1's: 0
-      [135294126000] %Fatal: lna_model_tb.sv:273: Assertion failed in lna_model_tb.unnamedblk3:
+      [135294126000] %Fatal: lna_model_tb.sv:274: Assertion failed in lna_model_tb.unnamedblk3:
         lna_model_tb: tests/cases/lna_model_params_example.txt: 4 of 25 checks FAIL
 
 - Why (d) fails too: on the example set code 3 is the best code at 2.44 GHz, where the noise run
