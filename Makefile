@@ -86,11 +86,16 @@ gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds
 
 # the corner runs that the model's parameters and the datasheet's curves come from: signoff's own
-# benches at the five corners on the extracted core
+# benches at the five corners on the extracted core. --corner puts every row at all five, so rows
+# set at tt alone (tune_step, nf_tt) are judged where the specification does not judge them and
+# signoff sim exits 1 on those; the readers (tools/model_params.py, tools/datasheet_plots.py)
+# then fail on any run that is missing or void. Any other exit fails here.
 char: gds
 	@mkdir -p build
-	signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
-	  --out build/char | tee build/char.log | grep -v '^row '
+	@rc=0; signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
+	  --out build/char > build/char.log 2>&1 || rc=$$?; grep -v '^row ' build/char.log; \
+	grep '^row .*missed' build/char.log | sed 's/^/char: outside the row'"'"'s corners: /' || true; \
+	if [ $$rc -gt 1 ]; then echo "char: signoff sim exited $$rc"; exit $$rc; fi
 
 # the fits of those runs; the note names the commit
 model-params: char

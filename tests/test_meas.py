@@ -400,6 +400,53 @@ class RowsTable(Folder):
         self.assertIn("none / none", row)
         self.assertTrue(row.endswith("| none | none |"), row)
 
+    def table_with_model(self, params):
+        import contextlib
+        import io
+        out = io.StringIO()
+        cwd = os.getcwd()
+        os.chdir(ROOT)
+        try:
+            with contextlib.redirect_stdout(out):
+                rc = rows_table.main(["rows_table.py", os.path.join(self.dir, "s"),
+                                      os.path.join(self.dir, "e"), params])
+        finally:
+            os.chdir(cwd)
+        self.assertEqual(rc, 0)
+        return {ln.split(" | ")[0].strip("| "): ln for ln in out.getvalue().splitlines()}
+
+    def test_model_column(self):
+        # the model's column: nf_db worst (largest) over the corners in both orders, its tuning
+        # from the f0 of each code, its gain from the model bench's command.log (the least of
+        # each corner's best code), '-' for a row the model does not carry
+        params = os.path.join(self.dir, "params")
+        os.makedirs(params, exist_ok=True)
+        f0 = [2.55e9 - 34e6 * k for k in range(8)]          # 2.55 .. 2.312 GHz, 34 MHz steps
+        for hot, cold in ((4.2, 2.0), (2.0, 4.2)):
+            for c, v in zip(rows_table.CORNERS, (3.0, hot, 2.5, cold, 3.5)):
+                with open(os.path.join(params, f"lna_{c}.txt"), "w") as f:
+                    f.write("# a test set\n" + f"nf_db {v}\n"
+                            + "".join(f"f0_c{k}_hz {x:.6g}\n" for k, x in enumerate(f0)))
+                d = os.path.join(self.dir, "e", "spec", "model", c)
+                os.makedirs(d, exist_ok=True)
+                g = 14.0 if c == "ss_hot" else 16.0
+                with open(os.path.join(d, "command.log"), "w") as f:
+                    f.write("".join(f"model_gain_c{k}_db = {g - abs(k - 3) * 0.5}\n"
+                                    for k in range(8)) + "gain_err_db = 0.25\n")
+            rows = self.table_with_model(params)
+            self.assertTrue(rows["nf"].endswith("| 4.2 |"), rows["nf"])
+        self.assertTrue(rows["tune_low"].endswith("| 2.312 |"), rows["tune_low"])
+        self.assertTrue(rows["tune_high"].endswith("| 2.55 |"), rows["tune_high"])
+        self.assertTrue(rows["tune_step"].endswith("| 34 |"), rows["tune_step"])
+        self.assertTrue(rows["tune_center"].endswith("| 8 |"), rows["tune_center"])
+        self.assertTrue(rows["gain"].endswith("| 14 |"), rows["gain"])
+        self.assertTrue(rows["model_agreement"].endswith("| 0.25 |"), rows["model_agreement"])
+        self.assertTrue(rows["s11"].endswith("| - |"), rows["s11"])
+        # a set that is garbled gives 'none', never a number
+        with open(os.path.join(params, "lna_ss_cold.txt"), "a") as f:
+            f.write("iso_db eighty\n")
+        self.assertTrue(self.table_with_model(params)["nf"].endswith("| none |"))
+
     def test_samples_least_and_greatest(self):
         for k, v in enumerate((15.9, 14.2, 16.6)):
             self.write("e", "ac", f"tt_sample_{k + 1}", f"gain_db = {v}\nstep_max_mhz = 39\n")

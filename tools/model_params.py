@@ -2,9 +2,10 @@
 """model_params.py RUN_DIR OUT_DIR [--note TEXT] -- the real-number model's parameter sets.
 
 RUN_DIR is a folder left by
-    signoff sim signoff/lna.toml ac noise iso p1db \\
-        --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 --out RUN_DIR
-(`make model-params` makes it under build/model/runs). For each corner this reads
+    signoff sim signoff/lna.toml ac noise iso p1db nfsweep \\
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out RUN_DIR
+(`make char` makes it under build/char, and `make model-params` runs that and then this; the
+nfsweep run is the datasheet's and is not read here). For each corner this reads
   RUN_DIR/spec/values.csv                      nf (noise.nf_db) and isolation (iso.rx_tx_db)
   RUN_DIR/spec/ac/CORNER/ac_main_*.txt         each code's gain curve: f0, g0, bw (one pole)
   RUN_DIR/spec/p1db/CORNER/p1db.txt, post.log  the stepped compression run: a1, a3, vsat, P1dB
@@ -31,8 +32,8 @@ CODES = range(8)
 KEYS = (["fc_hz"] + [f"f0_c{k}_hz" for k in CODES] + [f"g0_c{k}_db" for k in CODES]
         + [f"bw_c{k}_hz" for k in CODES]
         + ["nf_db", "iso_db", "a1", "a3", "vsat_v", "p1db_dbm"])
-COMMAND = ("signoff sim signoff/lna.toml ac noise iso p1db "
-           "--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0")
+COMMAND = ("signoff sim signoff/lna.toml ac noise iso p1db nfsweep "
+           "--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5")
 P1DB_AGREE_DB = 0.002        # post.log prints ip1db_dbm to 3 decimals
 
 

@@ -27,7 +27,7 @@ lna_trsw and the coils as schematics), at the five locked corners. "schematic" m
 | R11 transmit mode judged only in small signal | txsig at every corner (schematic); iso | v(g) 0.162 V peak at worst (ss_hot_cap_low; plan 0.2 V); largest transistor voltage 1.973 V (ff_cold, a bank switch at the on-chip supply; limit 1.98); Ztx 15.6 + j159 ohm at tt; rx - tx 84.0 dB least | handled (B4) |
 | R12 AC-coupled pair settled unevenly | tran: settle_ns | 1927 ns at ss_cold, 1267-1557 ns elsewhere, found in the run; gain measured after it | handled (the method); the wake-up is M1's gate RC (B8) |
 | R13 mirror input headroom at ss_cold | tran: iref_headroom_v | 0.411 V at ss_cold, 0.389 V least (ss_hot); limit 0.25 V | handled |
-| R14 model sampled the carrier too slowly | the model's Verilator bench | none | pending: the model is the next issue |
+| R14 model sampled the carrier too slowly | `make model-tb` (model/lna_model_tb.sv under Verilator, on each committed parameter set) | the model runs on the complex envelope about 2.44 GHz at 8 GS/s with each code's pole placed by impulse invariance: the tone gain at each code's f0 equals g0 within 0.0002 dB and the gain at 2.44 GHz equals the continuous bandpass equivalent within 0.013 dB (ss_cold; 0.0033 dB at tt), on all five corners' sets, 25 of 25 checks each (no f0 error to show; the unwarped biquad's 73 MHz does not arise) | handled |
 | B1 plain runs not in the kit's mode | .spiceinit at the root; margins at tt (schematic) | M1 3.494 mA, tail 3.499 mA, sinks 4.517 mA (budgets 3.5 / 3.5 / 4.5) in signoff's own run; notes input-replica-finger.md, bias-m1-replica.md corrected | handled |
 | B2 tuning held by 2 to 3 MHz | ac at every corner and the crossings | 4.84 MHz worst (15.2 MHz to spare against the issue's 8); tune_low 2.3141 GHz, tune_high 2.5506 GHz, top step 39.40 MHz at tt (39.31-39.50 in 20 samples); re-trimmed on the extracted core (docs/notes/tank-extracted-trim.md) | handled |
 | B3 series resistance of the input loop | noiseshare at tt (schematic); ac's bank probe | lna.spice carries M1's gate poly 3.35 ohm, its gate metal 0.57 ohm, the s strap 0.01 ohm and 1 pH, each derived from the drawn widths and lengths: share_lines 0.065 of F-1 at tt; bank Q with its 0.22 ohm of straps 60.6 least (ss_hot, code 7), 86.6-94.9 at tt | handled |
@@ -38,8 +38,8 @@ lna_trsw and the coils as schematics), at the five locked corners. "schematic" m
 | B8 wake-up and receive after transmit | rxtx at tt; tran settle_ns | wake-up 1267-1927 ns; receive after transmit within 1 dB after 585 ns and within 0.05 dB after 1440 ns (rxtx, extracted, tt) | measured; not shortened (docs/notes/rxtx-recovery.md) |
 | P1 tune-bit fault could not be caught | `signoff run signoff/lna.toml` faults; tests PeakAndSteps | tune_bits_swapped fails tune_step (caught); a swapped order gives 185 MHz either way in the test | handled |
 | P2 benches probe the core's insides | as B6 | as B6 | handled |
-| P3 the model's fault not caught by its row | none | none | pending: the next issue |
-| P4 centre-frequency gain read two ways | none | none | pending: the next issue |
+| P3 the model's fault not caught by its row | `signoff run signoff/lna.toml` faults; the model bench | the parameter sets are committed (model/params/, `make model-params`); the model bench compares them with fresh transistor runs and never refits. The planted slip steering_split_reverted (the split back at 12/13 um in schematic and drawing) lowers each code's gain by 1.33-1.50 dB while gain, NF and S11 hold: gain_err_db 1.39 dB at tt and 1.37 at ss_hot_cap_low in a copy (`signoff sim ... model`), so model_agreement fails | handled |
+| P4 centre-frequency gain read two ways | the model bench (benches/model.py); tests GainErr (tests/test_model.py) | gain_err_db is the largest over the codes of \|model gain at 2.44 GHz - transistor gain at 2.44 GHz\|, never a peak gain: 0.147 / 0.108 / 0.121 / 0.449 / 0.558 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (limit 1.0) | handled |
 | P5 capacitance-only extraction misses series metal | as B3 | as B3 | handled |
 
 ## Gain peak, tank and bank per code
