@@ -86,15 +86,16 @@ gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds
 
 # the corner runs that the model's parameters and the datasheet's curves come from: signoff's own
-# benches at the five corners on the extracted core. --corner puts every row at all five, so rows
-# set at tt alone (tune_step, nf_tt) are judged where the specification does not judge them and
-# signoff sim exits 1 on those; the readers (tools/model_params.py, tools/datasheet_plots.py)
-# then fail on any run that is missing or void. Any other exit fails here.
+# benches at the five corners on the extracted core. --corner puts every row at all five, so the
+# rows set at tt alone (tune_low, tune_high, tune_step) are judged where the specification does
+# not judge them and signoff sim exits 1 on those misses, which are printed; `signoff run` judges
+# the rows at their own corners. The readers (tools/model_params.py, tools/datasheet_plots.py)
+# fail on any run that is missing or void. Any other exit fails here.
 char: gds
 	@mkdir -p build
 	@rc=0; signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
 	  --out build/char > build/char.log 2>&1 || rc=$$?; grep -v '^row ' build/char.log; \
-	grep '^row .*missed' build/char.log | sed 's/^/char: outside the row'"'"'s corners: /' || true; \
+	grep '^row .*missed' build/char.log | sed 's/^/char: judged at a corner of this run, not a sign-off: /' || true; \
 	if [ $$rc -gt 1 ]; then echo "char: signoff sim exited $$rc"; exit $$rc; fi
 
 # the fits of those runs; the note names the commit

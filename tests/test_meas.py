@@ -364,16 +364,16 @@ class RowsTable(Folder):
         with open(os.path.join(d, "post.log"), "w") as f:
             f.write(text)
 
-    def table(self):
+    def table(self, params=None):
         import contextlib
         import io
         out = io.StringIO()
         cwd = os.getcwd()
         os.chdir(ROOT)
+        args = ["rows_table.py", os.path.join(self.dir, "s"), os.path.join(self.dir, "e")]
         try:
             with contextlib.redirect_stdout(out):
-                rc = rows_table.main(["rows_table.py", os.path.join(self.dir, "s"),
-                                      os.path.join(self.dir, "e")])
+                rc = rows_table.main(args + ([params] if params else []))
         finally:
             os.chdir(cwd)
         self.assertEqual(rc, 0)
@@ -400,21 +400,6 @@ class RowsTable(Folder):
         self.assertIn("none / none", row)
         self.assertTrue(row.endswith("| none | none |"), row)
 
-    def table_with_model(self, params):
-        import contextlib
-        import io
-        out = io.StringIO()
-        cwd = os.getcwd()
-        os.chdir(ROOT)
-        try:
-            with contextlib.redirect_stdout(out):
-                rc = rows_table.main(["rows_table.py", os.path.join(self.dir, "s"),
-                                      os.path.join(self.dir, "e"), params])
-        finally:
-            os.chdir(cwd)
-        self.assertEqual(rc, 0)
-        return {ln.split(" | ")[0].strip("| "): ln for ln in out.getvalue().splitlines()}
-
     def test_model_column(self):
         # the model's column: nf_db worst (largest) over the corners in both orders, its tuning
         # from the f0 of each code, its gain from the model bench's command.log (the least of
@@ -433,7 +418,7 @@ class RowsTable(Folder):
                 with open(os.path.join(d, "command.log"), "w") as f:
                     f.write("".join(f"model_gain_c{k}_db = {g - abs(k - 3) * 0.5}\n"
                                     for k in range(8)) + "gain_err_db = 0.25\n")
-            rows = self.table_with_model(params)
+            rows = self.table(params)
             self.assertTrue(rows["nf"].endswith("| 4.2 |"), rows["nf"])
         self.assertTrue(rows["tune_low"].endswith("| 2.312 |"), rows["tune_low"])
         self.assertTrue(rows["tune_high"].endswith("| 2.55 |"), rows["tune_high"])
@@ -445,7 +430,7 @@ class RowsTable(Folder):
         # a set that is garbled gives 'none', never a number
         with open(os.path.join(params, "lna_ss_cold.txt"), "a") as f:
             f.write("iso_db eighty\n")
-        self.assertTrue(self.table_with_model(params)["nf"].endswith("| none |"))
+        self.assertTrue(self.table(params)["nf"].endswith("| none |"))
 
     def test_samples_least_and_greatest(self):
         for k, v in enumerate((15.9, 14.2, 16.6)):

@@ -1,0 +1,280 @@
+# bloom-tank 2.4 GHz tunable receive LNA on SKY130: datasheet
+
+A low-noise amplifier for the receive side of a 2.4 GHz wireless microcontroller, on SKY130's
+1.8 V devices. It shares the antenna pin with the transmitter through an on-chip TR switch,
+amplifies with an inductively degenerated cascode whose load tank is tuned by a 3-bit
+binary-weighted switched MIM bank, and drives a passive image-reject mixer's 60 ohm RF port
+differentially.
+
+**How to read the figures.** Each figure is marked with what it came from and names its run:
+
+- *extracted*: transistors, with lna_core's netlist extracted from its layout by signoff (Magic,
+  capacitance only; the drawn input loop's series metal stands in spice/lna.spice) and lna_trsw
+  and the three coils as their schematics, which stay outside the drawn core. signoff's own
+  reports label such a run "schematic" because lna_trsw is one; every figure marked extracted
+  here was read from a run whose cells.spice says "lna_core, extracted by Magic".
+- *schematic*: transistors, with lna_core's hand-written schematic.
+- *model*: the real-number SystemVerilog model (model/lna_model.sv) under Verilator, with the
+  committed parameter set of that corner.
+
+Runs named below:
+
+- **release**: `signoff run signoff/lna.toml --release` (2026-12-23, SIGNOFF PASS), every row at its corners, on
+  the extracted core; folder build/signoff/lna.
+- **char**: `make char`, that is `signoff sim signoff/lna.toml ac noise iso p1db nfsweep --corner
+  tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out build/char` (2026-12-23), on the
+  extracted core; the model's parameter sets and the plots below come from it. Its ac, noise,
+  iso and p1db figures equal the release run's wherever both ran (the same netlist and seed).
+- **crossings**: `make crossings` (2026-12-22), outside CI.
+- **rxtx**: `signoff sim signoff/lna.toml rxtx --corner tt --samples 0` (2026-12-22), extracted.
+
+Corners: tt (tt, 1.80 V, 27 C); ss_hot (ss, 1.62 V, 85 C, res and cap high); ss_cold (ss,
+1.62 V, -40 C, res and cap high); ff_cold (ff, 1.98 V, -40 C, res and cap low); ss_hot_cap_low
+(ss, 1.62 V, 85 C, res and cap low).
+
+## Views
+
+| view | file | what it is |
+|---|---|---|
+| schematic | spice/lna.spice (top), spice/lna_core.spice and its four blocks, spice/lna_trsw.spice, spice/coil.spice | hand-written SPICE subcircuits, one block a file |
+| layout | layout/lna_core.py (`make gds`: build/gds/lna_core.gds) | the drawn core, DRC clean (KLayout's and Magic's decks) and LVS-matched |
+| extracted | made by signoff from the layout | what every row is judged on |
+| model | model/lna_model.sv, model/params/lna_CORNER.txt | real-number SystemVerilog for the chip's top-level simulations |
+
+The IP has no logic that needs an RTL flow: the tune code and the transmit pin are static
+levels, and CMOS inverters inside lna_bank, lna_trsw and lna_bias turn them into switch-gate
+levels. There is no clocked logic, no Liberty and no digital view beyond the model.
+
+## Ports and pin behaviour
+
+| pin | direction | behaviour |
+|---|---|---|
+| ant | RF in/out | the antenna pin, shared with the transmitter; 50 ohm system. Receive: matched by the series MIM network and Lg (S11 below). Transmit: the shunt switch grounds the LNA's gate and the pin looks like 12-20 ohm + j155-161 ohm (below) |
+| outp, outn | RF out | differential output into the mixer's RF port (60 ohm differential, about 100 fF a side of wiring). DC-coupled at the source followers' level (0.58 V at tt, 0.33 V at ss_cold, schematic op); the mixer couples on its side. outp is in phase with the tank |
+| tune2, tune1, tune0 | static CMOS in | the tank bank's bits, tune2 the most significant; high = bit on = its MIMs switched onto the tank, lowering the gain peak. Code 0 is the highest band, code 7 the lowest. No DC in either state |
+| tx | static CMOS in | high: transmit mode. The TR switch's shunt nfet (its gate driven to 0.92 vdd) grounds M1's gate and the cascode gate is pulled to vss; low: receive |
+| iref | current in | a 50 uA reference flowing into the pin (an NMOS mirror input at Vgs + about 0.25 V); the bias needs no start-up circuit |
+| vdd, vss | supply | 1.62-1.98 V; the load coil Ld returns to vdd outside the core, with 50 pF of on-core decoupling and an RC snubber at its foot |
+
+The coils are off-core lumped parts: Lg 11.3 nH and Ls 0.6 nH with Q = 30, Ld 3.7 nH with
+Q = 10 at 2.44 GHz (spice/coil.spice, as the specification states them: Q held at every
+temperature; see "Coil temperature coefficient" below).
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply | 1.62 to 1.98 V on 1.8 V devices |
+| temperature | -40 to 85 C |
+| reference | 50 uA into iref |
+| source | 50 ohm antenna |
+| load | 60 ohm differential (the mixer's RF port) and 100 fF from each output to ground |
+| coils | Lg 11.3 nH, Ls 0.6 nH (Q 30), Ld 3.7 nH (Q 10) |
+
+## Every row of the specification
+
+Printed by `python3 tools/datasheet_table.py build/signoff/lna` from the release run:
+
+Every locked row of the specification (signoff/lna.limits.toml) from the runs in build/signoff/lna (benches ac, iso, model, noise, p1db, stab, tran; 2026-12-23). Each figure is marked with its netlist: ext = lna_core extracted from its layout (capacitance only), with lna_trsw and the coils as schematics; sch = lna_core's schematic; model = the SystemVerilog model. 'none': the bench was not run there or its run is void. Worst and margin are over the corners the row is judged at; a negative margin is a miss; stretch rows gate nothing.
+
+| row | what | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_cap_low | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| nf | noise figure at 2.44 GHz, best tune code | <= 5 dB | 2.659 ext | 3.646 ext | 2.041 ext | 1.85 ext | 3.681 ext | 3.681 | 1.319 |
+| gain | gain at 2.44 GHz, best tune code | >= 12 dB | 16.34 ext | 14.41 ext | 17.27 ext | 18.16 ext | 13.97 ext | 13.97 | 1.969 |
+| s11 | worst S11 from 2.40 to 2.48 GHz, best tune code | <= -7 dB | -15.61 ext | -14.26 ext | -14.28 ext | -16.68 ext | -16.38 ext | -14.26 | 7.256 |
+| tune_center | distance from 2.44 GHz to the nearest gain peak of any tune code | <= 20 MHz | 0.74 ext | 4.841 ext | 3.645 ext | 1.503 ext | 4.491 ext | 4.841 | 15.16 |
+| tune_low | lowest gain-peak frequency over the tune codes | <= 2.34 GHz | 2.314 ext |  |  |  |  | 2.314 | 0.02593 |
+| tune_high | highest gain-peak frequency over the tune codes | >= 2.54 GHz | 2.551 ext |  |  |  |  | 2.551 | 0.01062 |
+| tune_step | largest gain-peak step between adjacent tune codes | <= 40 MHz | 39.4 ext |  |  |  |  | 39.4 | 0.6 |
+| isolation | receive gain over transmit-mode gain at 2.44 GHz, best tune code | >= 30 dB | 87.63 ext | 84.49 ext | 88.35 ext | 91.05 ext | 83.98 ext | 83.98 | 53.98 |
+| p1db | input 1 dB compression at 2.44 GHz from a stepped transient, best tune code | >= -25 dBm | -23.05 ext |  |  |  |  | -23.05 | 1.946 |
+| power | supply power in receive mode, from a transient | <= 32 mW | 29.22 ext |  |  |  |  | 29.22 | 2.78 |
+| main_tt | whole circuit from power-up: transient gain of a -40 dBm 2.44 GHz tone, best tune code | >= 12 dB | 16 ext |  |  |  |  | 16 | 3.998 |
+| main | whole circuit from power-up: transient gain of a -40 dBm 2.44 GHz tone, best tune code, every corner | >= 12 dB | 16 ext | 14.03 ext | 16.89 ext | 17.86 ext | 13.68 ext | 13.68 | 1.684 |
+| stability | least Rollett mu (antenna port to differential output) from 0.1 to 10 GHz over every tune code | >= 1 | 3.241 ext | 2.611 ext | 2.91 ext | 2.607 ext | 2.877 ext | 2.607 | 1.607 |
+| gain_mismatch | gain at 2.44 GHz, best tune code, in each of 20 fixed-seed mismatch samples | >= 12 dB | 15.73 .. 16.95 ext (20 samples) |  |  |  |  | 15.73 | 3.729 |
+| step_mismatch | largest tuning step in each of 20 fixed-seed mismatch samples | <= 40 MHz | 39.31 .. 39.5 ext (20 samples) |  |  |  |  | 39.5 | 0.501 |
+| model_agreement | largest \|model - transistors\| gain at 2.44 GHz over the tune codes | <= 1 dB | 0.1472 model/ext | 0.1083 model/ext | 0.121 model/ext | 0.449 model/ext | 0.5576 model/ext | 0.5576 | 0.4424 |
+| nf_tt (stretch) | noise figure at 2.44 GHz, best tune code (stretch) | <= 3.5 dB | 2.659 ext |  |  |  |  | 2.659 | 0.8406 |
+| iip3 (stretch) | IIP3 of the model, its third-order term fitted to the transistor compression run (stretch) | >= -15 dBm | -13.51 model/ext |  |  |  |  | -13.51 | 1.493 |
+
+## Gain, centre frequency and bank Q at every code
+
+Extracted, tt (char run, ac bench): each code's gain peak (parabola through the top three points
+of the 2 MHz sweep), the tank's own resonance, the gain at 2.44 GHz and at the peak, the bank's
+capacitance and Q at 2.44 GHz through its drawn straps, the whole tank's capacitance. The model's
+columns are its parameter set lna_tt.txt (fitted to the same run: f0 and g0 are the peak, bw the
+half-power bandwidth).
+
+| code | gain peak GHz | tank GHz | gain at 2.44 GHz dB | gain at peak dB | bank fF | bank Q | tank fF | model bw MHz |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 2.5506 | 2.5558 | 14.89 | 16.31 | 217.2 | 86.6 | 1045 | 338.1 |
+| 1 | 2.5112 | 2.5145 | 15.66 | 16.34 | 251.8 | 88.0 | 1082 | 332.3 |
+| 2 | 2.4743 | 2.4757 | 16.17 | 16.35 | 285.9 | 88.2 | 1117 | 327.0 |
+| 3 | 2.4393 | 2.4388 | 16.34 | 16.34 | 320.0 | 90.0 | 1154 | 322.3 |
+| 4 | 2.4058 | 2.4035 | 16.11 | 16.30 | 354.1 | 89.9 | 1189 | 318.1 |
+| 5 | 2.3735 | 2.3693 | 15.54 | 16.25 | 388.7 | 92.3 | 1225 | 314.3 |
+| 6 | 2.3434 | 2.3374 | 14.77 | 16.19 | 422.3 | 93.3 | 1261 | 311.1 |
+| 7 | 2.3141 | 2.3065 | 13.87 | 16.10 | 456.4 | 94.9 | 1297 | 308.3 |
+
+The least bank Q over the codes at each corner (char run, ac): 86.6 (tt), 60.6 (ss_hot), 80.8
+(ss_cold), 87.2 (ff_cold), 76.6 (ss_hot_cap_low).
+
+![Gain at each tune code, tt](plots/gain_codes.png)
+
+The gain peaks at each corner (char run, ac, extracted; code 7 .. code 0) and the best code:
+
+| corner | peaks GHz | largest step MHz | best code | gain at 2.44 GHz dB |
+|---|---|---|---|---|
+| tt | 2.3141 .. 2.5506 | 39.40 | 3 | 16.34 |
+| ss_hot | 2.1964 .. 2.4352 | 39.97 | 0 | 14.41 |
+| ss_cold | 2.1957 .. 2.4364 | 40.23 | 0 | 17.27 |
+| ff_cold | 2.4415 .. 2.6743 | 38.54 | 7 | 18.16 |
+| ss_hot_cap_low | 2.4445 .. 2.6625 | 35.86 | 7 | 13.97 |
+
+The tuning span and step are rows at tt only (the specification); at ss_cold one step is 40.23
+MHz, outside any row, and each corner holds a code within 4.9 MHz of 2.44 GHz.
+
+## Noise figure, S11 and gain against frequency
+
+![Noise figure at the best code](plots/nf.png)
+
+Extracted, char run (nfsweep, noise bench's method over 2.30-2.60 GHz at the best code; the
+points at 2.44 GHz are the noise bench's): NF at 2.44 GHz 2.66 / 3.65 / 2.04 / 1.85 / 3.68 dB
+at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low; the worst over 2.40-2.48 GHz 2.70 / 3.73 /
+2.08 / 1.88 / 3.76 dB.
+
+![S11 at the best code](plots/s11.png)
+
+Extracted, char run (ac): the worst S11 over 2.40-2.48 GHz at the best code -15.6 / -14.3 /
+-14.3 / -16.7 / -16.4 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low.
+
+Output balance at 2.44 GHz, best code (char run, ac, extracted): outp/outn -0.34 dB / -0.9 deg
+(tt), -0.97 / -11.0 (ss_hot), -0.45 / -7.8 (ss_cold), -0.58 / +2.0 (ff_cold), -0.96 / -5.6
+(ss_hot_cap_low). The plan asks 1 dB and 5 deg: the phase misses at three corners on the drawn
+core (held on the schematic; docs/notes/s2d-balance-extracted.md, and signoff/pending).
+
+## Compression and IIP3
+
+![Gain against input power](plots/compression.png)
+
+| corner | P1dB dBm (extracted, char run, p1db) | small-signal gain of the run dB | model IIP3 dBm (model bench, release run) | model IIP3 from a1/a3 dBm (its parameter set) |
+|---|---|---|---|---|
+| tt | -23.05 | 16.00 | -13.51 | -13.42 |
+| ss_hot | -23.70 | 14.01 | -14.17 | -14.07 |
+| ss_cold | -23.34 | 16.90 | -13.79 | -13.70 |
+| ff_cold | -23.07 | 17.87 | -13.52 | -13.43 |
+| ss_hot_cap_low | -23.37 | 13.66 | -13.83 | -13.73 |
+
+P1dB is a row at tt only (at least -25 dBm): -23.05 dBm, 1.95 dB to spare. IIP3 is the
+stretch row on the model: its third-order term a3 is fitted so that the model's cubic is 1 dB
+compressed at the transistors' P1dB, so its IIP3 is P1dB + 9.64 dB by construction; no
+transistor two-tone run was made. The model's IIP3 printed by the model bench comes from a
+two-tone run of the model (tones at 2.44 GHz +/- 2 MHz, -35 dBm each) and reads 0.09 dB below
+the cubic's own at tt: the cubic also compresses the two fundamentals, by 3 a3 A^2 / a1 (0.18 dB
+at -35 dBm), and the reading takes half of that. Above P1dB the
+model's soft limit (vsat_v, fitted to the steps above P1dB) follows the transistor run within
+0.24 dB rms at tt.
+
+## Transmit mode
+
+Extracted, char run (iso bench, best code, 2.44 GHz):
+
+| corner | receive gain dB | transmit-mode gain dB | isolation dB | antenna impedance in transmit, ohm |
+|---|---|---|---|---|
+| tt | 16.34 | -71.29 | 87.63 | 15.6 + j159.0 |
+| ss_hot | 14.41 | -70.08 | 84.49 | 19.7 + j161.1 |
+| ss_cold | 17.27 | -71.08 | 88.35 | 16.0 + j161.5 |
+| ff_cold | 18.16 | -72.89 | 91.05 | 12.2 + j156.2 |
+| ss_hot_cap_low | 13.97 | -70.01 | 83.98 | 19.7 + j155.5 |
+
+The isolation row asks 30 dB. In transmit mode the TR switch's shunt nfet grounds M1's gate; at
++10 dBm from the transmitter (the plan's level) M1's gate swings 0.162 V peak at worst
+(ss_hot_cap_low) and no transistor sees more than 1.973 V (txsig bench, schematic, every corner;
+docs/design-review.md, R11 and B4).
+
+## Power, wake-up and receive after transmit
+
+Extracted, release run (tran: from power-up, 3 us at 16 points a carrier period):
+
+| corner | supply power mW | wake-up ns | transient gain dB (-40 dBm tone) | reference headroom V |
+|---|---|---|---|---|
+| tt | 29.22 | 1557 | 16.00 | 0.62 |
+| ss_hot | 24.04 | 1397 | 14.03 | 0.39 |
+| ss_cold | 24.33 | 1927 | 16.89 | 0.41 |
+| ff_cold | 34.39 | 1267 | 17.86 | 0.86 |
+| ss_hot_cap_low | 26.30 | 1347 | 13.68 | 0.44 |
+
+Supply power is a row at tt only (at most 32 mW). The wake-up is the time from the supply's
+ramp until a -40 dBm tone's output stays within 0.05 dB of its final level (M1's gate RC sets
+it). Receive after transmit (rxtx run, extracted, tt): after tx falls, the output is within
+1 dB of its settled level after 585 ns and within 0.05 dB after 1440 ns
+(docs/notes/rxtx-recovery.md).
+
+## Crossings
+
+Run once outside CI (`make crossings`, 2026-12-22): the whole LNA's ac and noise on the
+extracted core, and each block's bench (schematic), at the two crossings of the specification's
+ranges that no corner covers.
+
+| crossing | NF dB | gain dB | S11 dB | tune_center MHz | peaks GHz | top step MHz |
+|---|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C, res and cap low | 3.38 | 14.39 | -17.96 | 0.0 | 2.440 .. 2.668 | 37.8 |
+| ff, 1.98 V, -40 C, res and cap high | 1.90 | 18.40 | -14.44 | 8.9 | 2.195 .. 2.449 | 42.8 |
+
+Every row holds at both (the step and span are rows at tt only).
+
+## Coil temperature coefficient
+
+TEMPCO
+
+## Layout
+
+lna_core is 408 x 256 um (104,530 um2, signoff's lna_core.area_um2), with 7.39 pF of extracted
+wiring capacitance; `signoff run signoff/lna_core.toml` finds it DRC clean (KLayout's and
+Magic's decks) and LVS-matched. The coils and the TR switch are outside it.
+
+![lna_core](lna_core.png)
+
+## Using the model
+
+`model/lna_model.sv` is the LNA for a chip's top-level simulation, on the complex envelope
+about fc = 2.44 GHz: a passband signal is Re{(I + jQ) e^(j 2 pi fc t)}, so the model runs at an
+envelope rate (8 GS/s by default) rather than at the carrier (design review R14).
+
+    lna_model #(.PARAMS("model/params/lna_tt.txt"), .TS_S(125e-12), .SEED(1)) u_lna (
+        .clk(clk_8g), .tune(tune), .tx(tx), .noise_en(1'b1),
+        .ant_i(ant_i), .ant_q(ant_q), .out_i(lna_i), .out_q(lna_q));
+
+- ant_i, ant_q: the incident wave at the antenna pin as a voltage, V peak, 50 ohm reference
+  (available power |x|^2 / 100 ohm); out_i, out_q: v(outp) - v(outn) into the 60 ohm mixer
+  port, V peak. Gain is the specification's: differential output over incident voltage.
+- clk: one sample a rising edge, period TS_S (a parameter; the pole positions are computed from
+  it). tune: the code, as the pins. tx: transmit mode (gain down by iso_db). noise_en: adds the
+  amplifier's input-referred noise from NF, seeded (SEED, or +lna_seed=N; the same seed gives
+  the same samples on every run).
+- PARAMS, or +lna_params=FILE: one of model/params/lna_{tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low}.txt.
+  A missing, unknown, repeated or garbled key stops the simulation with the key and line.
+- What it models, per code: a one-pole bandpass equivalent (f0, peak gain g0, half-power
+  bandwidth bw) with the gain at any tone offset; noise from NF; an AM-AM characteristic
+  a1 x - a3 x|x|^2 up to its 1 dB point and a tanh soft limit to vsat_v above it; transmit
+  mode. The function gain_db(code, f, tx) gives the bandpass equivalent's gain at a frequency.
+- What it leaves out: AM-PM; the input match (S11) and the antenna impedance; the output's DC
+  level; power-up and recovery transients; NF against frequency and code (one NF, the best
+  code's at 2.44 GHz); compression is input-referred and the same at every code (fitted at the
+  best code); mismatch.
+- Its accuracy against the transistors: the model bench (`signoff sim signoff/lna.toml model`,
+  and the row model_agreement) compares the model's gain at 2.44 GHz with a fresh ac run of the
+  extracted netlist at every code. The largest |model - transistors| over the codes is 0.15 /
+  0.11 / 0.12 / 0.45 / 0.56 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (release
+  run; limit 1.0 dB); the worst is code 0 at ss_hot_cap_low, whose peak sits 220 MHz above
+  2.44 GHz, where the real curve is least like one pole.
+- Its own bench: `make model-tb` (model/lna_model_tb.sv under Verilator) checks each committed
+  set: tone gain at each code's f0 against g0 and at 2.44 GHz against the bandpass equivalent,
+  1 dB compression at p1db_dbm, IIP3 from a two-tone run against 10 log10(10 a1 / a3), NF from
+  the output noise with two seeds, the transmit-mode drop, and the soft limit above P1dB; it
+  exits non-zero on a miss (shown once with a parameter 1 dB off: docs/notes/model-tb-1db-patch.md).
+- Its parameters: `make model-params` runs the char benches on the extracted core at the five
+  corners and fits them (tools/model_params.py); each set's header names its run and fit
+  quality. A change to the circuit that moves a gain by more than 1 dB fails model_agreement
+  until the sets are made again and committed (design review P3).
