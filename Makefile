@@ -7,6 +7,10 @@
 #   make blocks   each block's own short bench at tt (benches/blocks/blocks.toml, schematic)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
+#   make coil-tempco  the coils' metal-tempco sensitivity (outside CI, recorded in
+#                 docs/notes/coil-tempco-sensitivity.md): each coil's R at +0.39 %/K about 27 C
+#                 (benches/crossings/lna_tempco.toml); ac, noise, iso and stab at the five corners
+#                 and tran at ss_hot and ss_hot_cap_low, on the extracted core
 #   make char     signoff's own ac, noise, iso, p1db and nfsweep at the five corners on the extracted
 #                 core, into build/char: the runs behind the model's parameters and the datasheet
 #   make plots    from those runs: docs/plots/*.png (matplotlib in build/venv) and the table of every
@@ -31,10 +35,14 @@ SCHEMATIC_BENCHES := txsig margins noiseshare
 BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(wildcard benches/blocks/*.sp))
 BLOCKS_CONFIG := benches/blocks/blocks.toml
 CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
+TEMPCO_CONFIG := benches/crossings/lna_tempco.toml
+TEMPCO_BENCHES := ac noise iso stab
+TEMPCO_HOT := ss_hot,ss_hot_cap_low
 BLOCKS_CROSSINGS_CONFIG := benches/crossings/blocks_crossings.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low
+comma := ,
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
@@ -45,7 +53,7 @@ CHAR_CORNERS := $(MODEL_CORNERS)
 VENV := build/venv
 MATPLOTLIB := matplotlib==3.11.2
 
-.PHONY: all tt check test signoff blocks crossings gds layout-png char model-params model-tb plots clean
+.PHONY: all tt check test signoff blocks crossings coil-tempco gds layout-png char model-params model-tb plots clean
 
 all: tt
 
@@ -81,6 +89,30 @@ crossings:
 	  --samples 0 --out build/crossings/blk_ff_hot_lowv | tee build/crossings/blk_ff_hot_lowv.log
 	signoff sim $(BLOCKS_CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner ff_cold_cap_high \
 	  --samples 0 --out build/crossings/blk_ff_cold_cap_high | tee build/crossings/blk_ff_cold_cap_high.log
+
+# the coils with their metal's temperature coefficient (spice/coil_tempco.spice in the header, ahead
+# of each deck's spice/coil.spice), on the extracted core: every bench of a row judged beyond tt at
+# the five corners, and the transient (row main) at the two hot ones, where the coils' loss rises.
+# signoff sim exits 1 both when a row misses at a corner it ran (the tuning rows, set at tt alone,
+# do at the others, with the plain coils too) and when a run is void ('not measured'), so the recipe
+# fails on the second alone; and every run must log that the deck's own coil was set aside
+coil-tempco: gds
+	@mkdir -p build/tempco
+	@$(call tempco_sim,$(TEMPCO_BENCHES),$(MODEL_CORNERS),corners)
+	@$(call tempco_sim,tran,$(TEMPCO_HOT),tran_hot)
+	@echo "coil-tempco: every run took the coils with their tempco (build/tempco/*.log)"
+
+# $(1) benches, $(2) corners, $(3) the run's name under build/tempco
+define tempco_sim
+rc=0; signoff sim $(TEMPCO_CONFIG) $(1) --corner $(2) --samples 0 -j 2 --out build/tempco/$(3) \
+  > build/tempco/$(3).log 2>&1 || rc=$$?; cat build/tempco/$(3).log; \
+if [ $$rc -gt 1 ]; then echo "coil-tempco: signoff sim exited $$rc"; exit $$rc; fi; \
+if grep -q '^row .*not measured' build/tempco/$(3).log; then \
+  echo "coil-tempco: FAIL: a run gave no value"; exit 1; fi; \
+for f in $(foreach b,$(1),$(foreach c,$(subst $(comma), ,$(2)),build/tempco/$(3)/spec/$(b)/$(c)/run.log)); do \
+  grep -q 'redefinition of .subckt coil, ignored' $$f 2>/dev/null || { \
+    echo "coil-tempco: FAIL: $$f did not run spice/coil_tempco.spice's coil"; exit 1; }; done
+endef
 
 gds:
 	$(PYTHON_EXE) layout/lna_core.py build/gds
