@@ -121,14 +121,16 @@ gds:
 # benches at the five corners on the extracted core. --corner puts every row at all five, so the
 # rows set at tt alone (tune_low, tune_high, tune_step) are judged where the specification does
 # not judge them and signoff sim exits 1 on those misses, which are printed; `signoff run` judges
-# the rows at their own corners. The readers (tools/model_params.py, tools/datasheet_plots.py)
-# fail on any run that is missing or void. Any other exit fails here.
+# the rows at their own corners. A run that gave no figure (signoff sim exits 1 on that too and
+# prints the row 'not measured') fails here, as does any other exit; the readers
+# (tools/model_params.py, tools/datasheet_plots.py) fail on any run that is missing or void.
 char: gds
 	@mkdir -p build
 	@rc=0; signoff sim signoff/lna.toml $(CHAR_BENCHES) --corner $(CHAR_CORNERS) --samples 0 -j 5 \
 	  --out build/char > build/char.log 2>&1 || rc=$$?; grep -v '^row ' build/char.log; \
 	grep '^row .*missed' build/char.log | sed 's/^/char: judged at a corner of this run, not a sign-off: /' || true; \
-	if [ $$rc -gt 1 ]; then echo "char: signoff sim exited $$rc"; exit $$rc; fi
+	if [ $$rc -gt 1 ]; then echo "char: signoff sim exited $$rc"; exit $$rc; fi; \
+	if grep '^row .*not measured' build/char.log; then echo "char: a run gave no figure"; exit 1; fi
 
 # the fits of those runs; the note names the commit
 model-params: char

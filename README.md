@@ -170,6 +170,11 @@ The tuning steps and span are rows at tt only. The block benches ran at both cro
 margins, bank C and Q, input match): the least margin there is the s2d tail's 0.163 V over Vdsat
 at the hot one.
 
+A one-off sensitivity run with the coils' metal tempco (+0.39 %/K on each coil's resistor; the
+specification and every row hold Q; `make coil-tempco`, 2026-12-23, extracted) keeps every row:
+the thinnest are the transient gain at ss_hot_cap_low, 12.20 dB (0.20 dB over 12), and the ac
+gain there, 12.49 dB (docs/notes/coil-tempco-sensitivity.md).
+
 ## On a fresh machine
 
     make          # the main job: the drawn core, then every bench at tt, then the table of their figures
@@ -182,10 +187,11 @@ the sign-off tool of these machines (`signoff help`). `make test` runs the measu
 (tests/run.py) and the model's Verilator bench (`make model-tb`). Outside CI: `make blocks` runs
 each block's own short bench (benches/blocks/blocks.toml), `make crossings` the crossings above,
 `make char` signoff's ac, noise, iso, p1db and nfsweep benches at the five corners on the
-extracted core (build/char), `make model-params` the model's parameter sets from those runs, and
-`make plots` the datasheet's curves from them (matplotlib from PyPI into build/venv). CI
-(`.ci/run`) installs what it uses, prints `signoff/pending`, and runs `make check` (about
-CI_MINUTES minutes on 8 cores, most of it the transient from power-up on the extracted core).
+extracted core (build/char), `make model-params` the model's parameter sets from those runs,
+`make plots` the datasheet's curves from them (matplotlib from PyPI into build/venv), and `make
+coil-tempco` the coils' tempco sensitivity run. CI (`.ci/run`) installs what it uses, prints
+`signoff/pending`, and runs `make check` (about 25 minutes on 8 cores, most of it the transient
+from power-up on the extracted core).
 
 ## Sign-off
 

@@ -226,7 +226,23 @@ Every row holds at both (the step and span are rows at tt only).
 
 ## Coil temperature coefficient
 
-TEMPCO
+The specification holds each coil's Q at every temperature, and so does every row. A one-off
+sensitivity run outside CI (`make coil-tempco`, 2026-12-23, extracted; docs/notes/coil-tempco-sensitivity.md)
+gave each coil's series resistor the metal's +0.39 %/K about 27 C (Ld's Q 8.2 and Lg's and Ls's
+24.5 at 85 C; 13.5 and 40.6 at -40 C). Best code at 2.44 GHz, Q held -> with the tempco:
+
+| corner | gain dB | NF dB | S11 dB | tune_center MHz | main (tran) dB |
+|---|---|---|---|---|---|
+| tt | 16.34 -> 16.34 | 2.66 -> 2.66 | -15.6 -> -15.6 | 0.74 -> 0.74 | not run |
+| ss_hot | 14.41 -> 12.93 | 3.65 -> 4.12 | -14.3 -> -14.7 | 4.84 -> 9.71 | 14.03 -> 12.58 |
+| ss_hot_cap_low | 13.97 -> 12.49 | 3.68 -> 4.15 | -16.4 -> -17.0 | 4.49 -> 0.21 | 13.68 -> 12.20 |
+| ss_cold | 17.27 -> 19.26 | 2.04 -> 1.75 | -14.3 -> -13.8 | 3.65 -> 0.92 | not run |
+| ff_cold | 18.16 -> 20.02 | 1.85 -> 1.59 | -16.7 -> -15.9 | 1.50 -> 5.07 | not run |
+
+Every row would still hold; the thinnest are the transient gain (12.20 dB, 0.20 dB over its
+12 dB) and the ac gain (12.49 dB, 0.49 dB over) at ss_hot_cap_low. The loss moves only between
+the antenna and the tank; isolation and stability move by at most 0.33 dB and not at all.
+A user whose coils' Q falls with temperature should keep this margin in mind.
 
 ## Layout
 

@@ -22,7 +22,7 @@ lna_trsw and the coils as schematics), at the five locked corners. "schematic" m
 | R6 NF referred to the wrong source temperature | tests/test_meas.py NoiseMethod (`make test`) | the matched 3 dB pad reads 3.48 dB at 85 C and 2.55 dB at -40 C | handled |
 | R7 "alter, reset" simulated one code eight times | ac at tt | eight distinct peaks 2.5506 ... 2.3141 GHz; code 0 run again after the others repeats its sweep exactly (or the run is void) | handled |
 | R8 tank current through the bond wire | ac: vdd_ripple_mv; stab: mu_min | on-chip vdd ripple 7.4 mV at tt for a -25 dBm tone (8.7 at ff_cold); mu_min 2.61 (ff_cold) to 3.24, 0.1-10 GHz, every code | handled |
-| R9 ss_hot gain allowance | ac: gain_tank_db, gain_s2d_db | tank +26.78 / +25.72 dB, s2d and followers -10.44 / -11.31 dB at tt / ss_hot: a drop of 1.93 dB (limit 3 dB) | handled, with plain mirrors and the coils' Q held; the metal tempco sensitivity run for the datasheet is not done |
+| R9 ss_hot gain allowance | ac: gain_tank_db, gain_s2d_db | tank +26.78 / +25.72 dB, s2d and followers -10.44 / -11.31 dB at tt / ss_hot: a drop of 1.93 dB (limit 3 dB) | handled, with plain mirrors and the coils' Q held. Sensitivity run with the coils' metal tempco (`make coil-tempco`, outside CI, extracted): the gain falls 1.48 dB more at ss_hot and ss_hot_cap_low, all between antenna and tank; every row would hold, main by 0.20 dB at ss_hot_cap_low (docs/notes/coil-tempco-sensitivity.md) |
 | R10 followers' current rule and power | tran pdc_mw and p1db at tt | 29.22 mW (limit 32), -23.05 dBm (limit -25) | handled |
 | R11 transmit mode judged only in small signal | txsig at every corner (schematic); iso | v(g) 0.162 V peak at worst (ss_hot_cap_low; plan 0.2 V); largest transistor voltage 1.973 V (ff_cold, a bank switch at the on-chip supply; limit 1.98); Ztx 15.6 + j159 ohm at tt; rx - tx 84.0 dB least | handled (B4) |
 | R12 AC-coupled pair settled unevenly | tran: settle_ns | 1927 ns at ss_cold, 1267-1557 ns elsewhere, found in the run; gain measured after it | handled (the method); the wake-up is M1's gate RC (B8) |

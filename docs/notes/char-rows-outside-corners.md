@@ -11,7 +11,9 @@
   its exit at 0 in `signoff sim signoff/lna.toml noise --corner ss_hot`), and the recipe runs
   under pipefail.
 - Fix: the char recipe keeps signoff sim's log, prints each miss as judged at a corner of this
-  run and not a sign-off, fails on any other exit (above 1), and leaves a missing or void run to its readers:
+  run and not a sign-off, fails on a row 'not measured' (a void run, which also exits 1: found by the tempco run's
+  helper with a broken header include) and on any other exit (above 1); its readers also fail
+  on a missing or void run:
   tools/model_params.py and tools/datasheet_plots.py each fail on one (tests/test_model.py
   Generator, tests/test_datasheet.py). The rows themselves are judged by `signoff run`, at
   their own corners.
