@@ -19,8 +19,8 @@ differentially.
 
 Runs named below:
 
-- **release**: `signoff run signoff/lna.toml --release` (2026-12-23, SIGNOFF PASS), every row at its corners, on
-  the extracted core; folder build/signoff/lna.
+- **release**: `signoff run signoff/lna.toml --release` (2026-12-23, SIGNOFF PASS), every row
+  at its corners, on the extracted core; folder build/signoff/lna.
 - **char**: `make char`, that is `signoff sim signoff/lna.toml ac noise iso p1db nfsweep --corner
   tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out build/char` (2026-12-23), on the
   extracted core; the model's parameter sets and the plots below come from it. Its ac, noise,
@@ -102,9 +102,9 @@ Every locked row of the specification (signoff/lna.limits.toml) from the runs in
 
 Extracted, tt (char run, ac bench): each code's gain peak (parabola through the top three points
 of the 2 MHz sweep), the tank's own resonance, the gain at 2.44 GHz and at the peak, the bank's
-capacitance and Q at 2.44 GHz through its drawn straps, the whole tank's capacitance. The model's
-columns are its parameter set lna_tt.txt (fitted to the same run: f0 and g0 are the peak, bw the
-half-power bandwidth).
+capacitance and Q at 2.44 GHz through its drawn straps, the whole tank's capacitance. The last
+column is the model's half-power bandwidth from its parameter set lna_tt.txt, fitted to the same
+run, whose f0 and g0 are the gain peak and the gain at peak of the first and fourth columns.
 
 | code | gain peak GHz | tank GHz | gain at 2.44 GHz dB | gain at peak dB | bank fF | bank Q | tank fF | model bw MHz |
 |---|---|---|---|---|---|---|---|---|
