@@ -38,7 +38,7 @@ lna_trsw and the coils as schematics), at the five locked corners. "schematic" m
 | B8 wake-up and receive after transmit | rxtx at tt; tran settle_ns | wake-up 1267-1927 ns; receive after transmit within 1 dB after 585 ns and within 0.05 dB after 1440 ns (rxtx, extracted, tt) | measured; not shortened (docs/notes/rxtx-recovery.md) |
 | P1 tune-bit fault could not be caught | `signoff run signoff/lna.toml` faults; tests PeakAndSteps | tune_bits_swapped fails tune_step (caught); a swapped order gives 185 MHz either way in the test | handled |
 | P2 benches probe the core's insides | as B6 | as B6 | handled |
-| P3 the model's fault not caught by its row | `signoff run signoff/lna.toml` faults; the model bench | the parameter sets are committed (model/params/, `make model-params`); the model bench compares them with fresh transistor runs and never refits. The planted slip steering_split_reverted (the split back at 12/13 um in schematic and drawing) lowers each code's gain by 1.33-1.50 dB while gain, NF and S11 hold: gain_err_db 1.39 dB at tt and 1.37 at ss_hot_cap_low in a copy (`signoff sim ... model`), so model_agreement fails | handled |
+| P3 the model's fault not caught by its row | `signoff run signoff/lna.toml` faults; the model bench | the parameter sets are committed (model/params/, `make model-params`); the model bench compares them with fresh transistor runs and never refits. The planted slip steering_split_reverted (the split back at 12/13 um in schematic and drawing) lowers each code's gain by 1.33-1.50 dB while gain, NF and S11 hold: in signoff's fault run of the release (`signoff run signoff/lna.toml --release`, 2026-12-23) gain_err_db is 1.37 to 1.51 dB at the five corners, so model_agreement fails and the fault is caught | handled |
 | P4 centre-frequency gain read two ways | the model bench (benches/model.py); tests GainErr (tests/test_model.py) | gain_err_db is the largest over the codes of \|model gain at 2.44 GHz - transistor gain at 2.44 GHz\|, never a peak gain: 0.147 / 0.108 / 0.121 / 0.449 / 0.558 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (limit 1.0) | handled |
 | P5 capacitance-only extraction misses series metal | as B3 | as B3 | handled |
 
