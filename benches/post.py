@@ -194,17 +194,26 @@ def post_txsig(d):
 P1DB_START_DBM, P1DB_STEPS, P1DB_STEP_NS = -40, 31, 10.0
 
 
-def post_p1db(d):
+def p1db_steps(d):
+    """The stepped compression run: each step's available power (dBm) and its gain (dB), the
+    output's 2.44 GHz amplitude over the last 5 ns of the step against the incident voltage.
+    The model's fit (tools/model_params.py) and the datasheet's plot read the run through this."""
     t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
+    step = P1DB_STEP_NS * 1e-9
+    if t[-1] < P1DB_STEPS * step - 2 * (t[1] - t[0]):
+        raise m.MeasureError(f"{d}/p1db.txt ends at {t[-1]:g} s, before its last step")
     pins, gains = [], []
     for k in range(P1DB_STEPS):
         pin = P1DB_START_DBM + k
-        t0 = k * P1DB_STEP_NS * 1e-9
-        amp = m.tone_amplitude(t, c["vd"], F0, t0 + 5e-9, t0 + P1DB_STEP_NS * 1e-9)
-        inc = m.dbm_to_emf_peak(pin) / 2
+        t0 = k * step
+        amp = m.tone_amplitude(t, c["vd"], F0, t0 + 5e-9, t0 + step)
         pins.append(pin)
-        gains.append(m.db20(amp / inc))
-    ip1, gss = m.p1db(pins, gains)
+        gains.append(m.db20(amp / (m.dbm_to_emf_peak(pin) / 2)))
+    return pins, gains
+
+
+def post_p1db(d):
+    ip1, gss = m.p1db(*p1db_steps(d))
     say("ip1db_dbm", ip1, "{:.3f}")
     say("gain_ss_db", gss)
 

@@ -131,17 +131,7 @@ def compression_curve(run, corner):
     last half of each step); its P1dB must be the one the bench printed.
     Returns (pin_dbm, gain_db, ip1db_dbm, small-signal gain dB)."""
     d = bench_dir(run, "p1db", corner)
-    t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
-    step = post.P1DB_STEP_NS * 1e-9
-    if t[-1] < post.P1DB_STEPS * step - 2 * (t[1] - t[0]):
-        raise m.MeasureError(f"{d}/p1db.txt ends at {t[-1]:g} s, before its last step")
-    pins, gains = [], []
-    for k in range(post.P1DB_STEPS):
-        pin = post.P1DB_START_DBM + k
-        t0 = k * step
-        amp = m.tone_amplitude(t, c["vd"], m.F_CENTER, t0 + step / 2, t0 + step)
-        pins.append(pin)
-        gains.append(m.db20(amp / (m.dbm_to_emf_peak(pin) / 2)))
+    pins, gains = post.p1db_steps(d)
     ip1, gss = m.p1db(pins, gains)
     row = os.path.join(d, "post.log")
     if os.path.isfile(row):

@@ -180,20 +180,6 @@ def fit_ac(d):
     return f0, g0, bw, err, code
 
 
-def p1db_steps(d):
-    """The stepped compression run as benches/post.py's post_p1db reads it: each step's power
-    and its gain in dB (the output's 2.44 GHz amplitude over the last 5 ns of the step)."""
-    t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
-    pins, gains = [], []
-    for k in range(post.P1DB_STEPS):
-        pin = post.P1DB_START_DBM + k
-        t0 = k * post.P1DB_STEP_NS * 1e-9
-        amp = m.tone_amplitude(t, c["vd"], m.F_CENTER, t0 + 5e-9, t0 + post.P1DB_STEP_NS * 1e-9)
-        pins.append(pin)
-        gains.append(m.db20(amp / m.incident_peak(pin)))
-    return pins, gains
-
-
 def fit_corner(run, corner, values):
     """Every parameter of one corner, and a few lines on how well the fits sit."""
     f0, g0, bw, pole_err, pole_code = fit_ac(run_dir(run, "ac", corner))
@@ -204,7 +190,7 @@ def fit_corner(run, corner, values):
     if "ip1db_dbm" not in figs:
         raise m.MeasureError(f"p1db's post.log at {corner} has no ip1db_dbm")
     p1 = figs["ip1db_dbm"]
-    pins, gains = p1db_steps(d)
+    pins, gains = post.p1db_steps(d)
     again, _ = m.p1db(pins, gains)
     if abs(again - p1) > P1DB_AGREE_DB:
         raise m.MeasureError(f"p1db.txt at {corner} gives P1dB {again:.4f} dBm, its post.log "
