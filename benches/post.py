@@ -208,7 +208,7 @@ def p1db_steps(d):
         t0 = k * step
         amp = m.tone_amplitude(t, c["vd"], F0, t0 + 5e-9, t0 + step)
         pins.append(pin)
-        gains.append(m.db20(amp / (m.dbm_to_emf_peak(pin) / 2)))
+        gains.append(m.db20(amp / m.incident_peak(pin)))
     return pins, gains
 
 
