@@ -1,5 +1,6 @@
 * lna -- the receive front end's top level: the core, the TR switch and the three coils.
-* Ports: ant outp outn tune2 tune1 tune0 tx iref vdd vss. The coils are lumped models outside
+* Ports: ant outp outn tune2 tune1 tune0 tx lowgain iref vdd vss (lowgain: low = the
+* specification's mode, high = low gain; `lg` is the RF net between the switch and Lg). The coils are lumped models outside
 * the core (the specification: Lg and Ls Q = 30, Ld Q = 10 at 2.44 GHz, spice/coil.spice).
 * Series resistance of the input loop that no netlist carries (design review B3, plan review P5):
 * the kit's MOS models have no gate resistance and the cells' extraction is capacitance only, so
@@ -7,7 +8,7 @@
 * core's g pin and between its s pin and Ls, each from its drawn geometry; so do the metal between
 * the two drawn cells (layout/lna_pair.py, which prints each piece) and the TR switch's own shunt
 * path, in series with its drains.
-.subckt lna ant outp outn tune2 tune1 tune0 tx iref vdd vss
+.subckt lna ant outp outn tune2 tune1 tune0 tx lowgain iref vdd vss
 xsw ant_t lg_t g_t tx vdd vss lna_trsw
 * the ant lead (met3, 6 x 10 um: 0.047 ohm/sq x 1.67 sq; C 60 um2 x 12.37 aF/um2 + 20 um x
 * 40.99 aF/um) from the pad's landing to lna_trsw's ant pin
@@ -36,7 +37,7 @@ Rgpoly g gm1a 3.35
 * end (33.1 sq, 2.07 ohm, a third of it for a load spread along the bar: 0.69 ohm; the two bars
 * in parallel: 0.35 ohm) and the column of 2.0 x 6.99 um that joins them to the g port (0.22 ohm)
 Rgline gm1a gm1 0.57
-xcore gm1 s1 tank outp outn tune2 tune1 tune0 tx iref vdd vss lna_core
+xcore gm1 s1 tank outp outn tune2 tune1 tune0 tx lowgain iref vdd vss lna_core
 * M1's source strap to the s port: met4, 19.46 um wide and 4.3 um long (0.22 sq x 0.047 ohm/sq);
 * its inductance, for a strap shorter than it is wide, is about 1 pH (0.2% of Ls)
 Rsline s1 s2 0.01

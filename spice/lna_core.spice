@@ -1,11 +1,12 @@
 * lna_core -- the drawn core: cascode, tank bank, s2d stage, bias, and the supply decoupling.
-* Ports: g s tank outp outn tune2 tune1 tune0 tx iref vdd vss (the coils Lg, Ls and Ld and the
+* Ports: g s tank outp outn tune2 tune1 tune0 tx lowgain iref vdd vss (the coils Lg, Ls and Ld and the
 * TR switch sit outside it, in lna.spice). Serves the plan's "lna_core" line and design
 * review R8: the tank's RF current returns through >= 50 pF of MIM at Ld's supply foot (vdd
 * here), not through the bond wire, and an RC snubber damps the bond wire against it.
-.subckt lna_core g s tank outp outn tune2 tune1 tune0 tx iref vdd vss
+.subckt lna_core g s tank outp outn tune2 tune1 tune0 tx lowgain iref vdd vss
 xbias iref tx vg vcas vcm vtail vtailc vsf vdd vss lna_bias
-xcas g s tank vg vcas vdd vss lna_cascode
+xmode lowgain tx vcas ghg glg vdd vss lna_mode
+xcas g s tank vg vcas ghg glg vdd vss lna_cascode
 xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
 * fixed tank capacitance, 0.64 pF (17.86 um square x 2 fF/um2): the blocks and their wiring put
@@ -25,7 +26,7 @@ XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 * resistor near Z0 damps the 0.6 GHz supply resonance to a Q of about 1
 XCSN vdd snb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 XRSN snb vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 m=30
-* antenna diodes (design review C7): the logic inputs' met4 lines put 550-706 of sidewall ratio
+* antenna diodes (design review C7; lowgain's alike): the logic inputs' met4 lines put 550-706 of sidewall ratio
 * on minimum driver gates (Magic's antennacheck, kit limit 400); the kit's n+ / pwell diode at
 * each pin gives the net diffusion (anode on vss, the substrate). 1.2 x 0.6 um: 0.7 fF and under
 * 2 pA at 1.8 V reverse bias (ngspice, tt, the kit's combined library), on pins that are static
@@ -33,4 +34,5 @@ XDAT2 vss tune2 sky130_fd_pr__diode_pw2nd_05v5 area=0.72 perim=3.6
 XDAT1 vss tune1 sky130_fd_pr__diode_pw2nd_05v5 area=0.72 perim=3.6
 XDAT0 vss tune0 sky130_fd_pr__diode_pw2nd_05v5 area=0.72 perim=3.6
 XDATX vss tx sky130_fd_pr__diode_pw2nd_05v5 area=0.72 perim=3.6
+XDATL vss lowgain sky130_fd_pr__diode_pw2nd_05v5 area=0.72 perim=3.6
 .ends lna_core

@@ -13,8 +13,8 @@ import os
 import re
 import sys
 
-# static CMOS inputs of the drawn macros: the tune code and the transmit pin
-LOGIC_INPUTS = {"tune2", "tune1", "tune0", "tx"}
+# static CMOS inputs of the drawn macros: the tune code, the transmit pin and the gain mode
+LOGIC_INPUTS = {"tune2", "tune1", "tune0", "tx", "lowgain"}
 
 
 class StubError(Exception):

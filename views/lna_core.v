@@ -2,7 +2,7 @@
 // decoupling), as a macro for a digital top: its layout is build/gds/lna_core.gds
 // (layout/lna_core.py), its abstract build/lef/lna_core.lef (make lef). Ports only, in the order
 // of spice/lna_core.spice; no behaviour (model/lna_model.sv is the LNA's real-number model).
-// The tune code and tx are static CMOS inputs, each with an antenna diode at its pin; every
+// The tune code, tx and lowgain are static CMOS inputs, each with an antenna diode at its pin; every
 // other pin is analog or a supply. The coils and straps the top must draw are in
 // docs/datasheet.md, "Views for integration": Lg from lna_trsw's lg to g, Ls from s to vss, Ld
 // from tank to vdd, and a strap from lna_trsw's g to g.
@@ -16,6 +16,7 @@ module lna_core (
     input  wire tune1,
     input  wire tune0,
     input  wire tx,      // transmit mode, static (high: cascode off)
+    input  wire lowgain, // gain mode, static (low: the specification's mode; high: about 17 dB less)
     inout  wire iref,    // 50 uA reference current, flowing in
     inout  wire vdd,     // 1.62-1.98 V
     inout  wire vss

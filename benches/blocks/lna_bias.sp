@@ -17,7 +17,8 @@ Cref vsup iref 1p
 Vtx tx_s 0 dc 0
 Rtx tx_s tx 1k
 XB iref tx vg vcas vcm vtail vtailc vsf vdd 0 lna_bias
-XC g s tank vg vcas vdd 0 lna_cascode
+* high gain, the specification's mode: the tank group's gate (ghg) on vcas, the steering group's (glg) at 0
+XC g s tank vg vcas vcas 0 vdd 0 lna_cascode
 XS tank outp outn vcm vtail vtailc vsf vdd 0 lna_s2d
 XLS s 0 coil l=0.6n q=30
 XLD tank vdd coil l=3.7n q=10

@@ -20,7 +20,8 @@ Vs src 0 dc 0 ac 2 sin(0 2 2.44g)
 Rs src ant 50 noisy=0
 Xsw ant lg g tx vdd 0 lna_trsw
 XLg lg g coil l={lgv} q=30
-Xc g s tank vg vcas vdd 0 lna_cascode
+* high gain, the specification's mode: the tank group's gate (ghg) on vcas, the steering group's (glg) at 0
+Xc g s tank vg vcas vcas 0 vdd 0 lna_cascode
 XLs s 0 coil l={lsv} q=30
 XLd tank vdd coil l={ldv} q=10
 * bench stand-in for the bank and the s2d input: sized so that the tank peaks at 2.44 GHz
@@ -34,7 +35,7 @@ Vtxs txs 0 {(1-rx)*vdd}
 Rtx txs tx 1k
 * a second lna_cascode, biased alike, whose tank is driven alone: its admittance gives the
 * cascode's capacitance at the tank (gate held at AC ground by a bench capacitor)
-Xq gq 0 tq vg vcas vdd 0 lna_cascode
+Xq gq 0 tq vg vcas vcas 0 vdd 0 lna_cascode
 Cgq gq 0 10p
 Vtq tq 0 dc {vdd} ac 1
 .control
