@@ -1,7 +1,10 @@
 * iso -- receive gain over transmit-mode gain at 2.44 GHz, best tune code, and the antenna
 * port's impedance in transmit mode (design review R11)
 * Conditions: the sign-off corner; incident 1 V (EMF AC 2 V). The tx pin goes from 0 to vdd
-* by alter (no reset). benches/post.py iso prints rx_tx_db, ztx_re_ohm, ztx_im_ohm.
+* by alter (no reset); then, still in transmit, the lowgain pin too (iso_tx_lg.txt: transmit
+* with lowgain high, issue 14). benches/post.py iso prints rx_tx_db (receive in the
+* specification's mode over transmit with lowgain low: the locked row), ztx_re_ohm, ztx_im_ohm,
+* and rx_tx_lg_db (the same receive gain over transmit with lowgain high).
 .include spice/lna_core.spice
 .include spice/lna.spice
 .include spice/coil.spice
@@ -19,5 +22,9 @@ alter vtx dc = $&vddv
 ac lin 1 2.44e9 2.44e9
 let gd = v(outp) - v(outn)
 wrdata iso_tx.txt gd v(ant)
+alter vlowgain dc = $&vddv
+ac lin 1 2.44e9 2.44e9
+let gd = v(outp) - v(outn)
+wrdata iso_tx_lg.txt gd v(ant)
 .endc
 .end

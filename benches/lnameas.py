@@ -149,6 +149,41 @@ def s11_db(v_ant, v_emf):
     return db20(max(abs(2.0 * v_ant / v_emf - 1.0), 1e-10))
 
 
+def band_s11_db(freqs, v_ant, v_emf, f_lo=2.40e9, f_hi=2.48e9, min_points=40):
+    """The worst (highest) S11 over a band, from the port voltage of each sweep point.
+
+    The band's ends count as in it (to 1e-9 of their value); fewer than min_points inside it
+    means the sweep does not cover the band finely enough (2 MHz steps give 41) and fails.
+    """
+    band = [va for fi, va in zip(freqs, v_ant) if f_lo * (1 - 1e-9) <= fi <= f_hi * (1 + 1e-9)]
+    if len(band) < min_points:
+        raise MeasureError(f"the sweep does not cover {f_lo / 1e9:.2f}-{f_hi / 1e9:.2f} GHz "
+                           "in 2 MHz steps")
+    return max(s11_db(va, v_emf) for va in band)
+
+
+def peak_shift_mhz(freqs_a, gains_a_db, freqs_b, gains_b_db):
+    """How far apart two curves' gain peaks lie, |f_peak(a) - f_peak(b)| in MHz, each peak
+    found by peak() (as the ac bench finds fpk)."""
+    try:
+        fa, _ = peak(freqs_a, gains_a_db)
+    except MeasureError as e:
+        raise MeasureError(f"first curve: {e}")
+    try:
+        fb, _ = peak(freqs_b, gains_b_db)
+    except MeasureError as e:
+        raise MeasureError(f"second curve: {e}")
+    return abs(fa - fb) / 1e6
+
+
+def gain_step_db(v_high, v_low):
+    """A gain step in dB: 20 log10(|v_high| / |v_low|), positive when the first is the larger
+    (the low-gain mode's step: high-gain output over low-gain output for the same input)."""
+    if not abs(v_low) > 0:
+        raise MeasureError("no output in the second mode")
+    return db20(abs(v_high) / abs(v_low))
+
+
 def tank_resonance(freqs, z_tank):
     """The tank's own resonance: where Im(Z) seen at the tank node falls through zero.
 
@@ -337,6 +372,92 @@ def recovery_time(times, values, f, window, t_release, tol_db=0.05):
         raise MeasureError(f"the release at {t_release:g} s is outside the run")
     ts, amp = settle_time(times, values, f, window, t_release, tol_db)
     return ts - t_release, amp
+
+
+def tone_envelope(times, values, f, t_start, t_stop, n_periods, step_periods=1):
+    """The tone's amplitude in sliding windows of n_periods whole periods, stepped by
+    step_periods, from t_start until a window would pass t_stop.
+
+    Each window is tone_amplitude's correlation over [t0, t0 + n_periods / f) (the same
+    samples, by prefix sums, so that a long run is read in one pass). times must be uniform.
+    Returns a list of (t0, amplitude), t0 the window's start.
+    """
+    import bisect
+    period = 1.0 / f
+    width = n_periods * period
+    if not times or t_start < times[0] - 1e-15 or t_start + width > times[-1] + 1e-15:
+        raise MeasureError(f"the window {t_start:g}..{t_start + width:g} s is outside the run")
+    ps, pc = [0.0], [0.0]
+    for t, v in zip(times, values):
+        w = 2 * math.pi * f * t
+        ps.append(ps[-1] + v * math.sin(w))
+        pc.append(pc[-1] + v * math.cos(w))
+    out = []
+    k = 0
+    while True:
+        t0 = t_start + k * step_periods * period
+        t1 = t0 + width
+        if t1 > t_stop + 1e-15 or t1 > times[-1] + 1e-15:
+            break
+        i0 = bisect.bisect_left(times, t0)
+        i1 = bisect.bisect_left(times, t1)
+        n = i1 - i0
+        if n < 8 * n_periods:
+            raise MeasureError(f"{n} samples for {n_periods} periods at {t0:g} s: too few")
+        out.append((t0, 2.0 * math.hypot(ps[i1] - ps[i0], pc[i1] - pc[i0]) / n))
+        k += 1
+    if not out:
+        raise MeasureError(f"no whole window between {t_start:g} and {t_stop:g} s")
+    return out
+
+
+def toggle_settle(times, values, f, t_toggle, t_next, tol_db=1.0, window_periods=10,
+                  final_s=50e-9, flat_db=0.05, before_s=10e-9, before_amp=None):
+    """Settling after a mode toggle: the time from t_toggle until the tone's amplitude stays
+    within tol_db of its final level, which is taken where the mode has settled.
+
+    final level: the tone's amplitude over the last final_s before t_next (the next toggle, or
+    the run's end); it must be flat there: the final_s before it within flat_db of it, or the
+    mode had not settled where its level is read, which fails. The level before the toggle
+    (before_amp, or the amplitude over the before_s ahead of t_toggle) must differ from the
+    final one by more than tol_db: a toggle that did not move the tone has no settling time.
+    The envelope is read in sliding windows of window_periods periods stepped by one period;
+    each window stands for its centre, and the settling time is the centre of the first window
+    after the last one outside tol_db, less t_toggle.
+    Returns dict: settle_s, final_amp, before_amp.
+    """
+    if not t_toggle < t_next:
+        raise MeasureError("the toggle is not before the segment's end")
+    if t_next - t_toggle < 2 * final_s + window_periods / f:
+        raise MeasureError("the segment is too short to hold its final level")
+    final = tone_amplitude(times, values, f, t_next - final_s, t_next)
+    prior = tone_amplitude(times, values, f, t_next - 2 * final_s, t_next - final_s)
+    if not final > 0 or not prior > 0:
+        raise MeasureError("no tone at the segment's end")
+    drift = abs(db20(prior / final))
+    if drift > flat_db:
+        raise MeasureError(f"the tone still moves {drift:.3f} dB over the last {final_s * 2e9:.0f} "
+                           f"ns before {t_next * 1e9:.1f} ns (more than {flat_db} dB): the mode had "
+                           "not settled where its final level is read")
+    if before_amp is None:
+        before_amp = tone_amplitude(times, values, f, t_toggle - before_s, t_toggle)
+    if not before_amp > 0 or not abs(db20(before_amp / final)) > tol_db:
+        raise MeasureError(f"the toggle at {t_toggle * 1e9:.1f} ns moved the tone by no more than "
+                           f"{tol_db} dB: no settling to measure")
+    env = tone_envelope(times, values, f, t_toggle, t_next, window_periods)
+    half = window_periods / f / 2
+    last_out = None
+    for k, (_, a) in enumerate(env):
+        if not a > 0 or abs(db20(a / final)) > tol_db:
+            last_out = k
+    if last_out is None:
+        k = 0
+    elif last_out == len(env) - 1:
+        raise MeasureError("the tone is outside the band at the segment's end")
+    else:
+        k = last_out + 1
+    return {"settle_s": env[k][0] + half - t_toggle, "final_amp": final,
+            "before_amp": before_amp}
 
 
 def p1db(pin_dbm, gain_db, n_small=3):

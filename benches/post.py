@@ -67,10 +67,7 @@ def post_ac(d):
     best = max(range(8), key=lambda k: g244[k])
     tun = m.tuning(fpk)
     f, c = per[best]
-    band = [(fi, va) for fi, va in zip(f, c["v(ant)"]) if 2.40e9 * (1 - 1e-9) <= fi <= 2.48e9 * (1 + 1e-9)]
-    if len(band) < 40:
-        raise m.MeasureError("the sweep does not cover 2.40-2.48 GHz in 2 MHz steps")
-    s11 = max(m.s11_db(va, EMF_AC) for _, va in band)
+    s11 = m.band_s11_db(f, c["v(ant)"], EMF_AC)
     vp, vn = m.value_at(f, c["v(outp)"], F0), m.value_at(f, c["v(outn)"], F0)
     imb_db = m.db20(abs(vp) / abs(vn))
     imb_deg = math.degrees(math.atan2((vp / -vn).imag, (vp / -vn).real))
@@ -102,6 +99,106 @@ def tank_capacitance(f, z, f_res):
     if not slope > 0:
         raise m.MeasureError("the tank's susceptance does not rise through its resonance")
     return slope / 2
+
+
+# ---------------------------------------------------------------- aclg (low gain)
+
+AC_COLUMNS = ["gd", "v(ant)", "v(outp)", "v(outn)", "v(vdd)", "v(xlna.tank)"]
+
+
+def read_best_code(d, name):
+    """The best code that a deck printed (print const.bestk > FILE): an integer 0..7."""
+    p = m.read_print(os.path.join(d, name))
+    vals = [v for k, v in p.items() if k in ("bestk", "const.bestk")]
+    if len(vals) != 1:
+        raise m.MeasureError(f"{name} gives no bestk")
+    k = vals[0]
+    if k != int(k) or not 0 <= k <= 7:
+        raise m.MeasureError(f"{name}: best code {k:g} is not one of 0..7")
+    return int(k)
+
+
+def post_aclg(d):
+    """The low-gain mode's small-signal figures. aclg_best.txt: the best code (the high-gain
+    one); aclg_hg.txt: its high-gain sweep; aclg_main_K.txt: code K's low-gain sweep.
+    lg_gain_db: low-gain gain at 2.44 GHz at the best code; lg_shift_mhz: |low-gain peak -
+    high-gain peak| at the best code (peaks as post.py ac's fpk); lg_s11_db: worst S11 from
+    2.40 to 2.48 GHz, low gain, best code; per code K, as ac prints them: lg_fpk_cK_ghz (the
+    low-gain peak), lg_gain_cK_db (gain at 2.44 GHz), lg_gpk_cK_db (gain at the peak)."""
+    best = read_best_code(d, "aclg_best.txt")
+    fh, ch = m.columns(os.path.join(d, "aclg_hg.txt"), ["gd", "v(ant)"])
+    ghg = [m.db20(abs(x)) for x in ch["gd"]]
+    curves = []
+    for k in range(8):
+        f, c = m.columns(os.path.join(d, f"aclg_main_{bits(k)}.txt"), AC_COLUMNS)
+        gdb = [m.db20(abs(x)) for x in c["gd"]]
+        try:
+            fp, gp = m.peak(f, gdb)
+        except m.MeasureError as e:
+            raise m.MeasureError(f"low gain, code {k}: {e}")
+        curves.append((f, c, gdb))
+        say(f"lg_fpk_c{k}_ghz", fp / 1e9, "{:.5f}")
+        say(f"lg_gain_c{k}_db", m.db20(abs(m.value_at(f, c["gd"], F0))))
+        say(f"lg_gpk_c{k}_db", gp)
+    f, c, gdb = curves[best]
+    try:
+        fpk_hg, _ = m.peak(fh, ghg)
+    except m.MeasureError as e:
+        raise m.MeasureError(f"high gain, code {best}: {e}")
+    shift = m.peak_shift_mhz(f, gdb, fh, ghg)
+    say("lg_best_code", best, "{:d}")
+    say("hg_fpk_ghz", fpk_hg / 1e9, "{:.5f}")
+    say("hg_gain_db", m.db20(abs(m.value_at(fh, ch["gd"], F0))))
+    say("lg_gain_db", m.db20(abs(m.value_at(f, c["gd"], F0))))
+    say("lg_shift_mhz", shift, "{:.3f}")
+    say("lg_s11_db", m.band_s11_db(f, c["v(ant)"], EMF_AC))
+
+
+# ---------------------------------------------------------------- lgstep
+
+def post_lgstep(d):
+    """lg_step_db: the gain at 2.44 GHz, best code, with lowgain low over that with lowgain
+    high (lgstep_hg.txt, lgstep_lg.txt: one point each, incident 1 V), in dB."""
+    out = {}
+    for mode in ("hg", "lg"):
+        f, c = m.columns(os.path.join(d, f"lgstep_{mode}.txt"), ["gd"])
+        if len(f) != 1:
+            raise m.MeasureError(f"lgstep_{mode}.txt has {len(f)} points, not one")
+        out[mode] = m.value_at(f, c["gd"], F0)
+    say("gain_hg_db", m.db20(abs(out["hg"])))
+    say("gain_lg_db", m.db20(abs(out["lg"])))
+    say("lg_step_db", m.gain_step_db(out["hg"], out["lg"]))
+
+
+# ---------------------------------------------------------------- lgsettle
+
+# benches/lgsettle.sp's timing: lowgain's source rises at 20 ns and falls at 420 ns (1 ns edges);
+# the run ends at 820 ns. Each mode's final level is its last 50 ns, flat within 0.05 dB.
+LGSETTLE_DOWN_NS, LGSETTLE_UP_NS, LGSETTLE_END_NS = 20.0, 420.0, 820.0
+LGSETTLE_TONE_DBM = -40.0
+
+
+def post_lgsettle(d):
+    """Settling after lowgain toggles: lg_settle_down_ns (high to low gain), lg_settle_up_ns
+    (low to high), each the time after the toggle until the output tone stays within 1 dB of
+    its final level (lnameas.toggle_settle), and lg_settle_ns, the larger; the tone's gain in
+    each mode at its segment's end, and the step between them."""
+    t, c = m.columns(os.path.join(d, "lgsettle.txt"), ["vd"])
+    end = LGSETTLE_END_NS * 1e-9
+    if t[-1] < end - 2 * (t[1] - t[0]):
+        raise m.MeasureError(f"lgsettle.txt ends at {t[-1]:g} s, before {end:g} s")
+    down = m.toggle_settle(t, c["vd"], F0, LGSETTLE_DOWN_NS * 1e-9, LGSETTLE_UP_NS * 1e-9)
+    up = m.toggle_settle(t, c["vd"], F0, LGSETTLE_UP_NS * 1e-9, end,
+                         before_amp=down["final_amp"])
+    if not up["final_amp"] > down["final_amp"]:
+        raise m.MeasureError("the tone is not larger in high gain than in low gain")
+    inc = m.incident_peak(LGSETTLE_TONE_DBM)
+    say("lg_tran_gain_lg_db", m.db20(down["final_amp"] / inc))
+    say("lg_tran_gain_hg_db", m.db20(up["final_amp"] / inc))
+    say("lg_tran_step_db", m.db20(up["final_amp"] / down["final_amp"]))
+    say("lg_settle_down_ns", down["settle_s"] * 1e9, "{:.2f}")
+    say("lg_settle_up_ns", up["settle_s"] * 1e9, "{:.2f}")
+    say("lg_settle_ns", max(down["settle_s"], up["settle_s"]) * 1e9, "{:.2f}")
 
 
 # ---------------------------------------------------------------- noise
@@ -154,9 +251,13 @@ def post_noiseshare(d):
 # ---------------------------------------------------------------- iso
 
 def post_iso(d):
+    """rx_tx_db: receive gain (the specification's mode) over transmit gain, lowgain low (the
+    locked row); rx_tx_lg_db: the same receive gain over transmit gain with lowgain high; the
+    antenna port's impedance in transmit (lowgain low). All at 2.44 GHz, best code."""
     _, rx = m.columns(os.path.join(d, "iso_rx.txt"), ["gd", "v(ant)"])
     _, tx = m.columns(os.path.join(d, "iso_tx.txt"), ["gd", "v(ant)"])
-    g_rx, g_tx = abs(rx["gd"][0]), abs(tx["gd"][0])
+    _, txl = m.columns(os.path.join(d, "iso_tx_lg.txt"), ["gd", "v(ant)"])
+    g_rx, g_tx, g_txl = abs(rx["gd"][0]), abs(tx["gd"][0]), abs(txl["gd"][0])
     va = tx["v(ant)"][0]
     i_in = (EMF_AC - va) / 50.0
     if abs(i_in) == 0:
@@ -167,6 +268,8 @@ def post_iso(d):
     say("rx_tx_db", m.db20(g_rx / g_tx))
     say("ztx_re_ohm", z.real, "{:.2f}")
     say("ztx_im_ohm", z.imag, "{:.2f}")
+    say("gain_tx_lg_db", m.db20(g_txl))
+    say("rx_tx_lg_db", m.db20(g_rx / g_txl))
 
 
 # ---------------------------------------------------------------- txsig
@@ -290,7 +393,8 @@ def post_stab(d):
               "the top end, %.3f GHz" % (worst[1] / 1e9, per_f[-1], freqs[-1] / 1e9))
 
 
-BENCHES = {"ac": post_ac, "noise": post_noise, "noiseshare": post_noiseshare, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
+BENCHES = {"ac": post_ac, "aclg": post_aclg, "lgstep": post_lgstep, "lgsettle": post_lgsettle,
+           "noise": post_noise, "noiseshare": post_noiseshare, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
            "tran": post_tran, "rxtx": post_rxtx, "stab": post_stab}
 
 
