@@ -382,6 +382,286 @@ class Transient(unittest.TestCase):
         self.assertAlmostEqual(m.dbm_to_emf_peak(10.0), 2.0, places=5)
 
 
+def write_wrdata(path, names, rows):
+    """A file as ngspice's wrdata writes it (wr_singlescale, wr_vecnames): complex values take
+    two columns under one name."""
+    with open(path, "w") as f:
+        head = [names[0]]
+        for n, v in zip(names[1:], rows[0][1:]):
+            head += [n, n] if isinstance(v, complex) else [n]
+        f.write(" " + " ".join(head) + "\n")
+        for r in rows:
+            cells = [f"{r[0]:.10e}"]
+            for v in r[1:]:
+                cells += [f"{v.real:.10e}", f"{v.imag:.10e}"] if isinstance(v, complex) \
+                    else [f"{v:.10e}"]
+            f.write(" " + " ".join(cells) + "\n")
+
+
+def onepole(f, f0, g, q=12.0):
+    """A tank-like gain curve: g / (1 + j 2 q (f - f0) / f0), complex."""
+    return g / complex(1.0, 2.0 * q * (f - f0) / f0)
+
+
+class LowGainAc(Folder):
+    """post.py aclg on known one-pole curves: the low-gain gain, the peak shift against the
+    high-gain curve, the band's worst S11 and each code's peak."""
+
+    FREQS = [2.0e9 + 2e6 * k for k in range(451)]
+    LG_F0 = [2.76e9, 2.71e9, 2.66e9, 2.61e9, 2.57e9, 2.447e9, 2.49e9, 2.53e9]
+    HG = 7.3       # V/V: 17.27 dB
+    LG = 0.93      # V/V: -0.63 dB
+
+    def write(self, best=5, hg_f0=2.44e9, lg_f0=None, z_slope=1.0, best_text=None):
+        lg_f0 = lg_f0 or self.LG_F0
+        with open(os.path.join(self.dir, "aclg_best.txt"), "w") as f:
+            f.write(best_text if best_text is not None else f"const.bestk = {best:.10e}\n")
+
+        def v_ant(fi):
+            # the port impedance runs linearly through 50 ohm at 2.44 GHz (z_slope ohm a MHz),
+            # held at its value 45 MHz out beyond that
+            z = 50.0 + z_slope * max(-45.0, min(45.0, (fi - 2.44e9) / 1e6))
+            return complex(2.0 * z / (z + 50.0), 0.0)
+        write_wrdata(os.path.join(self.dir, "aclg_hg.txt"), ["frequency", "gd", "v(ant)"],
+                     [[fi, onepole(fi, hg_f0, self.HG), v_ant(fi)] for fi in self.FREQS])
+        for k in range(8):
+            rows = [[fi, onepole(fi, lg_f0[k], self.LG), v_ant(fi), 0.5j, -0.5j, 0j, 1j]
+                    for fi in self.FREQS]
+            write_wrdata(os.path.join(self.dir, f"aclg_main_{post.bits(k)}.txt"),
+                         ["frequency"] + post.AC_COLUMNS, rows)
+
+    def test_known_curves(self):
+        self.write()
+        rc, figs, out = run_post("aclg", self.dir)
+        self.assertEqual(rc, 0, out)
+        self.assertEqual(figs["lg_best_code"], 5)
+        self.assertAlmostEqual(figs["lg_shift_mhz"], 7.0, delta=0.2)
+        # code 5 at 2.44 GHz: 0.93 / |1 + j 24 (-7 / 2447)|
+        want = 20 * math.log10(abs(onepole(2.44e9, 2.447e9, self.LG)))
+        self.assertAlmostEqual(figs["lg_gain_db"], want, delta=0.001)
+        self.assertAlmostEqual(figs["hg_gain_db"], 20 * math.log10(self.HG), delta=0.001)
+        for k, f0 in enumerate(self.LG_F0):
+            self.assertAlmostEqual(figs[f"lg_fpk_c{k}_ghz"], f0 / 1e9, delta=0.0002)
+            self.assertAlmostEqual(figs[f"lg_gpk_c{k}_db"], 20 * math.log10(self.LG), delta=0.01)
+        # S11 worst at the band's low end: Z = 10 ohm at 2.40 GHz, |S11| = 40/60
+        self.assertAlmostEqual(figs["lg_s11_db"], 20 * math.log10(40 / 60), delta=0.01)
+
+    def test_shift_either_side_and_size(self):
+        # the low-gain peak 12 MHz below the high-gain one, then 3 MHz above: |shift| each time
+        for lg5, want in ((2.428e9, 12.0), (2.443e9, 3.0)):
+            f0 = list(self.LG_F0)
+            f0[5] = lg5
+            self.write(lg_f0=f0)
+            rc, figs, out = run_post("aclg", self.dir)
+            self.assertEqual(rc, 0, out)
+            self.assertAlmostEqual(figs["lg_shift_mhz"], want, delta=0.2)
+        # the best code read from its file: code 6's curve (2.49 GHz) against 2.44 GHz
+        self.write(best=6)
+        rc, figs, out = run_post("aclg", self.dir)
+        self.assertAlmostEqual(figs["lg_shift_mhz"], 50.0, delta=0.2)
+
+    def test_worst_s11_both_orders(self):
+        # the impedance falling instead: the worst is at 2.48 GHz (Z = 10 ohm again), and a
+        # gentler slope gives a smaller worst (Z 30 ohm at 2.40: |S11| = 20/80)
+        self.write(z_slope=-1.0)
+        rc, figs, out = run_post("aclg", self.dir)
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(figs["lg_s11_db"], 20 * math.log10(40 / 60), delta=0.01)
+        self.write(z_slope=0.5)
+        rc, figs, out = run_post("aclg", self.dir)
+        self.assertAlmostEqual(figs["lg_s11_db"], 20 * math.log10(20 / 80), delta=0.01)
+
+    def test_missing_and_garbled_fail(self):
+        rc, _, out = run_post("aclg", self.dir)             # nothing written
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        for text in ("const.bestk = 9\n", "const.bestk = 2.5\n", "bestk is seven\n", ""):
+            self.write(best_text=text)
+            rc, _, out = run_post("aclg", self.dir)
+            self.assertEqual(rc, 1, text)
+            self.assertIn("Error:", out)
+        self.write()
+        os.remove(os.path.join(self.dir, "aclg_main_011.txt"))
+        rc, _, out = run_post("aclg", self.dir)
+        self.assertEqual(rc, 1)
+        self.write()
+        path = os.path.join(self.dir, "aclg_main_101.txt")
+        with open(path) as f:
+            lines = f.readlines()
+        lines[100] = lines[100].replace("e", "x", 3)
+        with open(path, "w") as f:
+            f.writelines(lines)
+        rc, _, out = run_post("aclg", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        # a high-gain curve whose peak lies outside the sweep has no shift
+        self.write(hg_f0=3.2e9)
+        rc, _, out = run_post("aclg", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+
+class LowGainStep(Folder):
+    """post.py lgstep: high-gain gain over low-gain gain at 2.44 GHz, in dB."""
+
+    def write(self, hg, lg):
+        for mode, v in (("hg", hg), ("lg", lg)):
+            write_wrdata(os.path.join(self.dir, f"lgstep_{mode}.txt"), ["frequency", "gd"],
+                         [[2.44e9, v]])
+
+    def test_known_step_and_sign(self):
+        self.write(complex(5.0, 5.0), complex(0.5, -0.2))
+        rc, figs, out = run_post("lgstep", self.dir)
+        self.assertEqual(rc, 0, out)
+        want = 20 * math.log10(math.hypot(5, 5) / math.hypot(0.5, 0.2))      # 22.37 dB
+        self.assertAlmostEqual(figs["lg_step_db"], want, delta=0.001)
+        # the modes swapped (the mode fault's case): the same size, negative
+        self.write(complex(0.5, -0.2), complex(5.0, 5.0))
+        rc, figs, out = run_post("lgstep", self.dir)
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(figs["lg_step_db"], -want, delta=0.001)
+        self.write(10.0 + 0j, 1.0 + 0j)
+        rc, figs, out = run_post("lgstep", self.dir)
+        self.assertAlmostEqual(figs["lg_step_db"], 20.0, delta=1e-6)
+
+    def test_missing_and_garbled_fail(self):
+        rc, _, out = run_post("lgstep", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        self.write(7.0 + 0j, 1.0 + 0j)
+        with open(os.path.join(self.dir, "lgstep_lg.txt"), "w") as f:
+            f.write(" frequency gd gd\n 2.44e9 nan 0\n")
+        rc, _, out = run_post("lgstep", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        # not 2.44 GHz, or more than one point: not this bench's file
+        write_wrdata(os.path.join(self.dir, "lgstep_lg.txt"), ["frequency", "gd"],
+                     [[2.40e9, 1.0 + 0j]])
+        self.assertEqual(run_post("lgstep", self.dir)[0], 1)
+        write_wrdata(os.path.join(self.dir, "lgstep_lg.txt"), ["frequency", "gd"],
+                     [[2.44e9, 1.0 + 0j], [2.45e9, 1.0 + 0j]])
+        self.assertEqual(run_post("lgstep", self.dir)[0], 1)
+        # no output in low gain: no step
+        self.write(7.0 + 0j, 0j)
+        self.assertEqual(run_post("lgstep", self.dir)[0], 1)
+
+
+class LowGainSettle(Folder):
+    """post.py lgsettle on known envelopes with the deck's timing: high gain until the toggle at
+    20 ns, then low gain approached as exp(-t / tau_down); high gain again from 420 ns as
+    exp(-t / tau_up); the run ends at 820 ns."""
+
+    FS = 2.44e9 * 16
+    A_H, A_L = 0.02, 0.0028
+
+    def envelope(self, ti, tau_d, tau_u):
+        t1, t2 = post.LGSETTLE_DOWN_NS * 1e-9, post.LGSETTLE_UP_NS * 1e-9
+        if ti < t1:
+            return self.A_H
+        if ti < t2:
+            return self.A_L + (self.A_H - self.A_L) * math.exp(-(ti - t1) / tau_d)
+        return self.A_H - (self.A_H - self.A_L) * math.exp(-(ti - t2) / tau_u)
+
+    def write(self, env, t_stop=None, garble_at=None):
+        t_stop = t_stop or post.LGSETTLE_END_NS * 1e-9
+        n = int(round(t_stop * self.FS)) + 1
+        with open(os.path.join(self.dir, "lgsettle.txt"), "w") as f:
+            f.write(" time vd\n")
+            for i in range(n):
+                ti = i / self.FS
+                v = env(ti) * math.sin(2 * math.pi * 2.44e9 * ti + 0.3) + 0.1
+                f.write(f" {ti:.10e} {'oops' if i == garble_at else f'{v:.10e}'}\n")
+
+    @staticmethod
+    def crossings(a_h, a_l, tau_d, tau_u):
+        """When each exponential enters the 1 dB band about its final level."""
+        down = tau_d * math.log((a_h - a_l) / ((10 ** 0.05 - 1) * a_l))
+        up = tau_u * math.log((a_h - a_l) / ((1 - 10 ** -0.05) * a_h))
+        return down, up
+
+    def test_known_envelopes_both_orders(self):
+        # 10 ns down and 30 ns up: 39.19 and 62.04 ns; then the other way: 117.57 and 20.68 ns
+        for tau_d, tau_u in ((10e-9, 30e-9), (30e-9, 10e-9)):
+            self.write(lambda ti: self.envelope(ti, tau_d, tau_u))
+            rc, figs, out = run_post("lgsettle", self.dir)
+            self.assertEqual(rc, 0, out)
+            down, up = self.crossings(self.A_H, self.A_L, tau_d, tau_u)
+            self.assertAlmostEqual(figs["lg_settle_down_ns"], down * 1e9, delta=1.0)
+            self.assertAlmostEqual(figs["lg_settle_up_ns"], up * 1e9, delta=1.0)
+            self.assertAlmostEqual(figs["lg_settle_ns"], max(down, up) * 1e9, delta=1.0)
+            self.assertAlmostEqual(figs["lg_tran_step_db"], 20 * math.log10(self.A_H / self.A_L),
+                                   delta=0.01)
+            inc = m.incident_peak(-40.0)
+            self.assertAlmostEqual(figs["lg_tran_gain_hg_db"], 20 * math.log10(self.A_H / inc),
+                                   delta=0.01)
+
+    def test_envelope_matches_tone_amplitude(self):
+        t = [i / self.FS for i in range(int(60e-9 * self.FS))]
+        v = [self.envelope(ti, 10e-9, 10e-9) * math.sin(2 * math.pi * 2.44e9 * ti) for ti in t]
+        env = m.tone_envelope(t, v, 2.44e9, 20e-9, 40e-9, 10)
+        for t0, a in env[::7]:
+            self.assertAlmostEqual(a, m.tone_amplitude(t, v, 2.44e9, t0, t0 + 10 / 2.44e9),
+                                   delta=1e-12)
+
+    def test_unsettled_fails(self):
+        # tau_up 150 ns: the high-gain level still rises 0.3 dB over the last 100 ns
+        self.write(lambda ti: self.envelope(ti, 10e-9, 150e-9))
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("not settled", out)
+
+    def test_no_step_fails(self):
+        # lowgain did nothing: no settling time to measure (never a zero)
+        self.write(lambda ti: self.A_H)
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("no settling", out)
+        # the modes the wrong way round (low gain first): the tone is not larger in high gain
+        self.write(lambda ti: self.A_H + self.A_L - self.envelope(ti, 10e-9, 10e-9))
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+
+    def test_missing_short_and_garbled_fail(self):
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        self.write(lambda ti: self.envelope(ti, 10e-9, 10e-9), t_stop=600e-9)
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        self.write(lambda ti: self.envelope(ti, 10e-9, 10e-9), garble_at=5000)
+        rc, _, out = run_post("lgsettle", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+
+
+class IsoLowGain(Folder):
+    """post.py iso: rx_tx_lg_db from the transmit run with lowgain high, beside rx_tx_db."""
+
+    def write(self, tx_lg=True):
+        rows = {"iso_rx.txt": 7.0 + 1.0j, "iso_tx.txt": 7e-5 + 0j, "iso_tx_lg.txt": 7e-4j}
+        for name, g in rows.items():
+            if name == "iso_tx_lg.txt" and not tx_lg:
+                continue
+            write_wrdata(os.path.join(self.dir, name), ["frequency", "gd", "v(ant)"],
+                         [[2.44e9, g, complex(1.2, 0.3)]])
+
+    def test_both_figures(self):
+        self.write()
+        rc, figs, out = run_post("iso", self.dir)
+        self.assertEqual(rc, 0, out)
+        g_rx = abs(7.0 + 1.0j)
+        self.assertAlmostEqual(figs["rx_tx_db"], 20 * math.log10(g_rx / 7e-5), delta=0.001)
+        self.assertAlmostEqual(figs["rx_tx_lg_db"], 20 * math.log10(g_rx / 7e-4), delta=0.001)
+
+    def test_missing_lowgain_run_fails(self):
+        self.write(tx_lg=False)
+        rc, _, out = run_post("iso", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        self.assertNotIn("rx_tx_db", out)
+
+
 class RowsTable(Folder):
     """tools/rows_table.py: the README's worst corner and margin, read from run folders."""
 
