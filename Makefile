@@ -17,8 +17,9 @@
 #                 docs/notes/coil-tempco-sensitivity.md): each coil's R at +0.39 %/K about 27 C
 #                 (benches/crossings/lna_tempco.toml); ac, noise, iso and stab at the five corners
 #                 and tran at ss_hot and ss_hot_cap_low, on the extracted core
-#   make char     signoff's own ac, noise, iso, p1db and nfsweep at the five corners on the extracted
-#                 core, into build/char: the runs behind the model's parameters and the datasheet
+#   make char     signoff's own ac, noise, iso, p1db and nfsweep, and the low-gain mode's aclg, noiselg
+#                 and p1dblg, at the five corners on the extracted core, into build/char: the runs
+#                 behind the model's parameters and the datasheet
 #   make plots    from those runs: docs/plots/*.png (matplotlib in build/venv) and the table of every
 #                 locked row (build/datasheet_table.md)
 #   make gds      the drawn core from layout/lna_core.py (one file a block under layout/, as under
@@ -40,7 +41,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-BENCHES := ac noise iso p1db tran stab rxtx
+BENCHES := ac noise iso p1db tran stab rxtx aclg lgstep noiselg p1dblg lgsettle
 SCHEMATIC_BENCHES := txsig margins noiseshare
 BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(wildcard benches/blocks/*.sp))
 BLOCKS_CONFIG := benches/blocks/blocks.toml
@@ -58,7 +59,7 @@ export PDK_ROOT
 # a Python with KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 
-CHAR_BENCHES := ac noise iso p1db nfsweep
+CHAR_BENCHES := ac noise iso p1db nfsweep aclg noiselg p1dblg
 CHAR_CORNERS := $(MODEL_CORNERS)
 VENV := build/venv
 MATPLOTLIB := matplotlib==3.11.2
