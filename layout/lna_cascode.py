@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""lna_cascode layout: M1 (nfet_01v8_lvt, contacted at both ends), the tank and steering cascodes,
-the gate feed resistor and the vcas bypass (spice/lna_cascode.spice). Sizes follow the schematic;
+"""lna_cascode layout: M1 (nfet_01v8_lvt, contacted at both ends), the tank and steering cascodes
+in their finger groups (the always-on ones on vcas, the switched ones on ghg and glg), the gate
+feed resistor and the vcas bypass (spice/lna_cascode.spice). Sizes follow the schematic;
 each is a named number below. Placed in lna_core by layout/lna_core.py.
 """
 from primitives import (Draw, RES_W, mim, mos, pad, res_chain, res_field, strap, tap)
@@ -8,8 +9,15 @@ from primitives import (Draw, RES_W, mim, mos, pad, res_chain, res_field, strap,
 
 # ---- cascode sizes (spice/lna_cascode.spice) -------------------------------------------------
 M1_NF, M1_WF = 40, 5000     # M1 nfet_01v8_lvt 200 um, gate contacted at both ends
-M2_NF, M2_WF = 4, 3500      # tank cascode, 14 um
-M3_NF, M3_WF = 4, 2750      # steering cascode, 11 um
+M2A_NF, M2A_WF = 1, 2000    # tank cascode, always on (vcas), 2 um: the low-gain share
+M2B_NF, M2B_WF = 4, 3000    # tank cascode, high gain only (ghg), 12 um
+M3A_NF, M3A_WF = 4, 2750    # steering cascode, always on (vcas), 11 um
+M3B_NF, M3B_WF = 4, 3000    # steering cascode, low gain only (glg), 12 um
+X_M2A, X_M2B, X_M3A, X_M3B = 1000, 2200, 4840, 7480   # the groups' diffusions, left to right
+Y_GHG, Y_GLG = (-7600, -7000), (-8600, -8000)         # the switched gates' met1 lines
+X_DROP = {"ghg": -9600, "glg": -9000}                 # their met2 drops, left of the gate feed
+Y_PIN = {"ghg": -25200, "glg": -25800}                # the drops' feet: lna_mode's line heights
+X_GPIN = -10200             # the pins at the cell's left edge (lna_core runs them to lna_mode)
 CAS_L = 150
 RG_L = 110.0                # gate feed res_high_po 0.35 x 110 um
 RG_SEG = 4                  # vertical strips left of the g column
@@ -20,7 +28,7 @@ TANK_CH = (20800, 24800)    # tank's met5 channel from M2's drain up to the top 
 
 # ---- the cascode -----------------------------------------------------------------------------
 def draw_cascode(ly):
-    """lna_cascode: ports g s tank vg vcas vdd vss (spice/lna_cascode.spice). M1 on top with g
+    """lna_cascode: ports g s tank vg vcas ghg glg vdd vss (spice/lna_cascode.spice). M1 on top with g
     and s leaving at the top edge; the two cascodes under it on d1; tank and vdd leave at the
     bottom; the vcas bypass MIM on the right; the gate feed resistor along the bottom."""
     d = Draw(ly, "lna_cascode")
@@ -56,21 +64,29 @@ def draw_cascode(ly):
     d.cuts("via2", sx1 + 85, yd1 + 85, sx2 - 85, yd2 - 85, 200, 200)
     # cascodes: tops 1.8 um under M1; sources (upper half) on d1, drains (lower half) out
     yct = -1800
-    m2 = mos(d, 1000, yct - M2_WF, "nfet_lvt", M2_NF, M2_WF, CAS_L, bars=("bottom",))
-    m3 = mos(d, 4000, yct - M3_WF, "nfet_lvt", M3_NF, M3_WF, CAS_L, bars=("bottom",))
-    c_s = (yct - 1300, yct - 150)
+    m2a = mos(d, X_M2A, yct - M2A_WF, "nfet_lvt", M2A_NF, M2A_WF, CAS_L, bars=("bottom",))
+    m2b = mos(d, X_M2B, yct - M2B_WF, "nfet_lvt", M2B_NF, M2B_WF, CAS_L, bars=("bottom",))
+    m3a = mos(d, X_M3A, yct - M3A_WF, "nfet_lvt", M3A_NF, M3A_WF, CAS_L, bars=("bottom",))
+    m3b = mos(d, X_M3B, yct - M3B_WF, "nfet_lvt", M3B_NF, M3B_WF, CAS_L, bars=("bottom",))
+    c_s = (yct - 1000, yct - 150)               # sources' band (M2A's 2 um finger leaves 1 um below it)
     leads = {}
-    for name, m in (("tank", m2), ("vdd", m3)):
-        x1, x2 = m["diff"][0] + 15, m["diff"][2] - 15
-        c_d = (m["diff"][1] + 150, yct - 1700)   # 0.4 um under the wide d1 met3
-        for i, x in enumerate(m["sd"]):
-            ya, yb = c_s if i % 2 == 0 else c_d
-            d.cuts("via1", x - 75, ya + 85, x + 75, yb - 85, 150, 170)
+    for name, ms in (("tank", (m2a, m2b)), ("vdd", (m3a, m3b))):
+        x1, x2 = ms[0]["diff"][0] + 15, ms[1]["diff"][2] - 15
+        c_d = (min(m["diff"][1] for m in ms) + 150, yct - 1400)   # 0.4 um under the wide d1 met3
+        for m in ms:
+            for i, x in enumerate(m["sd"]):
+                ya, yb = c_s if i % 2 == 0 else (m["diff"][1] + 150, c_d[1])
+                d.cuts("via1", x - 75, ya + 85, x + 75, yb - 85, 150, 170)
         d.box("m2", x1, c_s[0], x2, c_s[1])
         d.cuts("via2", x1 + 85, c_s[0] + 85, x2 - 85, c_s[1] - 85, 200, 200)
         d.box("m2", x1, c_d[0], x2, c_d[1])
         d.cuts("via2", x1 + 85, c_d[0] + 85, x2 - 85, c_d[1] - 85, 200, 200)
         leads[name] = (x1, x2, c_d[1])
+    m2, m3 = m2a, m3b                             # the outer groups, for the lines below
+    # one nsdm and one lvtn over the four groups (apart, their edges came 0.07 um close)
+    gy0 = min(m["diff"][1] for m in (m2a, m2b, m3a, m3b))
+    d.box("nsdm", m2a["diff"][0] - 125, gy0 - 125, m3b["diff"][2] + 125, yct + 125)
+    d.box("lvtn", m2a["diff"][0] - 180, gy0 - 180, m3b["diff"][2] + 180, yct + 180)
     d.box("m3", sx1, yd1, sx2, yd2)
     d.box("m3", m2["diff"][0], c_s[0], m3["diff"][2], yd2)         # d1
     y_lead = -6700
@@ -93,11 +109,29 @@ def draw_cascode(ly):
     vdd_pin = (x1, y_bot, x2, y_bot + 1000)
     strap("lna_cascode", "vdd", "met3", x2 - x1, yt_ - y_bot,
           "M3's drain strap down to the bottom edge (port vdd)")
-    # vcas: both gate bars down to a 0.8 um met1 line, on to the bypass MIM's met4 tongue
+    # vcas: the always-on groups' gate bars down to a 0.8 um met1 line, on to the bypass MIM's
+    # met4 tongue; the switched groups' bars each on a met2 drop, over that line, to its own met1
+    # line (ghg, glg) that runs left under the gate feed resistor to the pins at X_GPIN, where
+    # lna_core takes them to lna_mode's drivers and bypasses
     yv1, yv2 = -6500, -5700
-    for m in (m2, m3):
+    for m in (m2a, m3a):
         b = m["bars"]["bottom"]
         d.box("m1", b[0], yv1, b[2], b[3])
+    for name, m, (ly1, ly2) in (("ghg", m2b, Y_GHG), ("glg", m3b, Y_GLG)):
+        b = m["bars"]["bottom"]
+        xc = (b[0] + b[2]) // 2 // 5 * 5
+        d.box("m1", xc - 150, b[1] - 300, xc + 150, b[3])
+        d.cuts("via1", xc - 75, b[1] - 200, xc + 75, b[1] - 50, 150, 170)
+        d.box("m2", xc - 150, ly1, xc + 150, b[1] - 50 + 85)
+        d.cuts("via1", xc - 75, ly1 + 225, xc + 75, ly1 + 375, 150, 170)
+        xd = X_DROP[name]
+        d.box("m1", xd, ly1, xc + 150, ly2)
+        d.box("m2", xd, Y_PIN[name], xd + 300, ly2)
+        d.cuts("via1", xd + 75, ly1 + 225, xd + 225, ly1 + 375, 150, 170)
+        d.box("m2", X_GPIN, Y_PIN[name], xd + 300, Y_PIN[name] + 300)
+        d.pin("m2", X_GPIN, Y_PIN[name], X_GPIN + 600, Y_PIN[name] + 300, name)
+        strap("lna_cascode", name, "met1, then met2", ly2 - ly1, xc - xd + ly1 - Y_PIN[name],
+              "the switched group's gate line, from its bar left under the gate feed and down")
     cv_x, cv_y = CV_X, CV_Y                       # capm of the vcas bypass
     tx1 = m1w + 500                               # M1's tap, 0.5 um from the wide s, d1 met3
     xl1, xl2 = 17000, 18400                       # vcas landing, 2.8 um from capm
@@ -113,7 +147,7 @@ def draw_cascode(ly):
     tap(d, tx1, -1700, tx1 + 410, M1_WF + 1200, "p")
     d.stack(tx1, -1700, tx1 + 410, M1_WF + 1200, "m1", "m3")
     ctx = m3["diff"][2] + 300
-    tap(d, ctx, yct - M3_WF, ctx + 410, yct, "p")
+    tap(d, ctx, yct - M3B_WF, ctx + 410, yct, "p")
     d.box("m1", ctx, -1700, tx1 + 410, -1400)
     d.box("m1", ctx, -1700, ctx + 410, yct)
     # RG: vg -> g, RG_SEG vertical strips left of the g column, both ends at the top; g joins

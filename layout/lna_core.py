@@ -21,6 +21,7 @@ from primitives import (Draw, STRAPS, mim, ndiode, pad, res_field, res_strip, st
 
 from lna_bank import draw_bank
 from lna_cascode import draw_cascode, CV_W, CV_X, CV_Y, TANK_CH
+from lna_mode import draw_mode
 from lna_s2d import draw_s2d, CF_N
 from lna_bias import draw_bias, CTC_N
 
@@ -37,8 +38,8 @@ FIELD_ROWS, FIELD_PITCH = 7, 32000     # MIM field, 8 columns: 0-1 XCF (12) and 
 
 
 # ---- the core --------------------------------------------------------------------------------
-def draw_core(ly, bank, cas, s2d, bias):
-    """lna_core: ports g s tank outp outn tune2 tune1 tune0 tx iref vdd vss.
+def draw_core(ly, bank, cas, s2d, bias, mode):
+    """lna_core: ports g s tank outp outn tune2 tune1 tune0 tx lowgain iref vdd vss.
     Left: the MIM field, 8 columns of 30 um units: XCF (vl) and XCTC (vtailc) on a vss plate,
     the snubber resistors, XCSN on the snb plate, XCD on the vss plate; one met5 vdd sheet
     over XCSN and XCD. Between field and blocks a met3 vss spine from the bottom strap to the
@@ -67,7 +68,8 @@ def draw_core(ly, bank, cas, s2d, bias):
     BX = C - (cas.tank_foot[0] + cas.tank_foot[2]) // 2 - \
         (bank.pins["tank"][1][0] + bank.pins["tank"][1][2]) // 2
     SX, B = xs + 1800, xs + 128800
-    x_right = xs + 140800
+    x_right = xs + 151800                        # 11 um right of the channel: lna_mode beside XCT
+    x_tx = xs + 142300                            # tx's riser up to lna_mode
     T = {"cas": db.Trans(M90, C, YC), "bank": db.Trans(BX, BY),
          "s2d": db.Trans(M0, SX, YS + hs), "bias": db.Trans(M90, B, YB)}
     for k, c in (("cas", cas), ("bank", bank), ("s2d", s2d), ("bias", bias)):
@@ -264,6 +266,46 @@ def draw_core(ly, bank, cas, s2d, bias):
     d.box("m3", xv - 700, ym - 3000, xv + 700, vcp[3])
     d.cuts("via3", xv - 600, ym - 2900, xv + 600, ym - 2100, 200, 200)
 
+    # ---- lna_mode, right of XCT: its vss plate onto XCT's vss met5; ghg and glg straight from
+    # the cascode's pins (their drops end at lna_mode's line heights); vcas up the channel's
+    # riser; tx on a riser of its own from its line; lowgain from its own pin, with a diode
+    XM = xct0 + CT_W + 3800                       # lna_mode's plate 1.6 um from XCT's capm (capm.11)
+    YM = ym + 6000                                # above the met4 lines under the cascode
+    d.cell.insert(db.CellInstArray(mode.cell.cell_index(), db.Trans(XM, YM)))
+
+    def mpin(n):
+        b_ = mode.pins[n][1]
+        return (b_[0] + XM, b_[1] + YM, b_[2] + XM, b_[3] + YM)
+    vs = mpin("vss")
+    y1_, y2_ = max(vs[1], yct0), min(vs[3], yct0 + CT_W)
+    assert y2_ - y1_ >= 2000, "lna_mode's vss stack misses XCT's met5"
+    d.box("m5", xct0 + CT_W - 1000, y1_, vs[2], y2_)
+    strap("lna_core", "vss", "met5", y2_ - y1_, vs[2] - xct0 - CT_W, "XCT's top plate to lna_mode's plate")
+    for n in ("ghg", "glg"):
+        cp, mp = pin(cas, "cas", n), mpin(n)
+        assert (cp[1], cp[3]) == (mp[1], mp[3]), n
+        d.box("m2", cp[0], cp[1], mp[2], cp[3])
+        strap("lna_core", n, "met2", cp[3] - cp[1], mp[0] - cp[2], "the cascode's pin to lna_mode's")
+    vm = mpin("vcas")
+    d.box("m2", vm[0], vm[1], chx["vcas"] + 300, vm[3])
+    pad(d, chx["vcas"], (vm[1] + vm[3]) // 2, "m2", "m3", 600, 600)
+    d.box("m3", chx["vcas"] - 300, ym - 2500, chx["vcas"] + 300, (vm[1] + vm[3]) // 2)
+    tm = mpin("tx")
+    tb = pin(bias, "bias", "tx")
+    d.box("m2", tm[0], tm[1], x_tx + 300, tm[3])
+    pad(d, x_tx, (tm[1] + tm[3]) // 2, "m2", "m3", 600, 600)
+    pad(d, x_tx, (tb[1] + tb[3]) // 2, "m3", "m4", 600, 600)
+    d.box("m3", x_tx - 300, (tb[1] + tb[3]) // 2, x_tx + 300, (tm[1] + tm[3]) // 2)
+    strap("lna_core", "tx", "met3", 600, (tm[1] + tm[3]) // 2 - (tb[1] + tb[3]) // 2,
+          "a riser from tx's line to lna_mode")
+    lm = mpin("lowgain")
+    yl = (lm[1] + lm[3]) // 2
+    d.box("m2", lm[0], lm[1], x_right - 2500, lm[3])
+    pad(d, x_right - 2800, yl, "m2", "m4", 600, 600)
+    line(yl, x_right - 3100, x_right)
+    d.pin("m4", x_right - 1000, yl - 250, x_right, yl + 250, "lowgain")
+    antenna_diode(yl)
+
     # ---- ports on the top edge, and vdd, vss
     for n in ("g", "s", "tank"):
         m, b_ = cas.pins[n]
@@ -288,7 +330,9 @@ def main():
     write_cell(ly, bias, os.path.join(out, "lna_bias.gds"))
     write_cell(ly, s2d, os.path.join(out, "lna_s2d.gds"))
     write_cell(ly, cas, os.path.join(out, "lna_cascode.gds"))
-    core = draw_core(ly, bank, cas, s2d, bias)
+    mode = draw_mode(ly)
+    write_cell(ly, mode, os.path.join(out, "lna_mode.gds"))
+    core = draw_core(ly, bank, cas, s2d, bias, mode)
     write_cell(ly, core, os.path.join(out, "lna_core.gds"))
     print("straps drawn (width and length in um; sheet ohm/sq, kit typical: met1, met2 0.125;"
           " met3, met4 0.047; met5 0.029):")

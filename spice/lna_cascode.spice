@@ -25,10 +25,5 @@ XRG2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=26.775
 XRG3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=26.775
 XRG4 rg_3 g vss sky130_fd_pr__res_high_po w=0.35 l=26.775
 XCV  vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF bypass: 20 ohm at 2.44 GHz against the always-on groups' ~20 fF of gate
-* each switched gate's own RF bypass (lna_mode drives it through about 8 kohm): 0.5 pF, 130 ohm at
-* 2.44 GHz against the group's ~20 fF of gate (3.3 kohm), so 4% of its source's swing reaches the
-* gate; larger would draw more charge from vcas at each toggle (0.5 pF x 1.4 V from 4.7 pF on
-* vcas: a 0.14 V dip that XMPC's 20 uA refills in about 35 ns)
-XCBH ghg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCBL glg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* the switched gates' RF bypasses (1 pF each) are lna_mode's, drawn beside its drivers
 .ends lna_cascode

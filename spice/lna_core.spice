@@ -5,7 +5,7 @@
 * here), not through the bond wire, and an RC snubber damps the bond wire against it.
 .subckt lna_core g s tank outp outn tune2 tune1 tune0 tx lowgain iref vdd vss
 xbias iref tx vg vcas vcm vtail vtailc vsf vdd vss lna_bias
-xmode lowgain tx vcas ghg glg vdd vss lna_mode
+xmode lowgain tx vcas ghg glg vss lna_mode
 xcas g s tank vg vcas ghg glg vdd vss lna_cascode
 xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
