@@ -189,11 +189,14 @@ model-tb:
 	@mkdir -p build/model/tb build/model/meas
 	verilator --binary -j 1 --Mdir build/model/tb -o lna_model_tb --top-module lna_model_tb \
 	  model/lna_model.sv model/lna_model_tb.sv > build/model/tb/build.log
-	@sets="$$(ls model/params/lna_*.txt 2>/dev/null || true)"; \
+	@sets="$$(ls model/params/lna_*.txt 2>/dev/null | grep -v '_lowgain\.txt$$' || true)"; \
 	if [ -z "$$sets" ]; then echo "model-tb: FAIL: no model/params/lna_*.txt"; exit 1; fi; \
-	rc=0; for f in $$sets; do echo "== lna_model_tb +lna_params=$$f"; \
+	rc=0; for f in $$sets; do lg="$${f%.txt}_lowgain.txt"; \
+	  if [ ! -f "$$lg" ]; then echo "model-tb: FAIL: $$f has no low-gain set $$lg"; rc=1; continue; fi; \
+	  echo "== lna_model_tb +lna_params=$$f (and $$lg)"; \
 	  build/model/tb/lna_model_tb +lna_params=$$f || rc=1; done; exit $$rc
-	@for f in tests/cases/lna_model_params_bad_*.txt tests/cases/no_such_params.txt; do \
+	@for f in tests/cases/lna_model_params_bad_*.txt tests/cases/lna_model_pair_lowgain_above.txt \
+	  tests/cases/no_such_params.txt; do \
 	  want="cannot open"; [ ! -f $$f ] || want="$$(sed -n 's/^# expect: //p' $$f)"; \
 	  if build/model/tb/lna_model_tb +lna_params=$$f > build/model/tb/bad.log 2>&1; then \
 	    echo "model-tb: FAIL: $$f was accepted"; exit 1; fi; \

@@ -9,12 +9,15 @@ set. In SIGNOFF_DIR it
      lna_trsw, both extracted), the top level, the coils and the plan's fixture, with the
      antenna's incident wave at 1 V (EMF AC 2 V), so that v(outp) - v(outn) is the gain;
   2. runs ngspice once on it: an operating point, then for each tune code (alter on the tune
-     pin sources, no reset) an ac sweep of 2.43, 2.44 and 2.45 GHz, writing the gain;
+     pin sources, no reset) an ac sweep of 2.43, 2.44 and 2.45 GHz, writing the gain, in high
+     gain (lowgain low) and then, lowgain raised by alter, the same in low gain;
   3. builds the model's Verilator top (model/lna_model.sv, model/lna_model_meas.sv) and runs
-     it on the committed model/params/lna_CORNER.txt;
-and prints tr_gain_cK_db and model_gain_cK_db for each code, gain_err_db (the largest over the
-codes of |model - transistor| at 2.44 GHz, plan review P4) with gain_err_code, and iip3_dbm
-(the model's, two tones). The model is never refitted here (plan review P3): a circuit slip
+     it on the committed model/params/lna_CORNER.txt (the model takes lna_CORNER_lowgain.txt
+     beside it), once a mode (+lna_lowgain=0, 1);
+and prints tr_gain_cK_db and model_gain_cK_db for each code in high gain, tr_gain_lg_cK_db and
+model_gain_lg_cK_db in low gain, gain_err_db (the largest over both modes and the codes of
+|model - transistor| at 2.44 GHz, plan review P4) with gain_err_code and gain_err_lowgain (0 or
+1: the mode where it lies), and iip3_dbm (the model's, two tones, high gain). The model is never refitted here (plan review P3): a circuit slip
 moves the transistors and not the committed model. Any failure prints 'Error: ...' and exits 1.
 """
 
@@ -69,19 +72,22 @@ def deck(header, netlist):
         "let vddv = v(vsup)",
         "echo \"model: supply $&vddv V\"",
     ]
-    for k, (b2, b1, b0) in enumerate(CODES):
-        lines += [
-            f"let vt2 = {b2} * vddv",
-            f"let vt1 = {b1} * vddv",
-            f"let vt0 = {b0} * vddv",
-            "alter vtune2 dc = $&vt2",
-            "alter vtune1 dc = $&vt1",
-            "alter vtune0 dc = $&vt0",
-            "ac lin 3 2.43e9 2.45e9",
-            "let gd = v(outp) - v(outn)",
-            f"wrdata model_ac_{bits(k)}.txt gd",
-            "setplot op1",
-        ]
+    for mode, name in ((0, "model_ac"), (1, "model_aclg")):
+        if mode:
+            lines += ["alter vlowgain dc = $&vddv"]
+        for k, (b2, b1, b0) in enumerate(CODES):
+            lines += [
+                f"let vt2 = {b2} * vddv",
+                f"let vt1 = {b1} * vddv",
+                f"let vt0 = {b0} * vddv",
+                "alter vtune2 dc = $&vt2",
+                "alter vtune1 dc = $&vt1",
+                "alter vtune0 dc = $&vt0",
+                "ac lin 3 2.43e9 2.45e9",
+                "let gd = v(outp) - v(outn)",
+                f"wrdata {name}_{bits(k)}.txt gd",
+                "setplot op1",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -112,22 +118,32 @@ def transistor_gains(d, header, netlist):
     bad = [ln for ln in out.splitlines() if re.search(r"\berror\b", ln, re.IGNORECASE)]
     if bad:
         raise BenchError(f"ngspice: {bad[0].strip()[:120]}")
-    gains = []
-    for k in range(len(CODES)):
-        f, c = m.columns(os.path.join(d, f"model_ac_{bits(k)}.txt"), ["gd"])
-        gains.append(m.db20(abs(m.value_at(f, c["gd"], m.F_CENTER))))
-    if len(set(gains)) != len(gains):
-        raise BenchError("two codes give the same gain: the codes were not simulated apart")
+    gains = {}
+    for mode, name in ((0, "model_ac"), (1, "model_aclg")):
+        g = []
+        for k in range(len(CODES)):
+            f, c = m.columns(os.path.join(d, f"{name}_{bits(k)}.txt"), ["gd"])
+            g.append(m.db20(abs(m.value_at(f, c["gd"], m.F_CENTER))))
+        if len(set(g)) != len(g):
+            raise BenchError("two codes give the same gain: the codes were not simulated apart")
+        gains[mode] = g
+    if max(gains[1]) >= min(gains[0]):
+        raise BenchError("low gain is not below high gain at every code: lowgain did not act")
     return gains
 
 
-def model_figures(d, params):
+def build_model(d):
     obj = os.path.join(d, "obj")
     run(["verilator", "--binary", "-j", "1", "--Mdir", obj, "-o", "lna_model_meas",
          "--top-module", "lna_model_meas", "model/lna_model.sv", "model/lna_model_meas.sv"],
         ROOT, os.path.join(d, "verilator.log"), VERILATOR_TIMEOUT_S, "verilator build")
-    out = run([os.path.join(obj, "lna_model_meas"), f"+lna_params={params}"], ROOT,
-              os.path.join(d, "model_meas.log"), MODEL_RUN_TIMEOUT_S, "the model's run")
+    return os.path.join(obj, "lna_model_meas")
+
+
+def model_figures(d, exe, params, mode):
+    out = run([exe, f"+lna_params={params}", f"+lna_lowgain={mode}"], ROOT,
+              os.path.join(d, f"model_meas_{mode}.log"), MODEL_RUN_TIMEOUT_S,
+              f"the model's run (lowgain {mode})")
     figs = {}
     for ln in out.splitlines():
         mt = LINE.match(ln.strip())
@@ -157,19 +173,30 @@ def main():
             if not os.path.isfile(env[k]):
                 raise BenchError(f"SIGNOFF_{k} {env[k]} is missing")
         params = os.path.join("model", "params", f"lna_{env['CORNER']}.txt")
-        if not os.path.isfile(os.path.join(ROOT, params)):
-            raise BenchError(f"no parameter set {params} for corner {env['CORNER']}")
+        for p_ in (params, params[:-4] + "_lowgain.txt"):
+            if not os.path.isfile(os.path.join(ROOT, p_)):
+                raise BenchError(f"no parameter set {p_} for corner {env['CORNER']}")
         tr = transistor_gains(env["DIR"], env["HEADER"], env["NETLIST"])
-        mo, iip3 = model_figures(env["DIR"], params)
-        err, code = m.gain_err(mo, tr)
+        exe = build_model(env["DIR"])
+        mo, iip3 = model_figures(env["DIR"], exe, params, 0)
+        mo_lg, _ = model_figures(env["DIR"], exe, params, 1)
+        err, code = m.gain_err(mo, tr[0])
+        err_lg, code_lg = m.gain_err(mo_lg, tr[1])
     except (BenchError, m.MeasureError) as e:
         print(f"Error: model: {e}")
         return 1
     for k in range(len(CODES)):
-        print(f"tr_gain_c{k}_db = {tr[k]:.4f}")
+        print(f"tr_gain_c{k}_db = {tr[0][k]:.4f}")
         print(f"model_gain_c{k}_db = {mo[k]:.4f}")
-    print(f"gain_err_db = {err:.4f}")
-    print(f"gain_err_code = {code:d}")
+    for k in range(len(CODES)):
+        print(f"tr_gain_lg_c{k}_db = {tr[1][k]:.4f}")
+        print(f"model_gain_lg_c{k}_db = {mo_lg[k]:.4f}")
+    worst_lg = err_lg > err
+    print(f"gain_err_hg_db = {err:.4f}")
+    print(f"gain_err_lg_db = {err_lg:.4f}")
+    print(f"gain_err_db = {max(err, err_lg):.4f}")
+    print(f"gain_err_code = {code_lg if worst_lg else code:d}")
+    print(f"gain_err_lowgain = {int(worst_lg):d}")
     print(f"iip3_dbm = {iip3:.3f}")
     return 0
 

@@ -1,5 +1,7 @@
-// lna_model_meas: the model bench's top (benches/model.py builds and runs it, +lna_params=FILE).
-// Prints, one a line and nothing else, in receive mode with noise off:
+// lna_model_meas: the model bench's top (benches/model.py builds and runs it, +lna_params=FILE;
+// the model takes the low-gain set beside it, lna_model.sv's header). +lna_lowgain=1 runs it in
+// low gain (lowgain high), else in high gain. Prints, one a line and nothing else, in receive
+// mode with noise off, in that mode:
 //   model_gain_cK_db  K = 0..7: a -40 dBm tone at 2.44 GHz, |out| / |in| once settled, dB
 //   model_iip3_dbm    2.44 GHz +/- 2 MHz, -35 dBm each, at the code of highest gain above:
 //                     Pin + (P_fund - P_im3) / 2 from a DFT over one period, both sides averaged
@@ -17,10 +19,12 @@ module lna_model_meas;
 
   logic clk = 0;
   logic [2:0] tune = 0;
+  logic lowgain = 0;
   real ant_i = 0.0, ant_q = 0.0, y_i, y_q;
 
   lna_model #(.TS_S(TS_S)) dut (
-      .clk, .tune, .tx(1'b0), .noise_en(1'b0), .ant_i, .ant_q, .out_i(y_i), .out_q(y_q));
+      .clk, .tune, .tx(1'b0), .lowgain, .noise_en(1'b0), .ant_i, .ant_q, .out_i(y_i),
+      .out_q(y_q));
 
   function automatic real amp_of(input real p_dbm);  // envelope amplitude, V, of a power, dBm
     return $sqrt(10.0 ** (p_dbm / 10.0) / 10.0);
@@ -43,11 +47,15 @@ module lna_model_meas;
     automatic real a = amp_of(-40.0), w0, wd = 2.0 * PI / NTWO;
     real g[8], xi, xq, s_re, s_im, s_xx, ph, bin_re[4], bin_im[4], amp[4], up, lo;
     int k[4];
-    #1;  // the model has loaded its file
+    automatic int md = 0;
+    void'($value$plusargs("lna_lowgain=%d", md));
+    if (md != 0 && md != 1) $fatal(1, "lna_model_meas: +lna_lowgain=%0d is neither 0 nor 1", md);
+    lowgain = md[0];
+    #1;  // the model has loaded its files
     w0 = 2.0 * PI * (F_RX - dut.fc_hz) * TS_S;
     for (int c = 0; c < 8; c++)
-      if (int'($ceil(30.0 / (PI * dut.bw_hz[c] * TS_S))) > nset)
-        nset = int'($ceil(30.0 / (PI * dut.bw_hz[c] * TS_S)));
+      if (int'($ceil(30.0 / (PI * dut.bw_hz[md][c] * TS_S))) > nset)
+        nset = int'($ceil(30.0 / (PI * dut.bw_hz[md][c] * TS_S)));
 
     for (int c = 0; c < 8; c++) begin  // the tone at 2.44 GHz: y x* / |x|^2
       tune = 3'(c);

@@ -243,6 +243,11 @@ class Compression(Run):
         with self.assertRaises(m.MeasureError):
             dp.compression_curve(self.run, "tt")
 
+    def test_low_gain_bench_read_by_name(self):
+        self.stepped()
+        with self.assertRaises(dp.m.MeasureError):
+            dp.compression_curve(self.run, "tt", "p1dblg")      # no low-gain run here
+
     def test_missing_file_fails(self):
         self.bench("p1db", "tt")
         with self.assertRaises(m.MeasureError):
@@ -322,6 +327,24 @@ class Table(Run):
         self.figures("noise", "nf_db", [3.0] * 5, cells=SCHEMATIC)
         cells, _, _ = dt.row_cells(self.run, self.MAX_ROW)
         self.assertEqual(cells, ["3 sch"] * 5)
+
+    def test_echoed_figure_read_from_run_log(self):
+        # aclg's deck echoes the supply power in each mode into its run.log; its post does not
+        self.bench("aclg", "tt", log="pdc_hg_mw = 29.5\npdc_lg_mw = 29.25\n",
+                   post_log="lg_gain_db = -1.3\n")
+        self.assertEqual(dt.figure_of(self.run, "aclg", "tt", "pdc_lg_mw"), 29.25)
+        self.assertEqual(dt.figure_of(self.run, "aclg", "tt", "lg_gain_db"), -1.3)
+        self.assertIsNone(dt.figure_of(self.run, "aclg", "ss_hot", "pdc_lg_mw"))
+
+    def test_mode_table_rows_and_printed_figures(self):
+        self.figures("lgstep", "lg_step_db", [17.6, 16.0, 18.5, 19.0, 15.5])
+        lines = dt.mode_table(self.run)
+        step = [ln for ln in lines if ln.startswith("| lg_step ")][0]
+        self.assertIn("| 17.6 ext | 16 ext | 18.5 ext | 19 ext | 15.5 ext | 15.5 | 0.5 |", step)
+        nf = [ln for ln in lines if ln.startswith("| lg_nf ")][0]
+        self.assertIn("| none | none | none | none | none | none | none |", nf)
+        power = [ln for ln in lines if ln.startswith("| aclg.pdc_lg_mw ")][0]
+        self.assertIn("printed (mW)", power)
 
     def test_corner_not_run_prints_none(self):
         self.figures("noise", "nf_db", [3.0, 4.0, 2.0, 1.0])

@@ -347,8 +347,21 @@ class Generator(unittest.TestCase):
         for i, c in enumerate(mp.CORNERS):
             p = known_params(i)
             cls.want[c] = p
+            q = dict(p, nf_db=13.5 + i, iso_db=85.0 + i)      # low gain: 17 dB less, 10 MHz up
+            for k in range(8):
+                q[f"f0_c{k}_hz"] = p[f"f0_c{k}_hz"] + 10e6
+                q[f"g0_c{k}_db"] = p[f"g0_c{k}_db"] - 17.0
+            cls.want[c + "_lowgain"] = q
             vals.append(f"nf,{c},{p['nf_db']},dB,schematic")
             vals.append(f"isolation,{c},{p['iso_db']},dB,schematic")
+            vals.append(f"lg_nf,{c},{q['nf_db']},dB,schematic")
+            d_lg = cls.folder("aclg", c)
+            for k in range(8):
+                write_curve(os.path.join(d_lg, f"aclg_main_{k >> 2 & 1}{k >> 1 & 1}{k & 1}.txt"),
+                            q[f"f0_c{k}_hz"], q[f"g0_c{k}_db"], q[f"bw_c{k}_hz"])
+            cls.folder("noiselg", c)
+            d = cls.folder("p1dblg", c, log=f"ip1db_dbm = {p1:.3f}\ngain_ss_db = -1.0\n")
+            cls.write_p1db(os.path.join(d, "p1db.txt"), pins, gains)
             d = cls.folder("ac", c)
             for k in range(8):
                 name = f"ac_main_{k >> 2 & 1}{k >> 1 & 1}{k & 1}.txt"
@@ -358,8 +371,8 @@ class Generator(unittest.TestCase):
                         g = 10 ** (onepole_db(fr, p[f"f0_c{k}_hz"], p[f"g0_c{k}_db"],
                                               p[f"bw_c{k}_hz"]) / 20)
                         f.write(f" {fr:.10e} {-g:.10e} {0.0:.10e}\n")   # a sign flip: |gd| counts
-            for b in ("noise", "iso"):
-                cls.folder(b, c)
+            cls.folder("noise", c)
+            cls.folder("iso", c, log=f"rx_tx_db = {p['iso_db']}\nrx_tx_lg_db = {q['iso_db']}\n")
             d = cls.folder("p1db", c, log=f"ip1db_dbm = {p1:.3f}\ngain_ss_db = 16.0\n")
             cls.write_p1db(os.path.join(d, "p1db.txt"), pins, gains)
         with open(os.path.join(cls.rundir, "spec", "values.csv"), "w") as f:
@@ -417,6 +430,14 @@ class Generator(unittest.TestCase):
             self.assertAlmostEqual(got["a3"] / self.fit["a3"], 1.0, delta=1e-3)
             self.assertAlmostEqual(got["vsat_v"] / self.fit["vsat_v"], 1.0, delta=1e-3)
             self.assertAlmostEqual(got["a3"] / a3, 1.0, delta=0.05)
+            lg = mp.read_params(os.path.join(out, f"lna_{c}_lowgain.txt"))
+            want = self.want[c + "_lowgain"]
+            for k in range(8):
+                self.assertAlmostEqual(lg[f"f0_c{k}_hz"] / 1e6, want[f"f0_c{k}_hz"] / 1e6,
+                                       delta=0.5, msg=f"{c} low-gain f0 code {k}")
+                self.assertAlmostEqual(lg[f"g0_c{k}_db"], want[f"g0_c{k}_db"], delta=0.005)
+            self.assertEqual(lg["nf_db"], want["nf_db"])
+            self.assertEqual(lg["iso_db"], want["iso_db"])
             with open(os.path.join(out, f"lna_{c}.txt")) as f:
                 head = f.read()
             self.assertIn("GENERATED: do not edit", head)
@@ -439,6 +460,11 @@ class Generator(unittest.TestCase):
         run = self.copy_run()
         shutil.rmtree(os.path.join(run, "spec", "ac", "ss_hot_cap_low"))
         self.assert_fails(run, "no ac run at ss_hot_cap_low")
+
+    def test_missing_low_gain_run_fails(self):
+        run = self.copy_run()
+        shutil.rmtree(os.path.join(run, "spec", "p1dblg", "ss_cold"))
+        self.assert_fails(run, "no p1dblg run at ss_cold")
 
     def test_void_run_fails(self):
         run = self.copy_run()
@@ -514,3 +540,62 @@ class ModelBench(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def write_curve(path, f0, g0, bw):
+    """A wrdata file of the ac benches' shape (frequency, then gd as real and imaginary) for a
+    one-pole bandpass of known f0 (Hz), g0 (dB) and bw (Hz)."""
+    with open(path, "w") as f:
+        f.write(" frequency gd gd\n")
+        for fr in GRID:
+            h = 10 ** (g0 / 20) / complex(1, 2 * (fr - f0) / bw)
+            f.write(f" {fr:.10e} {h.real:.10e} {h.imag:.10e}\n")
+
+
+class LowGainFit(unittest.TestCase):
+    """The low-gain set's readers in tools/model_params.py: the aclg curves and iso's
+    rx_tx_lg_db, on runs written here."""
+
+    def setUp(self):
+        self.run = tempfile.mkdtemp(prefix="modelparams-lg-")
+        self.d = os.path.join(self.run, "spec", "aclg", "tt")
+        os.makedirs(self.d)
+        with open(os.path.join(self.d, "post.log"), "w") as f:
+            f.write("lg_gain_db = -1.3\n")
+        for k in range(8):
+            write_curve(os.path.join(self.d, f"aclg_main_{k >> 2 & 1}{k >> 1 & 1}{k & 1}.txt"),
+                        2.55e9 - 33e6 * k, -1.0 - 0.1 * k, 300e6 - 3e6 * k)
+
+    def tearDown(self):
+        shutil.rmtree(self.run, ignore_errors=True)
+
+    def test_known_low_gain_curves(self):
+        f0, g0, bw, err, _ = mp.fit_ac(self.d, mp.MODES["lg"]["curve"])
+        for k in range(8):
+            self.assertAlmostEqual(f0[k] / 1e9, 2.55 - 0.033 * k, delta=0.0005)
+            self.assertAlmostEqual(g0[k], -1.0 - 0.1 * k, delta=0.01)
+            self.assertAlmostEqual(bw[k] / 1e6, 300 - 3 * k, delta=2.0)
+        self.assertLess(err, 0.01)
+
+    def test_high_gain_names_do_not_read_low_gain_files(self):
+        with self.assertRaises(m.MeasureError):
+            mp.fit_ac(self.d)                      # ac_main_*.txt: not there
+
+    def test_missing_and_garbled_low_gain_runs_fail(self):
+        os.remove(os.path.join(self.d, "aclg_main_101.txt"))
+        with self.assertRaises(m.MeasureError):
+            mp.fit_ac(self.d, "aclg_main")
+        with open(os.path.join(self.d, "aclg_main_101.txt"), "w") as f:
+            f.write(" frequency gd gd\n 2.0e9 0.5 garbled\n")
+        with self.assertRaises(m.MeasureError):
+            mp.fit_ac(self.d, "aclg_main")
+        with self.assertRaises(m.MeasureError):        # no noiselg run at all
+            mp.fit_corner(self.run, "tt", {}, "lg")
+
+    def test_iso_without_its_low_gain_figure_fails(self):
+        for b in ("noiselg", "iso"):
+            os.makedirs(os.path.join(self.run, "spec", b, "tt"))
+            with open(os.path.join(self.run, "spec", b, "tt", "post.log"), "w") as f:
+                f.write("rx_tx_db = 85.0\n" if b == "iso" else "nf_db = 13.7\n")
+        with self.assertRaisesRegex(m.MeasureError, "rx_tx_lg_db"):
+            mp.fit_corner(self.run, "tt", {}, "lg")

@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 """datasheet_plots.py RUN_DIR OUT_DIR [--nfsweep-run DIR] -- the datasheet's curves as small PNGs.
 
-RUN_DIR is a folder left by `signoff sim signoff/lna.toml ac noise iso p1db nfsweep --corner
-tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 --out RUN_DIR` (`make plots`); the
+RUN_DIR is a folder left by `signoff sim signoff/lna.toml ac noise iso p1db nfsweep aclg noiselg
+p1dblg lgstep --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 --out RUN_DIR` (`make plots`); the
 nfsweep run may come from another folder (--nfsweep-run). Writes into OUT_DIR:
   gain_codes.png   gain of the eight tune codes, 2.0-2.9 GHz, tt (ac)
   nf.png           noise figure against frequency at the best code, five corners (nfsweep),
                    with the noise bench's figure at 2.44 GHz where it ran (noise)
   s11.png          S11 at the best code against frequency, five corners (ac)
   compression.png  gain against input power of the stepped run, each corner where it ran,
-                   with its input P1dB (p1db)
+                   with its input P1dB, in both modes (p1db; p1dblg, lowgain high, dashed)
 Every figure is read from what the decks wrote, through benches/lnameas.py, and every limit
-from signoff/lna.limits.toml; each plot's caption names its bench, corners, netlist and folder.
+from signoff/lna.limits.toml (low gain's from the project's lg_p1db row in signoff/lna.toml); each plot's caption names its bench, corners, netlist and folder.
 A missing or void input (an 'Error:' line in the run's logs) stops the script with a message.
 Needs matplotlib only to draw (the Makefile's venv); the readers run on plain python3.
 """
@@ -137,11 +137,11 @@ def nf_point(run, corner):
     return m.nf_db(p["inoise_spectrum"])
 
 
-def compression_curve(run, corner):
-    """Gain in dB at each input power of the stepped run, as the p1db bench measures it (the
-    last half of each step); its P1dB must be the one the bench printed.
-    Returns (pin_dbm, gain_db, ip1db_dbm, small-signal gain dB)."""
-    d = bench_dir(run, "p1db", corner)
+def compression_curve(run, corner, bench="p1db"):
+    """Gain in dB at each input power of the stepped run (p1db, or p1dblg in low gain), as the
+    p1db bench measures it (the last half of each step); its P1dB must be the one the bench
+    printed. Returns (pin_dbm, gain_db, ip1db_dbm, small-signal gain dB)."""
+    d = bench_dir(run, bench, corner)
     pins, gains = post.p1db_steps(d)
     ip1, gss = m.p1db(pins, gains)
     row = os.path.join(d, "post.log")
@@ -258,23 +258,48 @@ def plot_s11(plt, run, out):
     save(fig, out, "s11.png")
 
 
+def project_limit(name):
+    """(min, max, unit, corners) of one of the project's own rows in signoff/lna.toml."""
+    with open(os.path.join(ROOT, "signoff", "lna.toml"), "rb") as f:
+        cfg = tomllib.load(f)
+    for row in cfg.get("spec", []):
+        if row["name"] == name:
+            return row.get("min"), row.get("max"), row.get("unit", ""), row.get("corners", CORNERS)
+    raise m.MeasureError(f"signoff/lna.toml has no row {name}")
+
+
 def plot_compression(plt, run, out):
+    """Gain against input power in both modes: high gain (p1db, the locked row) in full lines,
+    low gain (p1dblg, the project's lg_p1db row) dashed, one colour a corner."""
     lo, hi, unit, lim_corners = limit("p1db")
+    lo_lg, _, _, lg_corners = project_limit("lg_p1db")
     corners = [c for c in CORNERS if ran(run, "p1db", c)]
+    corners_lg = [c for c in CORNERS if ran(run, "p1dblg", c)]
     if not corners:
         raise m.MeasureError(f"{run}: no p1db run at any corner")
-    fig, ax = figure(plt, "Gain against input power at 2.44 GHz, best code (p1db)",
-                     caption(run, "p1db", corners))
+    if not corners_lg:
+        raise m.MeasureError(f"{run}: no p1dblg run at any corner")
+    fig, ax = figure(plt, "Gain against input power at 2.44 GHz, best code, both modes "
+                     "(p1db, p1dblg)", caption(run, "p1db", corners))
+    colour = {}
     for c in corners:
         pins, gains, ip1, gss = compression_curve(run, c)
         line, = ax.plot(pins, gains, linewidth=1, marker=".", markersize=3,
                         label=f"{c}: P1dB {ip1:.1f} dBm")
+        colour[c] = line.get_color()
+        ax.plot([ip1], [gss - 1.0], "x", color=line.get_color(), markersize=7)
+    for c in corners_lg:
+        pins, gains, ip1, gss = compression_curve(run, c, "p1dblg")
+        line, = ax.plot(pins, gains, linewidth=1, linestyle="--", marker=".", markersize=3,
+                        color=colour.get(c), label=f"{c} low gain: P1dB {ip1:.1f} dBm")
         ax.plot([ip1], [gss - 1.0], "x", color=line.get_color(), markersize=7)
     ax.axvline(lo, color="red", linestyle="--", linewidth=0.8,
                label=f"limit {lo:g} {unit} ({', '.join(lim_corners)})")
+    ax.axvline(lo_lg, color="darkred", linestyle=":", linewidth=0.8,
+               label=f"low gain {lo_lg:g} {unit} ({', '.join(lg_corners)})")
     ax.set_xlabel("available input power (dBm)", fontsize=8)
     ax.set_ylabel("gain (dB)", fontsize=8)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=6, loc="center left", ncol=2)
     save(fig, out, "compression.png")
 
 

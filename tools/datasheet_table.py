@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""datasheet_table.py RUN_DIR -- the datasheet's table: every locked row at every corner it is
-judged at, with its worst and margin, from one run folder.
+"""datasheet_table.py RUN_DIR -- the datasheet's tables: every locked row at every corner it is
+judged at, with its worst and margin, from one run folder; then the low-gain mode's table: the
+project's own rows of signoff/lna.toml (lg_step, lg_p1db, lg_s11, lg_nf, lg_shift, lg_settle)
+in the same form, and the mode's printed figures (its gain at 2.44 GHz, the supply power in
+each mode, isolation in transmit with lowgain high), each at every corner where it was run.
 
 Reads the rows (figure, limit, corners, samples) from signoff/lna.limits.toml and each figure
 from RUN/spec/BENCH/CORNER/post.log through tools/rows_table.py's reading (a folder left by
@@ -22,6 +25,15 @@ import rows_table as rt  # noqa: E402
 import datasheet_plots as dp  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "lna.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "lna.toml")
+# the low-gain mode's figures that are printed, not judged: (bench, name, what, unit)
+MODE_PRINTED = [
+    ("lgstep", "gain_lg_db", "gain at 2.44 GHz in low gain, best code", "dB"),
+    ("lgstep", "gain_hg_db", "gain at 2.44 GHz in high gain, best code (the same run)", "dB"),
+    ("aclg", "pdc_hg_mw", "supply power in high gain (operating point)", "mW"),
+    ("aclg", "pdc_lg_mw", "supply power in low gain (operating point)", "mW"),
+    ("iso", "rx_tx_lg_db", "receive gain over transmit gain with lowgain high", "dB"),
+]
 MARK = {"extracted": "ext", "schematic": "sch"}
 
 
@@ -38,9 +50,19 @@ def mark(run, bench, corner):
     return kind
 
 
+def figure_of(run, bench, corner, name):
+    """A figure from the bench's post.log, or, for one that its deck echoes, its run.log."""
+    v = rt.value(run, bench, corner, name)
+    if v is None:
+        log = os.path.join(run, "spec", bench, corner, "run.log")
+        figs = rt.figures(log) if os.path.isfile(log) else None
+        v = None if figs is None else figs.get(name)
+    return v
+
+
 def cell(run, bench, corner, name):
     """(text, value): the figure with its mark, or ('none', None)."""
-    v = rt.value(run, bench, corner, name)
+    v = figure_of(run, bench, corner, name)
     k = mark(run, bench, corner) if v is not None else None
     if v is None or k is None:
         return "none", None
@@ -133,6 +155,33 @@ def table(run):
     return lines
 
 
+def mode_table(run):
+    """The low-gain mode: the project's own rows (signoff/lna.toml) and the printed figures."""
+    with open(CONFIG, "rb") as f:
+        cfg = tomllib.load(f)
+    rows = [r for r in cfg.get("spec", []) if r["name"].startswith("lg_")]
+    if not rows:
+        raise SystemExit(f"Error: datasheet_table: {CONFIG} has no lg_ rows")
+    lines = ["The low-gain mode (lowgain high) from the same runs: the project's own rows "
+             "(signoff/lna.toml, not locked; each judged at its corners) and the mode's printed "
+             "figures. Marks as above; an empty cell: not judged there.", "",
+             "| row | what | limit | " + " | ".join(rt.CORNERS) + " | worst | margin |",
+             "|---|---|---|" + "---|" * len(rt.CORNERS) + "---|---|"]
+    for row in rows:
+        lo, hi = row.get("min"), row.get("max")
+        limit = ((f">= {lo:g}" if lo is not None else f"<= {hi:g}") + " "
+                 + row.get("unit", "")).strip()
+        cells, w, mg = row_cells(run, row)
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| {row['name']} | {about} | {limit} | " + " | ".join(cells)
+                     + f" | {rt.fmt(w)} | {rt.fmt(mg)} |")
+    for bench, name, what, unit in MODE_PRINTED:
+        cells = [cell(run, bench, c, name)[0] for c in rt.CORNERS]
+        lines.append(f"| {bench}.{name} | {what} | printed ({unit}) | " + " | ".join(cells)
+                     + " | | |")
+    return lines
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: datasheet_table.py RUN_DIR", file=sys.stderr)
@@ -140,7 +189,7 @@ def main(argv):
     if not os.path.isdir(os.path.join(argv[1], "spec")):
         print(f"Error: datasheet_table: {argv[1]} holds no run (no spec folder)", file=sys.stderr)
         return 1
-    print("\n".join(table(argv[1])))
+    print("\n".join(table(argv[1]) + [""] + mode_table(argv[1])))
     return 0
 
 

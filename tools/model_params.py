@@ -2,15 +2,22 @@
 """model_params.py RUN_DIR OUT_DIR [--note TEXT] -- the real-number model's parameter sets.
 
 RUN_DIR is a folder left by
-    signoff sim signoff/lna.toml ac noise iso p1db nfsweep \\
+    signoff sim signoff/lna.toml ac noise iso p1db nfsweep aclg noiselg p1dblg \\
         --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out RUN_DIR
 (`make char` makes it under build/char, and `make model-params` runs that and then this; the
-nfsweep run is the datasheet's and is not read here). For each corner this reads
+nfsweep run is the datasheet's and is not read here). For each corner, high gain (lowgain low,
+the specification's mode) from
   RUN_DIR/spec/values.csv                      nf (noise.nf_db) and isolation (iso.rx_tx_db)
   RUN_DIR/spec/ac/CORNER/ac_main_*.txt         each code's gain curve: f0, g0, bw (one pole)
   RUN_DIR/spec/p1db/CORNER/p1db.txt, post.log  the stepped compression run: a1, a3, vsat, P1dB
-fits them (benches/lnameas.py) and writes OUT_DIR/lna_CORNER.txt in the model's format: '#'
-comments, then one 'name value' line a key (the model's interface fixes the keys). A corner
+and low gain (lowgain high) from the same runs' low-gain benches:
+  RUN_DIR/spec/values.csv                      lg_nf (noiselg.nf_db)
+  RUN_DIR/spec/iso/CORNER/post.log             rx_tx_lg_db (transmit with lowgain high)
+  RUN_DIR/spec/aclg/CORNER/aclg_main_*.txt     each code's low-gain curve
+  RUN_DIR/spec/p1dblg/CORNER/p1db.txt, post.log  the low-gain compression run
+fits them (benches/lnameas.py) and writes OUT_DIR/lna_CORNER.txt and OUT_DIR/lna_CORNER_lowgain.txt
+in the model's format: '#' comments, then one 'name value' line a key (the model's interface
+fixes the keys; both files have the same ones). A corner
 missing from the runs, a void run (its post.log missing or holding an Error line), a run not
 on the extracted core, or a fit that fails stops the script with 'Error: ...' and exit 1, and
 writes nothing. --note adds a line to each file's header (where the runs were made).
@@ -32,9 +39,17 @@ CODES = range(8)
 KEYS = (["fc_hz"] + [f"f0_c{k}_hz" for k in CODES] + [f"g0_c{k}_db" for k in CODES]
         + [f"bw_c{k}_hz" for k in CODES]
         + ["nf_db", "iso_db", "a1", "a3", "vsat_v", "p1db_dbm"])
-COMMAND = ("signoff sim signoff/lna.toml ac noise iso p1db nfsweep "
+COMMAND = ("signoff sim signoff/lna.toml ac noise iso p1db nfsweep aclg noiselg p1dblg "
            "--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5")
 P1DB_AGREE_DB = 0.002        # post.log prints ip1db_dbm to 3 decimals
+
+
+# what each mode reads: the ac bench and its curves' prefix, the noise figure's row, the p1db bench
+MODES = {
+    "hg": {"ac": "ac", "curve": "ac_main", "nf": "nf", "p1db": "p1db", "suffix": ""},
+    "lg": {"ac": "aclg", "curve": "aclg_main", "nf": "lg_nf", "p1db": "p1dblg",
+           "suffix": "_lowgain"},
+}
 
 
 # ---------------------------------------------------------------- the parameter file
@@ -161,12 +176,13 @@ def check_extracted(run):
             raise m.MeasureError(f"{path} does not say it is extracted: {first.strip()[:60]}")
 
 
-def fit_ac(d):
-    """Each code's one pole from its gain curve: f0 and g0 (lnameas.peak), bw (bandwidth_3db);
-    and the worst, over the codes, of the one pole's gain at 2.44 GHz against the curve's."""
+def fit_ac(d, curve="ac_main"):
+    """Each code's one pole from its gain curve (d/CURVE_bits.txt): f0 and g0 (lnameas.peak), bw
+    (bandwidth_3db); and the worst, over the codes, of the one pole's gain at 2.44 GHz against
+    the curve's."""
     f0, g0, bw, g244 = [], [], [], []
     for k in CODES:
-        f, c = m.columns(os.path.join(d, f"ac_main_{post.bits(k)}.txt"), ["gd"])
+        f, c = m.columns(os.path.join(d, f"{curve}_{post.bits(k)}.txt"), ["gd"])
         gdb = [m.db20(abs(x)) for x in c["gd"]]
         try:
             fp, gp = m.peak(f, gdb)
@@ -182,47 +198,63 @@ def fit_ac(d):
     return f0, g0, bw, err, code
 
 
-def fit_corner(run, corner, values):
-    """Every parameter of one corner, and a few lines on how well the fits sit."""
-    f0, g0, bw, pole_err, pole_code = fit_ac(run_dir(run, "ac", corner))
-    run_dir(run, "noise", corner)
-    run_dir(run, "iso", corner)
-    d = run_dir(run, "p1db", corner)
+def fit_corner(run, corner, values, mode="hg"):
+    """Every parameter of one corner in one mode ("hg" or "lg"), and a few lines on how well
+    the fits sit."""
+    md = MODES[mode]
+    f0, g0, bw, pole_err, pole_code = fit_ac(run_dir(run, md["ac"], corner), md["curve"])
+    run_dir(run, "noise" if mode == "hg" else "noiselg", corner)
+    iso_d = run_dir(run, "iso", corner)
+    if mode == "hg":
+        iso = value(values, "isolation", corner)
+    else:
+        figs = m.read_print(os.path.join(iso_d, "post.log"))
+        if "rx_tx_lg_db" not in figs:
+            raise m.MeasureError(f"iso's post.log at {corner} has no rx_tx_lg_db")
+        iso = figs["rx_tx_lg_db"]
+    d = run_dir(run, md["p1db"], corner)
     figs = m.read_print(os.path.join(d, "post.log"))
     if "ip1db_dbm" not in figs:
-        raise m.MeasureError(f"p1db's post.log at {corner} has no ip1db_dbm")
+        raise m.MeasureError(f"{md['p1db']}'s post.log at {corner} has no ip1db_dbm")
     p1 = figs["ip1db_dbm"]
     pins, gains = post.p1db_steps(d)
     again, _ = m.p1db(pins, gains)
     if abs(again - p1) > P1DB_AGREE_DB:
-        raise m.MeasureError(f"p1db.txt at {corner} gives P1dB {again:.4f} dBm, its post.log "
-                             f"{p1:.3f}: not the run that post.log measured")
+        raise m.MeasureError(f"{md['p1db']}'s p1db.txt at {corner} gives P1dB {again:.4f} dBm, "
+                             f"its post.log {p1:.3f}: not the run that post.log measured")
     comp = m.compression_fit(pins, gains, p1)
     params = {"fc_hz": m.F_CENTER}
     for k in CODES:
         params[f"f0_c{k}_hz"] = f0[k]
         params[f"g0_c{k}_db"] = g0[k]
         params[f"bw_c{k}_hz"] = bw[k]
-    params.update({"nf_db": value(values, "nf", corner),
-                   "iso_db": value(values, "isolation", corner),
+    params.update({"nf_db": value(values, md["nf"], corner), "iso_db": iso,
                    "a1": comp["a1"], "a3": comp["a3"], "vsat_v": comp["vsat_v"],
                    "p1db_dbm": p1})
-    notes = [f"one pole at 2.44 GHz against the ac curve: worst {pole_err:.3f} dB (code {pole_code});",
+    notes = [f"one pole at 2.44 GHz against the {md['ac']} curve: worst {pole_err:.3f} dB "
+             f"(code {pole_code});",
              f"vsat's fit: rms {comp['rms_db']:.3f} dB over the {comp['n_fit']} steps above P1dB; "
              f"IIP3 of the cubic {m.iip3_dbm(comp['a1'], comp['a3']):.2f} dBm"]
     return params, notes
 
 
-def header(corner, run, notes, note):
-    h = [f"lna_{corner}.txt -- parameters of the real-number model (model/lna_model.sv) at corner "
-         f"{corner}.",
+def header(corner, run, notes, note, mode="hg"):
+    lg = mode == "lg"
+    name = f"lna_{corner}{MODES[mode]['suffix']}.txt"
+    h = [f"{name} -- parameters of the real-number model (model/lna_model.sv) at corner "
+         f"{corner}, {'low gain (lowgain high)' if lg else 'high gain (lowgain low)'}.",
          "GENERATED: do not edit. Made by tools/model_params.py (make model-params) from the runs of",
          f"  {COMMAND} --out {run}",
          "on the extracted netlists of lna_core and lna_trsw (capacitance only, from their",
-         "layouts), with the coils as lumped models.",
-         "f0, g0, bw: ac (each code's gain peak by a parabola in dB, its half-power points);",
-         "nf_db: noise.nf_db; iso_db: iso.rx_tx_db; a1, a3, vsat_v: the p1db run's steps;",
-         "p1db_dbm: p1db.ip1db_dbm."]
+         "layouts), with the coils as lumped models."]
+    if lg:
+        h += ["f0, g0, bw: aclg (each code's low-gain peak by a parabola in dB, its half-power",
+              "points); nf_db: noiselg.nf_db; iso_db: iso.rx_tx_lg_db (transmit, lowgain high);",
+              "a1, a3, vsat_v: the p1dblg run's steps; p1db_dbm: p1dblg.ip1db_dbm."]
+    else:
+        h += ["f0, g0, bw: ac (each code's gain peak by a parabola in dB, its half-power points);",
+              "nf_db: noise.nf_db; iso_db: iso.rx_tx_db; a1, a3, vsat_v: the p1db run's steps;",
+              "p1db_dbm: p1db.ip1db_dbm."]
     if note:
         h.append(note)
     return h + ["Fit: " + notes[0], "     " + notes[1]]
@@ -245,15 +277,15 @@ def main(argv):
     try:
         check_extracted(run)
         values = read_values(os.path.join(run, "spec", "values.csv"))
-        sets = {c: fit_corner(run, c, values) for c in CORNERS}
+        sets = {(c, mode): fit_corner(run, c, values, mode) for mode in MODES for c in CORNERS}
     except m.MeasureError as e:
         print(f"Error: {e}")
         return 1
     os.makedirs(out, exist_ok=True)
     shown = os.path.relpath(os.path.abspath(run), ROOT) if os.path.abspath(run).startswith(ROOT) else run
-    for c, (params, notes) in sets.items():
-        path = os.path.join(out, f"lna_{c}.txt")
-        write_params(path, params, header(c, shown, notes, note))
+    for (c, mode), (params, notes) in sets.items():
+        path = os.path.join(out, f"lna_{c}{MODES[mode]['suffix']}.txt")
+        write_params(path, params, header(c, shown, notes, note, mode))
         print(f"{path}: {notes[0]} {notes[1]}")
     return 0
 
