@@ -30,10 +30,12 @@
 #                 docs/lna_trsw.png and docs/lna_pair.png (layout/lna_pair.py: the two cells side
 #                 by side with the metal between them)
 #   make model-params  the model's parameter sets: the runs of make char, fitted by
-#                 tools/model_params.py into model/params/lna_<corner>.txt (committed; the model bench compares them with
-#                 fresh transistor runs)
-#   make model-tb the real-number model's self-checking bench (Verilator) on every parameter set
-#                 model/params/lna_*.txt, its refusal of each bad set under tests/cases/, and the
+#                 tools/model_params.py into model/params/lna_<corner>.txt and, for low gain,
+#                 lna_<corner>_lowgain.txt (committed; the model bench compares them with fresh
+#                 transistor runs in both modes)
+#   make model-tb the real-number model's self-checking bench (Verilator) on every corner's pair
+#                 of parameter sets (model/params/lna_<corner>.txt with its _lowgain.txt), both
+#                 modes, its refusal of each bad set or pair under tests/cases/, and the
 #                 model bench's top on the example set against figures worked by hand
 # Needs ngspice 45, python3 and the `signoff` command, with the SKY130 kit under PDK_ROOT.
 

@@ -5,7 +5,10 @@ Transistor-level IP: the receive front end of a 2.4 GHz wireless microcontroller
 an inductively degenerated cascode whose load tank is tuned by a 3-bit binary-weighted switched
 MIM bank, and drives a passive image-reject mixer's 60 ohm port differentially through a
 single-to-differential stage and source followers. The specification asks a noise figure of
-5.0 dB or better, after extraction, at every corner.
+5.0 dB or better, after extraction, at every corner. A second mode for strong signals, low
+gain (the `lowgain` pin high), takes about 17 dB off by steering the signal current away from
+the tank at one cascode gate level (design review C5, Q1 to Q3); every locked row is judged with
+lowgain low, the specification's mode.
 
 The core (cascode, bank, s2d stage, bias, fixed tank MIM, decoupling) and the TR switch are
 drawn as two cells by klayout.db scripts (layout/, one block a file), each DRC clean in KLayout's
@@ -25,6 +28,7 @@ The datasheet is docs/datasheet.md.
                                 │       M1 200 um lvt  │      │    pair, followers ──► outn
   tx ──► inverters ──► shunt ───┘       cascode +      │      ├── lna_bank ◄── tune2..0
        (gate at 0.92 vdd)  nfet         steering       │      │   1/2/4 x 60 fF MIM, switched
+                              lowgain ──► lna_mode ──► the cascodes' switched finger groups
                                         s ─[Ls 0.6 nH]─ vss   └─[Ld 3.7 nH]─ vdd ─┤50 pF + snubber├─ vss
  iref (50 uA in) ──► lna_bias ──► vg, vcas (to vss in tx), vcm, vtail, vtailc, vsf
 ```
@@ -33,32 +37,35 @@ The datasheet is docs/datasheet.md.
 |---|---|---|
 | spice/lna_bias.spice | lna_bias | low-voltage cascode mirrors from the 50 uA reference: M1's replica (vg), the cascode gate (vcas, pulled to vss in transmit), the s2d's bias; every output bypassed |
 | spice/lna_trsw.spice | lna_trsw | series MIM (1.8 pF) to Lg, shunt nfet_01v8 at M1's gate, on in transmit through CMOS inverters and a divider that holds its gate at 0.92 vdd: the drawn switch's cell |
-| spice/lna_cascode.spice | lna_cascode | M1 (nfet_01v8_lvt, 200 um, contacted at both ends) fed through 110 kohm, a cascode to the tank and a steering cascode to vdd (56% of the signal to the tank) |
+| spice/lna_cascode.spice | lna_cascode | M1 (nfet_01v8_lvt, 200 um, contacted at both ends) fed through 110 kohm, a cascode to the tank and a steering cascode to vdd, each in finger groups: 25 um on in both modes, 14 um of it to the tank in high gain (56% of the signal), 2 um in low gain |
+| spice/lna_mode.spice | lna_mode | the gain-mode drivers: an inverter and two NORs with tx, run from vcas, that put the switched groups' gates at vcas or vss; each switched gate's 1 pF bypass |
 | spice/lna_bank.spice | lna_bank | three binary bits of a 60 fF unit MIM, each with an nfet switch scaled with it, off drains held from the inverted bit, CMOS drivers |
 | spice/lna_s2d.spice | lna_s2d | MIM-coupled degenerated pair (both gates from vcm through equal RC), loads on their own filtered supply, cascoded tail, nfet followers |
 | spice/lna_core.spice | lna_core | the four blocks above, a fixed tank MIM, 50 pF of decoupling at Ld's foot and an RC snubber: the drawn cell |
 | spice/lna.spice | lna | top level: core, switch, Lg, Ls, Ld, and the drawn input loop's series metal that no extraction carries (M1's gate poly and metal, the s strap, the g strap between the two cells, the ant and lg leads) |
 | spice/coil.spice | coil | lumped coil: L in series with 2 pi 2.44 GHz L / Q (Lg, Ls Q = 30; Ld Q = 10) |
 | layout/lna_core.py | lna_core | the core's drawing (klayout.db): places the blocks, draws the MIM field, XCT and the straps between the blocks; writes build/gds/lna_core.gds and each block alone (`make gds`) |
-| layout/lna_bank.py, lna_cascode.py, lna_s2d.py, lna_bias.py | one block each | each block's drawing, on the shared device primitives of layout/primitives.py |
+| layout/lna_bank.py, lna_cascode.py, lna_s2d.py, lna_bias.py, lna_mode.py | one block each | each block's drawing, on the shared device primitives of layout/primitives.py |
 | layout/lna_trsw.py | lna_trsw | the TR switch's own cell (build/gds/lna_trsw.gds, `make gds`); prints its shunt path's wiring resistance |
 | layout/lna_pair.py | lna_pair | an assembly view, not a sign-off cell: lna_trsw over the core's g pin, the g strap and the ant and lg leads between them, whose R and C spice/lna.spice carries |
 | views/lna_core.v, views/lna_trsw.v | lna_core, lna_trsw | Verilog stubs of the two drawn macros for a digital top: ports only, in the subcircuits' order; the LEFs are built (`make lef`) |
 
 Resistors drawn as several strips stand in the schematics as those strips, and each chain is
 drawn to the value of one strip of its total length (docs/notes/layout-resistor-strips.md).
-The IP has no clocked logic: the tune code and the transmit pin are static, and CMOS drivers
-inside the blocks (lna_bank, lna_trsw, lna_bias) turn them into switch gate levels, so there is
-no RTL and no digital flow.
+The IP has no clocked logic: the tune code, the transmit pin and lowgain are static, and CMOS
+drivers inside the blocks (lna_bank, lna_trsw, lna_bias, lna_mode) turn them into switch gate
+levels, so there is no RTL and no digital flow.
 
 ## Layout
 
-lna_core is 408 x 256 um (104,530 um2, signoff's lna_core.area_um2) and carries 7.39 pF of
-extracted wiring capacitance. The bank stands as rows of one unit MIM with each bit's switch
+lna_core is 419 x 256 um (107,344 um2, signoff's lna_core.area_um2) and carries 7.56 pF of
+extracted wiring capacitance (the sum of the capacitors in signoff's extracted netlist at tt,
+2026-12-23). lna_mode (the gain-mode drivers and their two 1 pF bypasses) stands right of
+XCT, its ghg and glg lines straight from the cascode's switched groups (docs/notes/layout-mode-groups.md). The bank stands as rows of one unit MIM with each bit's switch
 beside its caps; the s2d pair and followers are interdigitated with dummies, the pair's islands
 ending on drains so that its sources carry the schematic's junction (docs/notes/s2d-pair-source-area.md),
 its loads and degeneration matched strips; the mirrors are in common centroid; the decoupling MIM
-field lies under the vdd sheet on met5; one vss. The logic pins tune2..0 and tx carry the kit's
+field lies under the vdd sheet on met5; one vss. The logic pins tune2..0, tx and lowgain carry the kit's
 n+ / pwell diode against the antenna rules (docs/notes/layout-antenna-c7.md). `make layout-png`
 draws docs/lna_core.png, docs/lna_trsw.png and docs/lna_pair.png.
 
@@ -82,13 +89,15 @@ model/lna_model.sv is the LNA on the complex envelope about 2.44 GHz (I and Q as
 GS/s by default, design review R14): per tune code a one-pole bandpass equivalent (gain peak f0,
 peak gain g0, half-power bandwidth bw), input-referred noise from the noise figure with a seeded
 generator, a1 x - a3 x|x|^2 up to its 1 dB point with a soft limit above it, and transmit mode
-with its isolation. It loads model/params/lna_CORNER.txt, generated by `make model-params`
-(tools/model_params.py) from signoff's own ac, noise, iso and p1db runs at the five corners on
-the extracted core (`make char`), and committed. model/lna_model_tb.sv checks it under
-Verilator on every set (`make model-tb`, part of `make test`); the model bench
-(benches/model.py, bench `model` of signoff/lna.toml) runs the extracted netlist at 2.44 GHz at
-every code and the committed model under Verilator, and prints gain_err_db (the row
-model_agreement) and the model's IIP3 (the stretch row iip3). How to use it:
+with its isolation, and a lowgain input: each mode has its own parameter set. It loads
+model/params/lna_CORNER.txt and, for low gain, lna_CORNER_lowgain.txt beside it, generated by
+`make model-params` (tools/model_params.py) from signoff's own ac, noise, iso and p1db runs and
+their low-gain twins (aclg, noiselg, p1dblg) at the five corners on the extracted core (`make
+char`), and committed. model/lna_model_tb.sv checks it under
+Verilator on every corner's pair of sets in both modes (`make model-tb`, part of `make test`);
+the model bench (benches/model.py, bench `model` of signoff/lna.toml) runs the extracted netlist
+at 2.44 GHz at every code in both modes and the committed model under Verilator, and prints
+gain_err_db over both modes (the row model_agreement) and the model's IIP3 (the stretch row iip3). How to use it:
 docs/datasheet.md, "Using the model".
 
 ## Results

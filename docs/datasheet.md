@@ -131,6 +131,7 @@ input); lna_trsw's shunt-switch drain puts diffusion on g once the strap joins t
 | outp, outn | RF out | differential output into the mixer's RF port (60 ohm differential, about 100 fF a side of wiring). DC-coupled at the source followers' level (0.62 V at tt, 0.38 V at ss_cold; blk_lna_s2d, schematic, 2026-12-23); the mixer couples on its side. outp is in phase with the tank |
 | tune2, tune1, tune0 | static CMOS in | the tank bank's bits, tune2 the most significant; high = bit on = its MIMs switched onto the tank, lowering the gain peak. Code 0 is the highest band, code 7 the lowest. No DC in either state |
 | tx | static CMOS in | high: transmit mode. The TR switch's shunt nfet (its gate driven to 0.92 vdd) grounds M1's gate and the cascode gate is pulled to vss; low: receive |
+| lowgain | static CMOS in | the gain mode: low = the specification's mode (every locked row is judged there); high = low gain, about 17 dB less (the tank cascode's switched finger group off, the steering cascode's on: 25 um of cascode on in both modes, so M1's bias and the input match stay put). In transmit (tx high) both switched groups are off whatever lowgain is. No DC in either state; an antenna diode at the pin, as on tune2..0 and tx. Its own table below ("Low-gain mode") |
 | iref | current in | a 50 uA reference flowing into the pin (an NMOS mirror input at Vgs + about 0.25 V); the bias needs no start-up circuit |
 | vdd, vss | supply | 1.62-1.98 V; the load coil Ld returns to vdd outside the core, with 50 pF of on-core decoupling and an RC snubber at its foot |
 
@@ -328,8 +329,8 @@ in mind (design review C6: a bias that holds gm against temperature would restor
 
 ## Layout
 
-lna_core is 408 x 256 um (104,530 um2, signoff's lna_core.area_um2), with 7.39 pF of extracted
-wiring capacitance; lna_trsw is 57.7 x 31.7 um (1,829 um2). `signoff run signoff/lna_core.toml`
+lna_core is 419 x 256 um (107,344 um2, signoff's lna_core.area_um2), with 7.56 pF of extracted
+wiring capacitance (the capacitors of signoff's extracted netlist summed, tt, 2026-12-23); lna_trsw is 57.7 x 31.7 um (1,829 um2). `signoff run signoff/lna_core.toml`
 and `signoff run signoff/lna_trsw.toml` find each DRC clean (KLayout's and Magic's decks),
 LVS-matched and its LEF sound, and `make antenna` finds no gate over the kit's antenna ratio in
 either (2026-12-23; "Views for integration" above). The coils are outside both; lna_trsw sits
@@ -344,18 +345,25 @@ about fc = 2.44 GHz: a passband signal is Re{(I + jQ) e^(j 2 pi fc t)}, so the m
 envelope rate (8 GS/s by default) rather than at the carrier (design review R14).
 
     lna_model #(.PARAMS("model/params/lna_tt.txt"), .TS_S(125e-12), .SEED(1)) u_lna (
-        .clk(clk_8g), .tune(tune), .tx(tx), .noise_en(1'b1),
+        .clk(clk_8g), .tune(tune), .tx(tx), .lowgain(lowgain), .noise_en(1'b1),
         .ant_i(ant_i), .ant_q(ant_q), .out_i(lna_i), .out_q(lna_q));
 
 - ant_i, ant_q: the incident wave at the antenna pin as a voltage, V peak, 50 ohm reference
   (available power |x|^2 / 100 ohm); out_i, out_q: v(outp) - v(outn) into the 60 ohm mixer
   port, V peak. Gain is the specification's: differential output over incident voltage.
 - clk: one sample a rising edge, period TS_S (a parameter; the pole positions are computed from
-  it). tune: the code, as the pins. tx: transmit mode (gain down by iso_db). noise_en: adds the
+  it). tune: the code, as the pins. tx: transmit mode (gain down by iso_db). lowgain: the gain
+  mode, as the pin (low: the specification's mode; high: low gain, the low-gain set's every
+  figure); a change takes effect at the next sample and the output moves to the new mode's
+  level with the tank's own time constant (about 1 ns); the circuit's settling after a toggle
+  (lgsettle, the "Low-gain mode" table) is not modelled. noise_en: adds the
   amplifier's input-referred noise from NF, seeded (SEED, or +lna_seed=N; the same seed gives
   the same samples on every run).
-- PARAMS, or +lna_params=FILE: one of model/params/lna_{tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low}.txt.
-  A missing, unknown, repeated or garbled key stops the simulation with the key and line.
+- PARAMS, or +lna_params=FILE: one of model/params/lna_{tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low}.txt;
+  the model takes the low-gain set beside it, lna_CORNER_lowgain.txt (or PARAMS_LOWGAIN, or
+  +lna_params_lowgain=FILE). A missing, unknown, repeated or garbled key in either file stops
+  the simulation with the key and line, as does a pair whose low-gain gain is not below the
+  high-gain gain at every code (a swapped pair).
 - What it models, per code: a one-pole bandpass equivalent (f0, peak gain g0, half-power
   bandwidth bw) with the gain at any tone offset; noise from NF; an AM-AM characteristic
   a1 x - a3 x|x|^2 up to its 1 dB point and a tanh soft limit to vsat_v above it; transmit
@@ -376,6 +384,6 @@ envelope rate (8 GS/s by default) rather than at the carrier (design review R14)
   the output noise with two seeds, the transmit-mode drop, and the soft limit above P1dB; it
   exits non-zero on a miss (shown once with a parameter 1 dB off: docs/notes/model-tb-1db-patch.md).
 - Its parameters: `make model-params` runs the char benches with both cells extracted at the
-  five corners and fits them (tools/model_params.py); each set's header names its run and fit
+  five corners, in both modes, and fits them (tools/model_params.py); each set's header names its run and fit
   quality. A change to the circuit that moves a gain by more than 1 dB fails model_agreement
   until the sets are made again and committed (design review P3).
