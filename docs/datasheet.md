@@ -254,6 +254,56 @@ at -35 dBm), and the reading takes half of that. Above P1dB the
 model's soft limit (vsat_v, fitted to the steps above P1dB) follows the transistor run within
 0.24 dB rms at tt.
 
+## Low-gain mode
+
+lowgain high takes the LNA's gain down by about 17.6 dB for signals above the high-gain
+compression point (design review C5). The cascode is split into finger groups at one gate level
+(design review Q1): 25 um of cascode is on in both modes at the same gate voltage (vcas), so M1's
+current, its Vds and the input match stay put, and the tank's share of the signal is a width
+ratio: 14 of 25 um in high gain (XM2A 2 um + XM2B 12 um to the tank, XM3A 11 um to vdd), 2 of
+25 um in low gain (XM2A to the tank, XM3A + XM3B 23 um to vdd): 20 log(14/2) = 16.9 dB. The
+switched groups' gates (ghg, glg) are driven by lna_mode from vcas (an inverter and two NORs
+with tx, so that both groups are off in transmit), each with its own 1 pF MIM bypass. There is
+no attenuator (design review Q2): the low-gain P1dB meets its row without one.
+
+Figures (extracted: lna_core and lna_trsw from their layouts; `make char`, i.e. `signoff sim
+signoff/lna.toml ac noise iso p1db nfsweep aclg noiselg p1dblg --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out build/char`, 2026-12-23; the step
+and the settling from the release run below). Each at the high-gain best code:
+
+| corner | best code | gain high / low at 2.44 GHz dB (ac, aclg) | step dB | NF low gain dB (noiselg) | S11 low gain, worst 2.40-2.48 GHz dB (aclg) | P1dB high / low dBm (p1db, p1dblg) | peak shift MHz (aclg) | supply power high / low mW (aclg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 16.27 / -1.32 | 17.59 | 13.66 | -19.65 | -23.38 / -18.30 | 8.41 | 29.49 / 29.49 |
+| ss_hot | 0 | 14.42 / -3.39 | 17.80 | 16.18 | -15.45 | -23.62 / -20.67 | 6.29 | 24.51 / 24.51 |
+| ss_cold | 0 | 17.45 / -0.26 | 17.71 | 12.02 | -17.26 | -23.87 / -19.45 | 7.38 | 24.69 / 24.70 |
+| ff_cold | 7 | 17.90 / 0.77 | 17.14 | 11.08 | -22.17 | -24.10 / -16.71 | 12.24 | 34.67 / 34.67 |
+| ss_hot_cap_low | 7 | 13.61 / -4.46 | 18.07 | 16.58 | -19.05 | -23.97 / -21.35 | 5.62 | 26.51 / 26.51 |
+
+The project's own rows (signoff/lna.toml, not locked) judge lg_step >= 15 dB, lg_s11 <= -7 dB
+and lg_nf <= 18 dB at every corner, and lg_p1db >= -20 dBm, lg_shift <= 10 MHz and
+lg_settle <= 1 us at tt (the P1dB, shift and settling at the other corners are printed, not
+judged). The low-gain P1dB rises only 4.9 dB over high gain's at tt: M1 and the cascodes'
+headroom compress ahead of the steering (the plan's "Low-gain mode"), so a signal above about
+-18 dBm needs the receiver's later gain steps too. The low-gain peak sits higher by 5.6-12.2 MHz
+over the corners: read as the capacitance that XM2B adds to the tank while it is on (about
+7 fF for the 7.2 MHz at code 7, near 2.44 GHz, of the schematic at tt; off, it keeps only its
+overlap and junction), not separated by a run. Supply power is the same in both modes (the same 25 um
+of cascode carries M1's current).
+
+Settling (lgsettle, extracted, tt, release run: lowgain toggled high and back under a -40 dBm
+tone): the output tone is within 1 dB of its final level LGSETTLE_DOWN ns after lowgain rises
+and LGSETTLE_UP ns after it falls. At each toggle the rising switched gate draws its 1 pF
+bypass's charge from vcas (a dip of about 0.16 V) which lna_bias's 20 uA refills with a time
+constant of about 100 ns (benches' schematic run, docs/notes/lgsettle-first-run.md). The falling
+group switches off in a few ns while the rising one slews, so M1's drain dips for about 50 ns
+(schematic, tt): break before make, which the 1 dB window contains.
+
+Transmit (tx high) with lowgain high: the receive gain over the transmit gain is 85.08 / 82.21 /
+86.06 / 87.80 / 81.47 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (iso, char run),
+the same as with lowgain low: both switched groups are off in transmit.
+
+The compression plot above ("Compression and IIP3") shows both modes.
+
 ## Transmit mode
 
 Extracted, char run (iso bench, best code, 2.44 GHz):
