@@ -280,10 +280,13 @@ lock, never edited.
 
 Planted faults, each a patch applied to a copy whose first lines say it is a deliberate test bug:
 the tune bits swapped in lna.spice (fails tune_step); the cascode's steering split put back at
-12/13 um in schematic and drawing (every code's gain 1.4 dB lower while the other rows hold;
-fails model_agreement, plan review P3); a via left out of the bank's drawing (fails lvs); and the
+12/13 um in schematic and drawing (the high-gain tank group 10 um, the always-on steering group
+13 um: every code's high gain about 1.3 dB lower while the other rows hold; fails
+model_agreement, plan review P3); a via left out of the bank's drawing (fails lvs); and the
 TR switch's driver input tied to vss in schematic and drawing, so that the shunt switch is never
-driven (fails tx_swing: 4.8-5.5 V peak at g). All four are caught. The issue that asked for the
+driven (fails tx_swing: 4.8-5.5 V peak at g); and the mode drivers' inputs swapped in schematic
+and drawing, so that lowgain low gives low gain (fails lg_step: -17.1 to -18.1 dB at the five
+corners). All five are caught. The issue that asked for the
 last one aimed it at the isolation row, which it cannot fail: the cascode, turned off in
 transmit, keeps 87 dB of isolation alone (docs/notes/trsw-fault-not-caught.md). A fifth,
 tests/faults/model_param_1db.patch, one model parameter 1 dB off, makes the model's own Verilator
@@ -304,8 +307,14 @@ the drawn switch's capacitance at g (32.8 fF against the plan's 20 fF).
 ## Benches and measurements
 
 Plain ngspice decks under benches/, each with the plan's fixture (`benches/fixture.inc`: 50 ohm
-antenna source, supply through 1 nH and 0.5 ohm, 50 uA reference, tune and tx pins through
-1 kohm, 60 ohm and 2 x 100 fF load). Each finds the best code itself (`benches/bestcode.inc`),
+antenna source, supply through 1 nH and 0.5 ohm, 50 uA reference, tune, tx and lowgain pins
+through 1 kohm, lowgain low, 60 ohm and 2 x 100 fF load). The low-gain mode's benches raise
+lowgain after finding the (high-gain) best code: aclg (every code's low-gain curve, the best
+code's peak against high gain's, low-gain S11, the supply power in each mode), lgstep (one ac
+point a mode at the best code: the step; the short bench that the mode fault reruns), noiselg,
+p1dblg (the p1db stimulus in low gain) and lgsettle (one transient that toggles lowgain twice
+under a -40 dBm tone; each mode's final level read where it has settled, or the run fails);
+iso also prints transmit with lowgain high. Each finds the best code itself (`benches/bestcode.inc`),
 stepping the codes with `alter` on the pin sources and no reset, so all codes share one mismatch
 draw. The row benches read the core's ports only; margins, noiseshare and txsig probe inside the
 core and run with `--schematic` in signoff/lna.toml (txsig also runs in signoff/lna_trsw.toml,
@@ -313,7 +322,9 @@ where the core is schematic and the switch extracted); rxtx measures receive aft
 sweeps 0.1 to 20 GHz and says whether its least mu lies at the sweep's top end. `benches/post.py` reads
 what a deck wrote and prints the figures; its measurements (`benches/lnameas.py`) and the table
 generator (`tools/rows_table.py`) are tested by `tests/test_meas.py` on known answers: a matched
-3 dB pad for the noise method, parallel RLC tanks in rising, falling and bit-swapped order for
+3 dB pad for the noise method, one-pole curves for the low-gain step, peak shift and band S11,
+exponential envelopes settling in both directions (unequal times in both orders) for lgsettle,
+parallel RLC tanks in rising, falling and bit-swapped order for
 the peak and step finder, a tank outside the sweep, two-ports with a -10 mS input for the
 stability method and a dip inside the sweep and at its top end, a tone recovering from a known release, worst corners in both orders, and
 missing or garbled files, which must fail. The model bench (`benches/model.py`, a command bench:

@@ -20,13 +20,22 @@ differentially.
 
 Runs named below:
 
-- **release**: `signoff run signoff/lna.toml --release` (2026-12-23, SIGNOFF PASS), every row
-  at its corners, with both cells extracted; folder build/signoff/lna. Also `signoff run
-  signoff/lna_trsw.toml --release` (SIGNOFF PASS): the switch's transmit rows.
-- **char**: `make char`, that is `signoff sim signoff/lna.toml ac noise iso p1db nfsweep --corner
-  tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out build/char` (2026-12-23), with
-  both cells extracted; the model's parameter sets and the plots below come from it. Its ac, noise,
-  iso and p1db figures equal the release run's wherever both ran (the same netlist and seed).
+- **release (issue 14)**: `signoff run signoff/lna.toml` on this tree (2026-12-23), every row at
+  its corners with both cells extracted, read from the clean copy that its fault check simulates
+  (build/signoff/lna/faults/clean-spec/run): the tables "Every row of the specification" and the
+  low-gain mode's rows. The same tree's `--release` run met all 22 rows and caught two of its
+  three faults; the third's patch no longer applied to lna.spice (lowgain added) and was mended.
+- **char**: `make char`, that is `signoff sim signoff/lna.toml ac noise iso p1db nfsweep aclg
+  noiselg p1dblg --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out
+  build/char` (2026-12-23, this tree), with both cells extracted; the model's parameter sets, the
+  plots and the low-gain mode's table come from it.
+- **issue 13 release**: `signoff run signoff/lna.toml --release` and `signoff run
+  signoff/lna_trsw.toml --release` on the tree before the low-gain mode (2026-12-23, both SIGNOFF
+  PASS). The sections "Gain, centre frequency and bank Q at every code", "Compression and IIP3"
+  (its table), "Transmit mode", "Power, wake-up and receive after transmit", "Crossings" and
+  "Coil temperature coefficient" give that run's figures and were not run again: the finger
+  split lowered the high gain at 2.44 GHz by about 0.25 dB (16.52 to 16.27 dB at tt) and moved
+  the gain peaks down by about 5 MHz, and the every-row table above has this tree's figures.
 - **crossings**: `make crossings` (2026-12-23), outside CI.
 - **rxtx**: `signoff sim signoff/lna.toml rxtx --corner tt --samples 0` (2026-12-23), extracted.
 
@@ -269,7 +278,7 @@ no attenuator (design review Q2): the low-gain P1dB meets its row without one.
 Figures (extracted: lna_core and lna_trsw from their layouts; `make char`, i.e. `signoff sim
 signoff/lna.toml ac noise iso p1db nfsweep aclg noiselg p1dblg --corner
 tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5 --out build/char`, 2026-12-23; the step
-and the settling from the release run below). Each at the high-gain best code:
+from the runs named below the table). Each at the high-gain best code:
 
 | corner | best code | gain high / low at 2.44 GHz dB (ac, aclg) | step dB | NF low gain dB (noiselg) | S11 low gain, worst 2.40-2.48 GHz dB (aclg) | P1dB high / low dBm (p1db, p1dblg) | peak shift MHz (aclg) | supply power high / low mW (aclg) |
 |---|---|---|---|---|---|---|---|---|
@@ -290,9 +299,10 @@ over the corners: read as the capacitance that XM2B adds to the tank while it is
 overlap and junction), not separated by a run. Supply power is the same in both modes (the same 25 um
 of cascode carries M1's current).
 
-Settling (lgsettle, extracted, tt, release run: lowgain toggled high and back under a -40 dBm
-tone): the output tone is within 1 dB of its final level LGSETTLE_DOWN ns after lowgain rises
-and LGSETTLE_UP ns after it falls. At each toggle the rising switched gate draws its 1 pF
+Settling (lgsettle, extracted, tt: `signoff sim signoff/lna.toml p1dblg lgsettle --corner tt
+--samples 0 -j 2`, 2026-12-23, this layout; lowgain toggled high and back under a -40 dBm tone):
+the output tone is within 1 dB of its final level 52.9 ns after lowgain rises and 79.1 ns after
+it falls (row lg_settle: the larger, 79.1 ns, limit 1 us); the transient's own step is 17.53 dB. At each toggle the rising switched gate draws its 1 pF
 bypass's charge from vcas (a dip of about 0.16 V) which lna_bias's 20 uA refills with a time
 constant of about 100 ns (benches' schematic run, docs/notes/lgsettle-first-run.md). The falling
 group switches off in a few ns while the rising one slews, so M1's drain dips for about 50 ns

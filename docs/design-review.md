@@ -8,6 +8,10 @@ run of this project that shows it handled, its figure, and its status: handled, 
 shows it is not yet answered) or pending (not built yet, with the reason). The second review's
 two cases are in doc/design_review.rst.
 
+The rows C5 and Q1 to Q3 name runs on this tree (issue 14, the low-gain mode). The other rows
+keep the figures of the run before the low-gain mode (issue 13's release run) and were not run
+again; the finger split lowered the high gain at 2.44 GHz by about 0.25 dB (16.52 to 16.27 dB at
+tt; every row still met, datasheet "Every row of the specification").
 Unless a row says otherwise the run is `signoff run signoff/lna.toml --release` on 2026-12-23,
 every row bench with lna_core and lna_trsw extracted from their layouts (capacitance-only
 extraction; the coils as lumped models), at the five locked corners. "schematic" marks a run
@@ -46,11 +50,11 @@ with `--schematic`, which needs the schematic's device names.
 | C2 the TR switch in the antenna path but not drawn | `signoff run signoff/lna_trsw.toml --release` (drc KLayout and Magic, lvs, pex, lef, isolation, tx_swing, tx_stress); every row of lna.toml with lna_trsw extracted | lna_trsw drawn (layout/lna_trsw.py, 1,829 um2), its wire estimates gone; the g strap, shunt wiring and leads in lna.spice from the drawing; isolation 97.1 dB least with the core's schematic, 82.5 dB with both extracted; the plan's budget: NF within -0.019 to +0.016 dB, isolation 1.3-2.4 dB lower, S11 no corner worse (XCS 38 -> 30 um), 0.276 ohm in the shunt path; 32.8 fF at g against 20 fF | handled; the 20 fF at g is a plan figure missed (signoff/pending, docs/notes/trsw-drawn-g-load.md); the undriven-gate fault fails tx_swing, not isolation (docs/notes/trsw-fault-not-caught.md) |
 | C3 output balance misses on the drawn core | ac at every corner | +0.04 dB / +1.4 deg (tt), +0.06 / -2.7 (ss_hot), +0.19 / -1.6 (ss_cold), -0.20 / +2.6 (ff_cold), -0.32 / -1.1 (ss_hot_cap_low); plan 1 dB / 5 deg | handled: the pair's islands end on drains, degeneration 61 ohm and loads 81 / 83 ohm give the tail cascode its headroom (docs/notes/s2d-balance-extracted.md, s2d-pair-source-area.md) |
 | C4 no views for integration | `signoff run signoff/lna_core.toml` and `signoff/lna_trsw.toml` (lef check on build/lef/CELL.lef, `make lef`); tests/test_views.py | lef passes on both cells (lna_core 12 pins, lna_trsw 6); each stub's ports equal its subcircuit's in order, and a stub with a port missing or swapped fails the test | handled |
-| C5 the receiver has one gain | the low-gain mode's rows in `signoff run signoff/lna.toml --release` (lgstep, aclg, noiselg at every corner; p1dblg and lgsettle at tt); `make char` for the other corners | lowgain high takes 17.14-18.07 dB off at 2.44 GHz over the five corners (lg_step, limit 15); low-gain P1dB -18.30 dBm at tt (limit -20; -23.38 in high gain), -16.71 to -21.35 dBm at the other corners (printed); low-gain NF 11.08-16.58 dB (limit 18), S11 -15.45 dB worst (limit -7); settling LGSETTLE ns at tt (limit 1 us); fault mode_gates_inverted caught by lg_step (FAULTSTEP) | handled: the pin, the finger groups and lna_mode drawn (issue 14) |
+| C5 the receiver has one gain | the low-gain mode's rows: `make char` (aclg, noiselg, p1dblg at the five corners, extracted), lgstep and the fault in `signoff run signoff/lna.toml --release`, lgsettle and p1dblg at tt by `signoff sim` (all 2026-12-23, this layout) | lowgain high takes 17.14-18.07 dB off at 2.44 GHz over the five corners (lg_step, limit 15); low-gain P1dB -18.30 dBm at tt (limit -20; -23.38 in high gain), -16.71 to -21.35 dBm at the other corners (printed); low-gain NF 11.08-16.58 dB (limit 18), S11 -15.45 dB worst (limit -7); settling 79.1 ns at tt (lgsettle, limit 1 us); the fault mode_gates_inverted caught by lg_step (-17.1 to -18.1 dB at the five corners, release run) | handled: the pin, the finger groups and lna_mode drawn (issue 14) |
 | C6 hot-corner gain with the coils' metal tempco | `make coil-tempco` (outside CI, extracted) | with each coil's R at +0.39 %/K (2026-12-23, on this tree): main 12.08 dB at ss_hot_cap_low (0.08 dB over 12; 12.20 before the switch was drawn and the s2d reworked), ac gain 12.37 dB there; every row would hold | recorded, not a row (the specification holds Q); for a later gm-holding bias |
 | C7 the drawn core breaks the antenna rules | `make antenna` in `make check` (Magic's antennacheck with its debug flag, on each drawn cell); tests/test_views.py on cells drawn at test time | the six gates over 400 (lna_bank met4 705.9, 663.0, 620.1; lna_bias met4 549.9, met3 878.3, 469.9) mended by a diode at each logic pin, XMCD's gate on its own drain, a met4 jumper on XMTCR's riser: 0 violations on lna_core and lna_trsw | handled (docs/notes/layout-antenna-c7.md, antenna-check-silent.md) |
-| Q1 steering by gate level pushes M1 out of saturation | ac, aclg and lgstep at every corner (release run; `make char`) | steered by width at one gate level: 25 um on in both modes at vcas, so M1's current and match stay put: supply power 29.49 / 29.49 mW high / low gain at tt (24.51-34.67 mW, equal within 0.01 mW, at every corner), S11 in low gain -15.45 dB worst; the step 17.14-18.07 dB over the corners, near 20 log(14/2) = 16.9 dB at each (the plan's width ratio) | handled |
-| Q2 a low-gain P1dB of -15 dBm needs attenuation ahead of M1 | p1dblg at tt (row lg_p1db, release run) and at the other corners (`make char`) | -18.30 dBm at tt against the row's -20 dBm with no attenuator, and no shunt at g; the low-gain P1dB is 4.9 dB over high gain's, as the plan foresaw (M1 and the cascodes' headroom compress first) | handled: the row met without attenuation; a larger input needs the receiver's later gain steps |
+| Q1 steering by gate level pushes M1 out of saturation | ac and aclg at every corner (`make char`) | steered by width at one gate level: 25 um on in both modes at vcas, so M1's current and match stay put: supply power 29.49 / 29.49 mW high / low gain at tt (24.51-34.67 mW, equal within 0.01 mW, at every corner), S11 in low gain -15.45 dB worst; the step 17.14-18.07 dB over the corners, near 20 log(14/2) = 16.9 dB at each (the plan's width ratio) | handled |
+| Q2 a low-gain P1dB of -15 dBm needs attenuation ahead of M1 | p1dblg at the five corners (`make char`; the row lg_p1db is judged at tt) | -18.30 dBm at tt against the row's -20 dBm with no attenuator, and no shunt at g; the low-gain P1dB is 4.9 dB over high gain's, as the plan foresaw (M1 and the cascodes' headroom compress first) | handled: the row met without attenuation; a larger input needs the receiver's later gain steps |
 | Q3 `lg` already names the RF net between the switch and Lg | tests/test_views.py (the stub against its subcircuit); lvs of lna_core; every bench through benches/fixture.inc | the pin is `lowgain`, after tx on lna and lna_core (views/lna_core.v, LEF: 13 pins); the fixture holds it low through 1 kohm; every locked row holds with it low | handled |
 | Q4 an analog configuration needs a locked limits file of its own name | `signoff run signoff/lna_trsw.toml` (lock) | the lock gained lna_trsw.limits.toml; the project's copy is equal, and the lock check passes with the project's own rows (tx_swing, tx_stress) beside the locked one | handled |
 | Q5 one stub for lna describes a macro with no layout | tests/test_views.py; the lef check of both configurations | one stub per drawn macro (views/lna_core.v, views/lna_trsw.v), each LEF named in its cell's entry; the datasheet says what the integrator joins (the coils, the g strap, the ant and lg leads) | handled |
