@@ -102,8 +102,15 @@ docs/datasheet.md, "Using the model".
 
 ## Results
 
-Run on 2026-12-23 on this tree. Extracted: `signoff run signoff/lna.toml --release` (lna_core and
-lna_trsw from their layouts, capacitance only; the coils as lumped models; SIGNOFF PASS).
+This table is issue 13's release run, on the tree before the low-gain mode, and was not made
+again: on this tree `signoff run signoff/lna.toml --release` (2026-12-23) met all 22 rows (the
+16 here and the six low-gain rows) with both cells extracted, but its folder was emptied by a
+later run before its table was printed; the finger split lowered the high gain at 2.44 GHz by
+about 0.25 dB (16.52 to 16.27 dB at tt, ac, extracted) and the NF at tt went from 2.50 to
+2.56 dB (noise, extracted; `make char`). The low-gain mode's figures at every corner are in
+docs/datasheet.md, "Low-gain mode", from this tree's `make char`. Issue 13's run: extracted,
+`signoff run signoff/lna.toml --release` (lna_core and lna_trsw from their layouts, capacitance
+only; the coils as lumped models; SIGNOFF PASS).
 Schematic: `signoff sim signoff/lna.toml ac noise iso stab p1db tran --schematic --corner
 tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 3 --out build/signoff/sch`. Each cell is
 schematic / extracted; then the extracted worst over the row's corners and its margin to the
@@ -292,7 +299,11 @@ transmit, keeps 87 dB of isolation alone (docs/notes/trsw-fault-not-caught.md). 
 tests/faults/model_param_1db.patch, one model parameter 1 dB off, makes the model's own Verilator
 bench fail (run once by hand: docs/notes/model-tb-1db-patch.md).
 
-Release (2026-12-23, `signoff run CONFIG --release` on each configuration, on this tree):
+Release of issue 13 (2026-12-23, `signoff run CONFIG --release` on each configuration, on the
+tree before the low-gain mode; on this tree the release run of signoff/lna.toml met all 22 rows
+and caught mode_gates_inverted and steering_split_reverted, and tune_bits_swapped's patch,
+which no longer applied, was mended; the CI run on a clean clone judges all three
+configurations again):
 
 | configuration | last line | checks |
 |---|---|---|
