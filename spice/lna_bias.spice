@@ -43,7 +43,7 @@ XRT3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=0.35 l=2.475
 XRT4 rt_3 vtail vss sky130_fd_pr__res_high_po w=0.35 l=2.475
 XMTCR vtail vtailc mr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; XMTC / 100: holds XMTR's Vds at XMT's
 XMTR mr vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one finger of XMT (3 um, 100 of them): same finger, same bin, so the ratio holds over corners
-XRSF1 vtail rsf_1 vss sky130_fd_pr__res_high_po w=0.35 l=1.545 ; 2 strips of 1.545 um as drawn: the value of one 4.06 um strip -- ~5 kohm: isolates the sinks' gates from the tail's; 21 kohm with the sinks' ~2 pF gates settled in 70 ns (run here)
+XRSF1 vtail rsf_1 vss sky130_fd_pr__res_high_po w=0.35 l=1.545 ; 2 strips of 1.545 um as drawn: the value of one 4.06 um strip -- ~5 kohm: isolates the sinks' gate feeds (lna_s2d's XRX1, XRX2, each 19.5 kohm to a 1 pF MIM) from the tail's gate
 XRSF2 rsf_1 vsf vss sky130_fd_pr__res_high_po w=0.35 l=1.545
 * vcm: vdd through an RC, no DC (the pair's gates draw none): the pair's gates at vdd put the tail
 * node t as high as the 1.62 V supply allows (R5); the pair's drains sit ~0.3 V lower, within its Vth

@@ -1,9 +1,11 @@
 * lna_s2d -- single-to-differential stage: MIM-coupled, resistively degenerated nfet_01v8_lvt pair,
-* res_high_po loads, cascoded 3.5 mA tail, nfet_01v8 source followers (4.5 mA each) to the mixer.
+* res_high_po loads, cascoded 3.5 mA tail, push-pull nfet_01v8 source followers (1.56 mA each, their
+* sinks driven in antiphase through MIMs) to the mixer.
 * Ports: tank outp outn vcm vtail vtailc vsf vdd vss. outp is in phase with v(tank); outputs are
-* DC-coupled at the followers' level (0.62 V at tt, 0.39 V at ss_cold; the mixer couples on its side).
-* Budget: s2d -4 dB, followers -6 dB (about -10 dB tank to outp-outn); linear to +/-0.45 V at the
-* tank; input noise <= ~4 nV/rtHz (s2d F-1 0.20); 3.5 mA + 2 x 4.5 mA; outp/outn within 1 dB, 5 deg.
+* DC-coupled at the followers' level (0.66 V at tt, 0.41 V at ss_cold; the mixer couples on its side).
+* Budget: about -10 dB tank to outp-outn; linear to +/-0.45 V at the tank, the output stage's own
+* 1 dB point >= 2 dB beyond the pair's; input noise <= ~4 nV/rtHz (s2d F-1 0.20); 3.5 mA + 2 x 1.56 mA
+* (the LNA <= 10.5 mA at tt); outp/outn within 1 dB, 5 deg.
 .subckt lna_s2d tank outp outn vcm vtail vtailc vsf vdd vss
 * MOS junctions: 0.29*wf per S/D strip, pd/ps = 2*(wf+0.29) per strip, strips counted as drawn
 * input coupling: equal MIMs and equal gate resistors from vcm (= vdd, through lna_bias's RC), so both gates ramp alike (R12)
@@ -48,9 +50,22 @@ XRN xn t vss sky130_fd_pr__res_high_po w=1.41 l=0.8   ; 0.46 kohm
 * tail: 3.5 mA, wide-swing cascode; t sits at 0.90 V at tt, 0.69 V at ss_hot, 0.65 V at ss_cold
 XMTC t vtailc m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 ; Vdsat ~0.17 V, small drain C at t; 8 um fingers so that its top clears the degeneration strips; Vds - Vdsat 0.13 V at ss_hot, 0.17 V at ss_cold
 XMT m vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=100 ad=43.5 as=44.37 pd=329 ps=335.6 ; Vdsat ~0.14 V at 3.5 mA; 3 um fingers, as its replica in lna_bias
-* followers: 4.5 mA each; 1/(gm+gmb) ~ 28 ohm against the 30 ohm half load (-6 dB)
-XMF1 vdd d2 outp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; outp, in phase with tank
-XMF2 vdd d1 outn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; outn
-XMS1 outp vsf vss vss sky130_fd_pr__nfet_01v8_lvt w=363 l=0.3 nf=121 ad=53.07 as=53.07 pd=401.4 ps=401.4 ; 4.5 mA at vsf = vtail: XMT's 3 um fingers x 1.21, less 6% for their ~0.3 V more Vds (blk_lna_bias, tt)
-XMS2 outn vsf vss vss sky130_fd_pr__nfet_01v8_lvt w=363 l=0.3 nf=121 ad=53.07 as=53.07 pd=401.4 ps=401.4 ; equal to XMS1
+* output stage: push-pull source followers (design review D1; docs/notes/s2d-output-stage-choice.md).
+* Each follower's sink is driven in antiphase from the other side's follower gate through a MIM,
+* so that it pulls harder as its follower's load current reverses: the follower and its sink
+* share the load's current, and neither needs a class-A bias above the peak signal current
+* (about 2.2 mA peak into 30 ohm at the P1dB, about 1.1 mA of it a device). The DC current is the sink's, a
+* mirror of the tail's finger (vsf); the follower carries the same.
+XMF1 vdd d2 outp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; outp, in phase with tank; 1.56 mA, 16 x 5 um: gm ~19 mS, half the former width at a third of its current
+XMF2 vdd d1 outn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; outn; equal to XMF1
+XMS1 outp sg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=18.27 pd=138.2 ps=138.2 ; 1.56 mA at tt (1.44-1.66 mA over the five corners): 41 of XMT's 3 um fingers at 38 uA a finger (1/2.5 of the tail); Vds - Vdsat >= 0.27 V (ss_hot)
+XMS2 outn sg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=18.27 pd=138.2 ps=138.2 ; equal to XMS1
+* the sinks' drive: 1 pF from the other side's drain (d1 in antiphase with d2, XMF1's gate) against
+* the sink's ~0.25 pF of gate; with 1.8 pF the stage gains 0.3 dB more and loads the drains more,
+* with 0.5 pF 0.55 dB less (blk_lna_s2d, tt, schematic)
+XCX1 d1 sg1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1.0 pF: outp's sink from d1
+XCX2 d2 sg2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1.0 pF: outn's sink from d2
+* the sinks' DC from vsf: 19.5 kohm with 1 pF, a 8 MHz corner; the resistor's noise is shorted by XCX to the drain
+XRX1 vsf sg1 vss sky130_fd_pr__res_high_po w=0.35 l=20 ; ~19.5 kohm
+XRX2 vsf sg2 vss sky130_fd_pr__res_high_po w=0.35 l=20 ; equal to XRX1
 .ends lna_s2d

@@ -5,7 +5,7 @@
 * Fixture as the plan's: supply from {vdd} through 1 nH and 0.5 ohm, 50 uA into iref from a
 * source hung from the supply with 1 Mohm and 1 pF across it, tx through 1 kohm (0 V, then vdd).
 * Prints the branch currents against the power ledger (M1 3.5 mA, s2d tail 3.5 mA, each follower
-* sink 4.5 mA, bias 0.3 mA), each device's Vds - Vdsat where headroom is at stake (design review
+* sink 1.56 mA, bias 0.3 mA), each device's Vds - Vdsat where headroom is at stake (design review
 * R5), the reference's headroom (R13), and vcas and M1's current in transmit mode (R11).
 .include spice/coil.spice
 Vsup vsup 0 dc {vdd}

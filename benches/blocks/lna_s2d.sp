@@ -49,7 +49,7 @@ Cw_vtailc vtailc 0 10f
 Cw_vsf vsf 0 10f
 Cw_iref iref 0 10f
 .control
-* --- operating point: currents against the ledger (tail 3.5 mA, sinks 4.5 mA), headroom (R5)
+* --- operating point: currents against the ledger (tail 3.5 mA, sinks 1.56 mA), headroom (R5)
 op
 let vddv = v(vsup)
 set vdds = "$&vddv"
