@@ -11,6 +11,10 @@
 #   make antenna  Magic's antenna check on each drawn cell (run folders build/antenna/CELL/):
 #                 fails on any violation, an unread report or a cell whose GDS is missing
 #   make blocks   each block's own short bench at tt (benches/blocks/blocks.toml, schematic)
+#   make compress the compression budget (bench compress, benches/blocks/lna_compress.sp): each
+#                 stage's own compression at tt and ss_hot on the schematic (it probes the core's
+#                 nets), into build/signoff/cmp-tt and build/signoff/cmp-ss_hot (outside CI;
+#                 docs/notes/compression-budget.md)
 #   make crossings  each block's bench and the whole LNA's ac and noise at the crossings of the
 #                 specification's ranges that no locked corner covers (outside CI, recorded)
 #   make coil-tempco  the coils' metal-tempco sensitivity (outside CI, recorded in
@@ -45,7 +49,8 @@ SHELL := /bin/bash
 
 BENCHES := ac noise iso p1db tran stab rxtx aclg lgstep noiselg p1dblg lgsettle
 SCHEMATIC_BENCHES := txsig margins noiseshare
-BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(wildcard benches/blocks/*.sp))
+# lna_compress.sp is the whole LNA's (bench compress of signoff/lna.toml), not a block's
+BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,blk_%,$(filter-out benches/blocks/lna_compress.sp,$(wildcard benches/blocks/*.sp)))
 BLOCKS_CONFIG := benches/blocks/blocks.toml
 CROSSINGS_CONFIG := benches/crossings/lna_crossings.toml
 TEMPCO_CONFIG := benches/crossings/lna_tempco.toml
@@ -70,7 +75,7 @@ MATPLOTLIB := matplotlib==3.11.2
 # (layout/lna_trsw.py); make lef and make antenna fail plainly on one whose GDS is missing
 DRAWN_CELLS := lna_core lna_trsw
 
-.PHONY: all tt check test signoff blocks crossings coil-tempco gds lef antenna layout-png char model-params model-tb plots clean
+.PHONY: all tt check test signoff blocks compress crossings coil-tempco gds lef antenna layout-png char model-params model-tb plots clean
 
 all: tt
 
@@ -94,6 +99,12 @@ signoff: lef
 
 blocks:
 	signoff sim $(BLOCKS_CONFIG) $(BLOCK_BENCHES) --corner tt --samples 0
+
+COMPRESS_CORNERS := tt ss_hot
+compress:
+	@set -e; for c in $(COMPRESS_CORNERS); do \
+	  signoff sim signoff/lna.toml compress --schematic --corner $$c --samples 0 \
+	    --out build/signoff/cmp-$$c; done
 
 # fast transistors hot at the low supply (passives low), and fast transistors against high passives:
 # the whole LNA's ac and noise on the extracted cells, each block's bench on its schematic. As in
