@@ -680,3 +680,123 @@ def gain_err(model_db, transistor_db):
     errs = [abs(mo - tr) for mo, tr in zip(model_db, transistor_db)]
     code = max(range(len(errs)), key=lambda k: errs[k])
     return errs[code], code
+
+
+# ---------------------------------------------------------------- the compression budget
+#
+# Which stage of the LNA compresses first (design review D1, plan step 6), from one stepped-power
+# run that writes each stage's input and output: the incident wave, the tank, the s2d pair's
+# drains' difference and outp - outn.
+
+COMPRESS_STAGES = ("in", "pair", "out")   # stage 1, 2, 3, as cmp_first_stage numbers them
+
+
+def _interp(xs, ys, x):
+    """ys at x, linear between the two grid points around x (x inside xs)."""
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:g} lies outside {xs[0]:g}..{xs[-1]:g}")
+    for k in range(1, len(xs)):
+        if x <= xs[k]:
+            return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+    return ys[-1]
+
+
+def _first_crossing(xs, cmp_db, level=1.0):
+    """The first x at which cmp_db reaches level, by p1db()'s rule (the first step at or beyond
+    it, interpolated from the step before); None where it never does within the steps."""
+    for k in range(1, len(xs)):
+        if cmp_db[k] >= level:
+            c0, c1 = cmp_db[k - 1], cmp_db[k]
+            return xs[k - 1] + (xs[k] - xs[k - 1]) * (level - c0) / (c1 - c0)
+    return None
+
+
+def stage_compression(pin_dbm, amps, n_small=3):
+    """Each stage's own compression in a stepped-power run, and which stage compresses first.
+
+    pin_dbm: each step's available power (rising); amps: four lists of each step's amplitude at
+    the tone (V peak): the incident wave, the tank, the pair's drains' difference, the output.
+    Stage 1 (in) is incident to tank, stage 2 (pair) tank to drains, stage 3 (out) drains to
+    output; each stage's gain is its own output over its own input in dB, its small-signal gain
+    the mean of the first n_small steps, its compression that less its gain at a step. The
+    stages' gains in dB add up to the whole LNA's (output over incident), and so do their
+    compressions. The LNA's input P1dB is p1db()'s on the whole gain; each stage's compression
+    at it is interpolated linearly between the steps around it; each stage's own 1 dB point is
+    the input at which its own compression reaches 1 dB (p1db()'s rule), or None where it does
+    not within the steps. The stage that compresses first is the one whose own 1 dB point lies
+    lowest (the earlier stage on a tie); where no stage reaches 1 dB it cannot be named, and
+    that fails.
+
+    Returns dict: gain_db, cmp_db (per stage, per step), gain_ss_db (per stage), lna_gain_db,
+    lna_gain_ss_db, ip1db_dbm, cmp_at_p1db_db (per stage), p1db_stage_dbm (per stage, or None),
+    first (1, 2 or 3), top_dbm, cmp_top_db (per stage).
+    """
+    n = len(pin_dbm)
+    if len(amps) != 4:
+        raise MeasureError(f"{len(amps)} signals where the stages need four (incident, tank, "
+                           "drains, output)")
+    for a in amps:
+        if len(a) != n:
+            raise MeasureError(f"{len(a)} amplitudes for {n} power steps")
+    if n < n_small + 2:
+        raise MeasureError(f"too few power steps ({n}; the stages need at least {n_small + 2})")
+    _finite("power steps", pin_dbm)
+    for a in amps:
+        _finite("amplitudes", a)
+    if any(b <= a for a, b in zip(pin_dbm, pin_dbm[1:])):
+        raise MeasureError("the power steps do not rise")
+    names = ("incident", "tank", "drains", "output")
+    for a, name in zip(amps, names):
+        for k, v in enumerate(a):
+            if not v > 0:
+                raise MeasureError(f"no tone on the {name} at the step of {pin_dbm[k]:g} dBm")
+    gain = [[db20(amps[s + 1][k] / amps[s][k]) for k in range(n)] for s in range(3)]
+    lna = [db20(amps[3][k] / amps[0][k]) for k in range(n)]
+    ss = [sum(g[:n_small]) / n_small for g in gain]
+    cmp_db = [[ss[s] - g for g in gain[s]] for s in range(3)]
+    ip1, lna_ss = p1db(pin_dbm, lna, n_small)
+    if not ip1 > pin_dbm[n_small - 1]:
+        raise MeasureError(f"P1dB {ip1:g} dBm lies within the small-signal steps (up to "
+                           f"{pin_dbm[n_small - 1]:g} dBm): the run starts too high")
+    at_p1 = [_interp(pin_dbm, c, ip1) for c in cmp_db]
+    own = [_first_crossing(pin_dbm, c) for c in cmp_db]
+    reached = [(p, s) for s, p in enumerate(own) if p is not None]
+    if not reached:
+        raise MeasureError(f"no stage's own compression reached 1 dB up to {pin_dbm[-1]:g} dBm "
+                           f"(at most {max(c[-1] for c in cmp_db):.3f} dB at the top step): "
+                           "the stage that compresses first cannot be named")
+    first = min(reached)[1] + 1
+    return {"gain_db": gain, "cmp_db": cmp_db, "gain_ss_db": ss, "lna_gain_db": lna,
+            "lna_gain_ss_db": lna_ss, "ip1db_dbm": ip1, "cmp_at_p1db_db": at_p1,
+            "p1db_stage_dbm": own, "first": first, "top_dbm": pin_dbm[-1],
+            "cmp_top_db": [c[-1] for c in cmp_db]}
+
+
+def out_stage_margins(r):
+    """The output stage's margins from stage_compression()'s result r.
+
+    margin: its own 1 dB point less the LNA's input P1dB (dB of input beyond it); beyond_first:
+    its own 1 dB point less the lowest 1 dB point of the stages ahead of it (the plan's line:
+    at least 2 dB; negative where the output stage compresses first). Where the output stage
+    does not reach 1 dB within the steps, the top step stands in for its 1 dB point and the
+    figure is a lower bound; where neither stage ahead reaches 1 dB, the top step stands in for
+    theirs and beyond_first is an upper bound. Returns dict: margin_db, margin_bound ("exact" or
+    "lower"), beyond_first_db, beyond_bound ("exact", "lower" or "upper"; None with no figure:
+    neither end reached)."""
+    p_out = r["p1db_stage_dbm"][2]
+    ahead = [p for p in r["p1db_stage_dbm"][:2] if p is not None]
+    top = r["top_dbm"]
+    out = {}
+    if p_out is not None:
+        out["margin_db"], out["margin_bound"] = p_out - r["ip1db_dbm"], "exact"
+    else:
+        out["margin_db"], out["margin_bound"] = top - r["ip1db_dbm"], "lower"
+    if p_out is not None and ahead:
+        out["beyond_first_db"], out["beyond_bound"] = p_out - min(ahead), "exact"
+    elif p_out is None and ahead:
+        out["beyond_first_db"], out["beyond_bound"] = top - min(ahead), "lower"
+    elif p_out is not None:
+        out["beyond_first_db"], out["beyond_bound"] = p_out - top, "upper"
+    else:
+        out["beyond_first_db"], out["beyond_bound"] = None, None
+    return out

@@ -297,19 +297,21 @@ def post_txsig(d):
 P1DB_START_DBM, P1DB_STEPS, P1DB_STEP_NS = -40, 31, 10.0
 
 
-def p1db_steps(d):
+def p1db_steps(d, vec="vd", fname="p1db.txt", steps=P1DB_STEPS):
     """The stepped compression run: each step's available power (dBm) and its gain (dB), the
     output's 2.44 GHz amplitude over the last 5 ns of the step against the incident voltage.
-    The model's fit (tools/model_params.py) and the datasheet's plot read the run through this."""
-    t, c = m.columns(os.path.join(d, "p1db.txt"), ["vd"])
+    The model's fit (tools/model_params.py) and the datasheet's plot read the run through this;
+    the compress bench reads each of its vectors (vec) of compress.txt (fname) with its own
+    step count through it too."""
+    t, c = m.columns(os.path.join(d, fname), [vec])
     step = P1DB_STEP_NS * 1e-9
-    if t[-1] < P1DB_STEPS * step - 2 * (t[1] - t[0]):
-        raise m.MeasureError(f"{d}/p1db.txt ends at {t[-1]:g} s, before its last step")
+    if t[-1] < steps * step - 2 * (t[1] - t[0]):
+        raise m.MeasureError(f"{d}/{fname} ends at {t[-1]:g} s, before its last step")
     pins, gains = [], []
-    for k in range(P1DB_STEPS):
+    for k in range(steps):
         pin = P1DB_START_DBM + k
         t0 = k * step
-        amp = m.tone_amplitude(t, c["vd"], F0, t0 + 5e-9, t0 + step)
+        amp = m.tone_amplitude(t, c[vec], F0, t0 + 5e-9, t0 + step)
         pins.append(pin)
         gains.append(m.db20(amp / m.incident_peak(pin)))
     return pins, gains
@@ -319,6 +321,98 @@ def post_p1db(d):
     ip1, gss = m.p1db(*p1db_steps(d))
     say("ip1db_dbm", ip1, "{:.3f}")
     say("gain_ss_db", gss)
+
+
+# ---------------------------------------------------------------- compress
+
+COMPRESS_STEPS = 36                       # -40 to -5 dBm (benches/blocks/lna_compress.sp)
+COMPRESS_VECTORS = ("vinc", "vtank", "vdr", "vd")
+COMPRESS_INCIDENT_TOL_DB = 0.3            # the incident read against the step's nominal level
+STAGE_WORDS = {1: "incident to tank (M1, the cascodes, the tank)",
+               2: "tank to the s2d pair's drains (the pair)",
+               3: "drains to outp - outn (the followers into the load)"}
+
+
+def compress_steps(d):
+    """Each step's level (dBm) and the four signals' amplitudes at 2.44 GHz (V peak), over the
+    step's settled part (the last 5 ns), read by p1db_steps from compress.txt. The incident
+    wave is the deck's EMF / 2 as ngspice wrote it, so that the grid's interpolation, which
+    scales every vector alike, cancels in each stage's gain; it must read within
+    COMPRESS_INCIDENT_TOL_DB of each step's nominal level, or the deck's steps and these differ."""
+    pins, amps = None, []
+    for vec in COMPRESS_VECTORS:
+        p, g = p1db_steps(d, vec=vec, fname="compress.txt", steps=COMPRESS_STEPS)
+        pins = p
+        amps.append([m.incident_peak(pk) * 10 ** (gk / 20.0) for pk, gk in zip(p, g)])
+    for pk, a in zip(pins, amps[0]):
+        off = m.db20(a / m.incident_peak(pk))
+        if abs(off) > COMPRESS_INCIDENT_TOL_DB:
+            raise m.MeasureError(f"the incident wave reads {off:+.3f} dB from the step of "
+                                 f"{pk:g} dBm: the deck's steps are not these")
+    return pins, amps
+
+
+def post_compress(d):
+    """The compression budget (design review D1): each stage's own gain and compression, the
+    LNA's input P1dB, each stage's compression there, each stage's own 1 dB point, the stage
+    that compresses first and the output stage's margins.
+
+    Stages, as cmp_first_stage numbers them: 1 = in (incident wave to the tank: M1, the
+    cascodes and the tank), 2 = pair (the tank to the s2d pair's drains' difference), 3 = out
+    (the drains to outp - outn: the followers into the 60 ohm load). Prints gain_S_ss_db,
+    cmp_S_at_p1db_db, p1db_S_stage_dbm (or a sentence where stage S does not reach 1 dB within
+    the steps), cmp_S_at_top_db and top_step_dbm for S in in, pair, out; ip1db_dbm and
+    gain_ss_db for the whole LNA; cmp_first_stage and p1db_first_stage_dbm; out_stage_margin_db
+    (the output stage's 1 dB point less ip1db_dbm) and out_stage_beyond_first_db (less the
+    first 1 dB point of the stages ahead of it; the plan's line: >= 2 dB), each named _min_
+    where it is a lower bound and _max_ where an upper one, with a sentence saying so."""
+    pins, amps = compress_steps(d)
+    r = m.stage_compression(pins, amps)
+    names = m.COMPRESS_STAGES
+    for k, p in enumerate(pins):
+        g = ", ".join(f"{names[s]} {r['gain_db'][s][k]:.3f}" for s in range(3))
+        c = ", ".join(f"{names[s]} {r['cmp_db'][s][k]:.3f}" for s in range(3))
+        print(f"compress step {p:g} dBm: gain {g}, lna {r['lna_gain_db'][k]:.3f} dB; "
+              f"compression {c} dB")
+    for s in range(3):
+        say(f"gain_{names[s]}_ss_db", r["gain_ss_db"][s])
+    say("gain_ss_db", r["lna_gain_ss_db"])
+    say("ip1db_dbm", r["ip1db_dbm"], "{:.3f}")
+    for s in range(3):
+        say(f"cmp_{names[s]}_at_p1db_db", r["cmp_at_p1db_db"][s], "{:.3f}")
+    say("top_step_dbm", r["top_dbm"], "{:.3f}")
+    for s in range(3):
+        say(f"cmp_{names[s]}_at_top_db", r["cmp_top_db"][s], "{:.3f}")
+        p = r["p1db_stage_dbm"][s]
+        if p is None:
+            print(f"compress: stage {s + 1} ({names[s]}: {STAGE_WORDS[s + 1]}) did not compress "
+                  f"by 1 dB within the steps: {r['cmp_top_db'][s]:.3f} dB at the top step, "
+                  f"{r['top_dbm']:g} dBm; its own 1 dB point lies beyond it")
+        else:
+            say(f"p1db_{names[s]}_stage_dbm", p, "{:.3f}")
+    first = r["first"]
+    say("cmp_first_stage", first, "{:d}")
+    say("p1db_first_stage_dbm", r["p1db_stage_dbm"][first - 1], "{:.3f}")
+    print(f"compress: stage {first} ({names[first - 1]}: {STAGE_WORDS[first]}) compresses first")
+    o = m.out_stage_margins(r)
+    if o["margin_bound"] == "exact":
+        say("out_stage_margin_db", o["margin_db"], "{:.3f}")
+    else:
+        say("out_stage_margin_min_db", o["margin_db"], "{:.3f}")
+        print(f"compress: out_stage_margin_min_db is a lower bound: the output stage's own 1 dB "
+              f"point lies beyond the top step, {r['top_dbm']:g} dBm, where it is compressed "
+              f"{r['cmp_top_db'][2]:.3f} dB")
+    b = o["beyond_bound"]
+    if b == "exact":
+        say("out_stage_beyond_first_db", o["beyond_first_db"], "{:.3f}")
+    elif b == "lower":
+        say("out_stage_beyond_first_min_db", o["beyond_first_db"], "{:.3f}")
+        print("compress: out_stage_beyond_first_min_db is a lower bound (the output stage's own "
+              "1 dB point lies beyond the top step)")
+    elif b == "upper":
+        say("out_stage_beyond_first_max_db", o["beyond_first_db"], "{:.3f}")
+        print("compress: out_stage_beyond_first_max_db is an upper bound (neither stage ahead "
+              "of the output stage reaches 1 dB within the steps)")
 
 
 # ---------------------------------------------------------------- tran
@@ -395,6 +489,7 @@ def post_stab(d):
 
 BENCHES = {"ac": post_ac, "aclg": post_aclg, "lgstep": post_lgstep, "lgsettle": post_lgsettle,
            "noise": post_noise, "noiseshare": post_noiseshare, "iso": post_iso, "txsig": post_txsig, "p1db": post_p1db,
+           "compress": post_compress,
            "tran": post_tran, "rxtx": post_rxtx, "stab": post_stab}
 
 
