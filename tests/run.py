@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""run.py -- runs the measurement tests (tests/test_meas.py), the model's fit and bench tests
+"""run.py -- runs the measurement tests (tests/test_meas.py), the compression budget's
+(tests/test_compress.py), the model's fit and bench tests
 (tests/test_model.py), the datasheet readers' tests (tests/test_datasheet.py) and the
 integration views' tests (tests/test_views.py: the Verilog stubs against their subcircuits, the
 antenna check on cells drawn at test time, which needs magic and $PYTHON_EXE's klayout.db), and
@@ -22,7 +23,7 @@ KNOWN_MISSES = {}
 
 def main():
     suite = unittest.defaultTestLoader.loadTestsFromNames(
-        ["tests.test_meas", "tests.test_model", "tests.test_datasheet", "tests.test_views"])
+        ["tests.test_meas", "tests.test_compress", "tests.test_model", "tests.test_datasheet", "tests.test_views"])
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     bad = result.failures + result.errors
     listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]
