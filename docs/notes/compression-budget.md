@@ -32,8 +32,9 @@
   P1dB at tt and 2.4 dB above it at ss_hot.
 - D1 holds at tt. There the pair takes 0.64 of the 1 dB at the LNA's P1dB, and its own 1 dB
   point comes 2.8 dB before the input stage's. At ss_hot it does not hold: the input stage
-  (M1 and the cascodes' headroom at 1.62 V, the tank at 0.42 V peak) takes 0.57 of the 1 dB
-  and compresses first. The pair follows 1.8 dB later there.
+  (antenna to tank) takes 0.57 of the 1 dB and compresses first, with the tank at 0.42 V peak
+  at its own 1 dB point. The bench did not probe which of M1, the cascodes or the tank limits
+  it. The pair follows 1.8 dB later there.
 - What each stage costs the P1dB, an estimate from the same runs: leave one stage's measured
   compression out of the sum and find where the other two reach 1 dB. This assumes the stages
   do not change one another's compression.
@@ -46,14 +47,14 @@
   compression stays at 0.24 dB (tt) and 0.29 dB (ss_hot) at the top step. At that step the
   pair is fully steered: the drains carry 0.339 V and 0.341 V peak differential, and the
   output 0.175 V and 0.161 V. That output puts 2.9 mA and 2.7 mA peak through the 60 ohm, a
-  figure worked out from the measured output, about 65% of a follower's 4.5 mA.
+  figure worked out from the measured output, 65% and 60% of a follower's 4.5 mA.
 - So the followers' own 1 dB point lies beyond anything the pair can drive them to. It is at
   least 19.2 dB (tt) and 19.4 dB (ss_hot) of input beyond the LNA's P1dB, and at least 17.7
   and 17.0 dB beyond the stage that compresses first.
   These are lower bounds set by the pair's swing, not by the followers: the bench cannot drive
   the followers harder than the pair does. Against the plan's line (at least 2 dB beyond the
-  first), today's class-A followers are met with at least 15 dB to spare. That spare is what
-  the rebuild can spend.
+  first), today's class-A followers hold by at least 17.7 dB (tt) and 17.0 dB (ss_hot)
+  against 2 dB. That spare is what the rebuild can spend.
 - What the rebuilt output stage must hold, worked out from the same runs: under 1 dB of its
   own compression up to 2 dB beyond the first stage's point.
   - tt: up to -20.73 dBm. There the drains carry 0.290 V peak differential and today's output
