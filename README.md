@@ -351,7 +351,7 @@ The datasheet's readers (`tools/datasheet_plots.py`, `tools/datasheet_table.py`)
 `tests/test_datasheet.py`; the stubs' port check and the antenna check's reading
 (`tools/stub_ports.py`, `tools/magic_views.py`) by `tests/test_views.py`, on stubs with a port
 missing or swapped and on small cells drawn at test time with and without a violation.
-`benches/nfsweep.sp` gives the datasheet's NF curve; no row uses it.
+`benches/nfsweep.sp` gives the datasheet's NF curve; no row uses it. The compression budget (bench compress, `benches/blocks/lna_compress.sp`, `make compress`: tt and ss_hot on the schematic, since it probes the tank and the s2d pair's drains) steps p1db's tone on to -5 dBm and names the stage that compresses first, each stage's compression at the P1dB and its own 1 dB point (docs/notes/compression-budget.md); no row uses it, and `tests/test_compress.py` tests its measurement on chains of limiters of known limits.
 
 Design failures met on the way are in docs/notes/, the design review's findings with the runs
 that answer them in docs/design-review.md and doc/design_review.rst.
