@@ -176,12 +176,14 @@ class StageCompression(unittest.TestCase):
         p1, at = c.p1db()
         self.assertAlmostEqual(r["ip1db_dbm"], p1, delta=0.1)
         for s in range(3):
-            self.assertAlmostEqual(r["cmp_at_p1db_db"][s], at[s], delta=0.02, msg=f"stage {s + 1}")
+            self.assertAlmostEqual(r["cmp_at_p1db_db"][s], at[s], delta=0.02,
+                                   msg=f"stage {s + 1}")
             want = c.own_p1db(s)
             if want is None:
                 self.assertIsNone(r["p1db_stage_dbm"][s], f"stage {s + 1}")
             else:
-                self.assertAlmostEqual(r["p1db_stage_dbm"][s], want, delta=0.1, msg=f"stage {s + 1}")
+                self.assertAlmostEqual(r["p1db_stage_dbm"][s], want, delta=0.1,
+                                       msg=f"stage {s + 1}")
         # the stages' gains and compressions add up to the whole LNA's
         for k in (0, 15, 35):
             self.assertAlmostEqual(sum(r["gain_db"][s][k] for s in range(3)),
