@@ -26,20 +26,31 @@ CF_W, CF_N = 30000, 12      # XCF: vl's 12 MIMs of 30 x 30 um, drawn in the core
 MTC_NF, MTC_WF, MTC_L = 10, 8000, 150       # XMTC tail cascode, nfet_01v8_lvt 80 um (8 um
                             # fingers: its top clears the degeneration strips by Magic's poly.9)
 MT_NF, MT_WF, MT_L, MT_ROWS = 100, 3000, 300, 2     # XMT tail, nfet_01v8_lvt 300 um, L 0.3
-MF_NF, MF_WF, MF_L = 32, 5000, 150          # XMF1, XMF2 followers, nfet_01v8 160 um each
-MS_NF, MS_WF, MS_L, MS_ROWS = 121, 3000, 300, 4     # XMS1, XMS2 sinks, nfet_01v8_lvt 363 um each
+MF_NF, MF_WF, MF_L = 16, 5000, 150          # XMF1, XMF2 push-pull followers, nfet_01v8 80 um
+                            # each (16 x 5 um), one ABBA row of 2-finger units over XCX1
+MS_NF, MS_WF, MS_L, MS_ROWS = 41, 3000, 300, 2      # XMS1, XMS2 sinks, nfet_01v8_lvt 123 um each
+                            # (41 of the tail's 3 um fingers at L 0.3, so that vsf mirrors it);
+                            # two rows of 2-finger units, ABBA in row 0 and BAAB in row 1, the odd
+                            # finger of each at the outer end of the row its device ends
+CX_W = 22400                # XCX1, XCX2 coupling MIMs, 22.4 x 22.4 um (1.0 pF), side by side
+CX_GAP = 4800               # between their plates: the outp, vsf and outn risers, 0.3 um apart
+                            # and 1.2 um from each plate (capm.2b), so the column is symmetric
+RX_L = 20.0                 # XRX1, XRX2 res_high_po 0.35 x 20 um, one strip each as in the
+                            # schematic, each along the top of its own MIM
 
 
 def draw_s2d(ly):
     """lna_s2d: ports tank outp outn vcm vtail vtailc vsf vdd vss (spice/lna_s2d.spice).
     Left: the coupling MIMs (XCC2 over XCC1) and the gate resistors. Middle column, top down:
     loads, the pair (ABBA, dummies at both ends), degeneration, tail cascode, tail. Right
-    column: the followers (ABBA) over the sinks (ABBA over four rows, dummies at the ends).
-    Substrate taps under every row and at the columns' ends keep each n diffusion within
-    Magic's 15 um of a tap (LU.2)."""
+    column, bottom up and symmetric about its axis: the sinks (two rows, ABBA and BAAB, dummies
+    at the ends), their coupling MIMs side by side (XCX1 left, XCX2 right) with the outputs' and
+    vsf's risers between them, the gate resistors XRX1, XRX2 along the MIMs' tops, and the
+    push-pull followers (ABBA) over XCX1. Substrate taps under every row and at the columns'
+    ends keep each n diffusion within Magic's 15 um of a tap (LU.2)."""
     d = Draw(ly, "lna_s2d")
     XP = 25500                  # pair column's left tap
-    y_p = 30600                 # pair and follower rows' diffusion bottom
+    y_p = 30600                 # pair row's diffusion bottom
     y_c = 13000                 # tail cascode's diffusion bottom
     y_mt = [3700 + 4900 * r for r in range(MT_ROWS)]
     y_rs = 23600                # degeneration strips' poly bottom
@@ -57,23 +68,26 @@ def draw_s2d(ly):
     mt_w = row_w([1, MT_NF // MT_ROWS, 1], MT_L)
     x_end = x0 + max(row_w(pair_units, PAIR_L), mt_w)
     x_rt = x_end + 400                  # right tap column of the pair column
-    x_d1r, x_d2r = x_rt + 1100, x_rt + 2100
-    XF = x_d2r + 1300                   # follower column's left tap
-    xf0 = XF + 810
-    fol_units = [1] + [2 * k for _, k in runs(abba(MF_NF // 2, MF_NF // 2))] + [1]
-    per = MS_NF // 2                    # sink units (2 fingers) a device
-    odd = MS_NF % 2                     # an odd count: one more finger of A (row 0), of B (row 1)
-    n_r = [2 * per // MS_ROWS + (1 if r < 2 * per % MS_ROWS else 0) for r in range(MS_ROWS)]
-    xf_end = xf0 + max(row_w(fol_units, MF_L), row_w([1, 2 * max(n_r) + odd, 1], MS_L))
-    xf_rt = xf_end + 400
-    x_op, x_on = xf_rt + 1100, xf_rt + 2300      # output risers
-    x_right = x_on + 1300
+    x_d1r, x_d2r = x_rt + 1100, x_rt + 2100     # the pair's drains' risers
+    # right column, symmetric about its axis xm: XCX1 | the outp, vsf, outn risers | XCX2, side by
+    # side over the two sink rows; the followers over XCX1, the gate resistors along the MIMs' tops
+    xc1 = x_d2r + 300 + 1200 + 200      # XCX1's capm: its plate 1.2 um from d2's riser (capm.2b)
+    xm = xc1 + CX_W + 200 + CX_GAP // 2
+    xc2 = xm + CX_GAP // 2 + 200        # XCX2's capm
+    x_right = xc2 + CX_W + 200          # XCX2's plate is the cell's right edge
+    x_op, x_sf, x_on = xm - 900, xm, xm + 900   # risers down the axis, 0.3 um apart
+    y_s = [3300 + 5000 * r for r in range(MS_ROWS)]     # sink rows' diffusion bottoms
+    yc_b = 13600                        # the MIMs' capm bottom; plates 1.2 um lower (sg risers)
+    y_rx = yc_b + CX_W + 400            # XRX1, XRX2 strips' poly bottom, under the plates' top
+    y_f = y_rx + 2400                   # followers' diffusion bottom; their tap 0.85 um over XRX
+                                        # (poly.9: 0.48 um), d1's bus over the MIMs' plates
 
-    def taps_col(xl, xr, rows_y):
-        """tap columns at xl and xr from the vss rail up, strips between them under each row"""
+    def taps_col(xl, xr, rows_y, top_r=None):
+        """tap columns at xl and xr from the vss rail up (the right one to top_r), strips between
+        them under each row"""
         top = max(rows_y) + 410
         tap(d, xl, vss_rail[1], xl + 410, top, "p")
-        tap(d, xr, vss_rail[1], xr + 410, top, "p")
+        tap(d, xr, vss_rail[1], xr + 410, top if top_r is None else top_r, "p")
         for y in rows_y:
             tap(d, xl + 410, y, xr, y + 410, "p", ends=250)
 
@@ -169,7 +183,8 @@ def draw_s2d(ly):
         to_tap(d, isl, st, y)
         mt_rows.append((isl, st, y))
         sd_band(d, st, "m", y + 1200, y + 1800)
-    taps_col(XP, x_rt, [y - 1100 for y in y_mt] + [y_p - 1300])
+    # (the right column on up beside the followers: their tap strip and the pair's dummy join it)
+    taps_col(XP, x_rt, [y - 1100 for y in y_mt] + [y_p - 1300], top_r=y_f + MF_WF)
     # m risers: the cascode's sources down to every tail row's drain band
     for x in (bm[0] + 400, bm[2] - 400):
         pad(d, x, y_c + 1000, "m2", "m3", 600, 1000)
@@ -194,64 +209,136 @@ def draw_s2d(ly):
     d.box("m2", 20900, vdd_rail[0], 24600, vdd_rail[1])
     d.box("m3", 20900, vdd_rail[0], 24600, vdd_rail[1])
 
-    # ---- followers: 2-finger units D S D (D = vdd), ABBA; A = XMF1 (gate d2, outp)
+    # ---- followers: 2-finger units D S D (D = vdd), ABBA; A = XMF1 (gate d2, outp); over XCX1,
+    # their tap strip under them on from the pair column's tap, a short tap column at their right
+    xf0 = x_d2r + 2110
+    fol_units = [1] + [2 * k for _, k in runs(abba(MF_NF // 2, MF_NF // 2))] + [1]
+    xf_end = xf0 + row_w(fol_units, MF_L)
+    xf_rt = xf_end + 400                # the followers' right tap column (under the outp riser)
+    assert xf_rt + 410 < x_on - 300 and xf0 + 2000 > x_d2r + 300
     fnets = {"A": ("d2", "top", "outp"), "B": ("d1", "bottom", "outn")}
     spec = [dummy("bottom")]
     for c, k in runs(abba(MF_NF // 2, MF_NF // 2)):
         g, side, on = fnets[c]
         spec.append((g, side, ["vdd", on] * k + ["vdd"]))
     spec.append(dummy("bottom"))
-    fol, fst = mos_row(d, xf0, y_p, "nfet", MF_WF, MF_L, spec)
-    tie_dummies(d, fol[:1], XF, y_p, y_p + MF_WF)
-    tie_dummies(d, fol[-1:], xf_rt + 410, y_p, y_p + MF_WF)
+    fol, fst = mos_row(d, xf0, y_f, "nfet", MF_WF, MF_L, spec)
+    tap(d, x_rt + 410, y_f - 1300, xf_rt, y_f - 890, "p", ends=250)
+    tap(d, xf_rt, y_f - 1300, xf_rt + 410, y_f + MF_WF, "p")
+    tie_dummies(d, fol[:1], x_rt + 410, y_f, y_f + MF_WF)
+    tie_dummies(d, fol[-1:], xf_rt + 410, y_f, y_f + MF_WF)
     fb = {"vdd": (4100, 4700), "outp": (2300, 2900), "outn": (500, 1100)}
     for n, (a, b) in fb.items():
         xb = {"outp": x_op + 300, "outn": x_on + 300}.get(n)
-        sd_band(d, fst, n, y_p + a, y_p + b, xb=xb)
+        sd_band(d, fst, n, y_f + a, y_f + b, xb=xb)
+    pad(d, x_op, y_f + 2600, "m2", "m3", 600, 600)
+    pad(d, x_on, y_f + 800, "m2", "m3", 600, 600)
     fa = gate_bus(d, fol, "d2")
     fbb = gate_bus(d, fol, "d1")
-    # the pair's drains up / down to the followers' gate buses, met2 across the dummy and tap
-    for xr_, bus, band_, away in ((x_d2r, fa, band["d2"], +1), (x_d1r, fbb, band["d1"], -1)):
+    # the pair's drains: up to the followers' gate buses (met2 across the dummy and the tap), and
+    # down to a met5 line each; the two lines run side by side over XCX1 (shielded from its sg1
+    # plate by its d1 top plate) to the axis, where XCX1's and XCX2's top plates reach them by
+    # mirrored met4 tongues: d1 to outp's sink, d2 to outn's sink. Lines, tongues and risers are
+    # drawn to equal lengths (d2's line starts at d1's riser; d1's line is lower by as much as
+    # d2's bus is higher), so that each drain carries the same extra metal
+    ups = {}
+    for n, xr_, bus, band_, away in (("d2", x_d2r, fa, band["d2"], +1),
+                                     ("d1", x_d1r, fbb, band["d1"], -1)):
         up = bus_pad(d, bus[0] + 300, bus, "m2", away)
         pad(d, xr_, y_p + (band_[0] + band_[1]) // 2, "m2", "m3", 600, 600)
         pad(d, xr_, (up[1] + up[3]) // 2, "m2", "m3", 600, 600)
-        d.box("m3", xr_ - 300, min(up[1], y_p + band_[0]), xr_ + 300, max(up[3], y_p + band_[1]))
         d.box("m2", xr_ - 300, up[1], bus[0] + 600, up[3])
+        ups[n] = up
+    y_l = {"d1": 27000}
+    y_l["d2"] = y_l["d1"] + ups["d2"][3] - ups["d1"][3]
+    assert y_l["d2"] - 600 <= y_p + band["d2"][0] and y_l["d2"] - y_l["d1"] >= 3200
     # vdd: risers from the drain band up to the rail
     for x in range(xf0 + 2000, xf_end - 1000, 8000):
-        pad(d, x, y_p + 4400, "m2", "m3", 600, 600)
-        d.box("m3", x - 300, y_p + 4100, x + 300, vdd_rail[0] + 200)
+        pad(d, x, y_f + 4400, "m2", "m3", 600, 600)
+        d.box("m3", x - 300, y_f + 4100, x + 300, vdd_rail[0] + 200)
 
-    # ---- sinks: rows of one island, S = vss, D = outp (A) / outn (B) in ABBA, gate vsf
-    a_r = [(n + (1 if r % 2 == 0 else 0)) // 2 for r, n in enumerate(n_r)]
-    a_r[-1] += per - sum(a_r)
-    y_ms = [y_p - 5000 - 4900 * (MS_ROWS - 1 - r) for r in range(MS_ROWS)]
-    ms_rows = []
-    for r, y in enumerate(y_ms):
-        seq = abba(a_r[r], n_r[r] - a_r[r], "A" if r % 2 == 0 else "B")
-        snets = ["vss"]
-        for c in seq:
-            snets += ["outp" if c == "A" else "outn", "vss"]
-        if odd and r < 2:
-            snets += ["outp" if r == 0 else "outn"]
-        isl, st = mos_row(d, xf0, y, "nfet_lvt", MS_WF, MS_L,
-                          [dummy("bottom"), ("vsf", "top", snets), dummy("bottom")])
-        to_tap(d, isl, st, y)
-        sd_band(d, st, "outp", y + 300, y + 1000, xb=x_op + 300)
-        sd_band(d, st, "outn", y + 1900, y + 2600, xb=x_on + 300)
-        pad(d, x_op, y + 650, "m2", "m3", 600, 700)
-        pad(d, x_on, y + 2250, "m2", "m3", 600, 700)
-        ms_rows.append((isl, st, y))
-    taps_col(XF, xf_rt, [y - 1100 for y in y_ms] + [y_p - 1300])
-    pad(d, x_op, y_p + 2600, "m2", "m3", 600, 600)
-    pad(d, x_on, y_p + 800, "m2", "m3", 600, 600)
-    for x, top in ((x_op, y_p + 2900), (x_on, y_p + 1100)):
-        d.box("m3", x - 300, 0, x + 300, top)
-    # vsf: the rows' buses, a riser at their left ends, down to the bottom edge
-    x_sf = ms_rows[0][0][1]["bars"]["top"][0] + 300
-    for isl, st, y in ms_rows:
-        bus_pad(d, x_sf, gate_bus(d, isl, "vsf"), "m3", +1)
-    d.box("m3", x_sf - 300, 0, x_sf + 300, y_ms[-1] + MS_WF + 785)
+    # ---- the sinks' coupling MIMs, side by side: top plates d1 (XCX1) and d2 (XCX2), bottom
+    # plates sg1 and sg2, each grown 1.2 um down over its whole side for the sg riser (capm.11)
+    # and 0.7 um up over its resistor's sg head
+    cx1, cx1top, cx1pl = mim_plate(d, xc1, yc_b, CX_W, ext=(0, 1200, 0, 700))
+    cx2, cx2top, cx2pl = mim_plate(d, xc2, yc_b, CX_W, ext=(0, 1200, 0, 700))
+    tongue = {"d1": (cx1top[2] - 10, xm - 600), "d2": (xm + 600, cx2top[0] + 10)}
+    for n, xr_ in (("d1", x_d1r), ("d2", x_d2r)):
+        y = y_l[n]
+        d.box("m3", xr_ - 300, y - 600, xr_ + 300, ups[n][3])                 # the riser
+        d.cuts("via3", xr_ - 210, y - 510, xr_ + 210, y + 510, 200, 200)
+        d.box("m4", xr_ - 600, y - 600, xr_ + 600, y + 600)
+        d.box("via4", xr_ - 400, y - 400, xr_ + 400, y + 400)
+        d.box("m5", x_d1r - 800, y - 800, xm + 800, y + 800)                   # the line
+        d.box("m4", tongue[n][0], y - 300, tongue[n][1], y + 300)             # the tongue
+        d.box("m4", xm - 600, y - 600, xm + 600, y + 600)
+        d.box("via4", xm - 400, y - 400, xm + 400, y + 400)
+    # ---- gate resistors: one strip each along its MIM's top, sg head outside (on the plate),
+    # vsf heads at the axis joined in met1, down the axis to the vsf pin
+    span_rx = int(round(RX_L * 1000)) + 4160
+    rx1 = res_strip(d, xm - 600 - span_rx, y_rx, RX_L)
+    rx2 = res_strip(d, xm + 600, y_rx, RX_L)
+    res_field(d, xm - 600 - span_rx, y_rx - 260, xm + 600 + span_rx, y_rx + 610)   # rpm 1.27 um
+    # its psdm on up to the followers' tap strip's (the two 0.07 um apart broke psdm.1)
+    d.box("psdm", xm - 900 - span_rx, y_rx + 900, xm + 900 + span_rx, y_f - 1300 - 125)
+    d.box("m1", rx1[1][0], rx1[1][1], rx2[0][2], rx1[1][3])
+    pv = pad(d, x_sf, y_rx + 175, "m1", "m3", 600, 600)
+    for h in (rx1[0], rx2[1]):
+        pad(d, (h[0] + h[2]) // 2, y_rx + 175, "m1", "m3", 600, 600)
+
+    # ---- sinks: two rows of 2-finger units centred on the axis, S = vss, D = outp (A, XMS1,
+    # gate sg1, bars on top) / outn (B, XMS2, gate sg2, bars under); ABBA in row 0, BAAB in row 1,
+    # each row's runs an island ending on vss strips; the odd finger of A on row 0's left island,
+    # of B on row 1's right island, mirror images of each other. outp's band runs under sg1's bars,
+    # outn's over sg2's, vss between; sg1 from XCX1's plate down at the left end, sg2 from XCX2's at
+    # the right end; vss bands to a tap column at each end
+    assert MS_ROWS == 2 and (MS_NF // 2) % MS_ROWS == 0
+    u = MS_NF // 2 // MS_ROWS           # units a device a row
+    snets = {"A": ("sg1", "top", "outp"), "B": ("sg2", "bottom", "outn")}
+    specs = []
+    for r in range(MS_ROWS):
+        spec = [dummy("bottom")]
+        for c, k in runs(abba(u, u, "A" if r == 0 else "B")):
+            g, side, on = snets[c]
+            spec.append((g, side, ["vss", on] * k + ["vss"]))
+        if MS_NF % 2:
+            if r == 0:
+                assert spec[1][0] == "sg1"
+                spec[1] = (spec[1][0], spec[1][1], ["outp"] + spec[1][2])
+            else:
+                assert spec[-1][0] == "sg2"
+                spec[-1] = (spec[-1][0], spec[-1][1], spec[-1][2] + ["outn"])
+        spec.append(dummy("top"))
+        specs.append(spec)
+    ws = [row_w([len(n) - 1 for _, _, n in spec], MS_L) for spec in specs]
+    assert ws[0] == ws[1]
+    xs0 = g5(xm - ws[0] // 2)
+    x_sg1, x_sg2 = xs0 - 900, xs0 + ws[0] + 900
+    xlc, xrc = x_sg1 - 1110, x_sg2 + 700         # the sinks' tap columns
+    assert xlc > cx1pl[0] + 500 and xrc + 410 < cx2pl[2] - 500
+    tap(d, xlc, vss_rail[1], xlc + 410, y_s[-1] + MS_WF, "p")
+    tap(d, xrc, vss_rail[1], xrc + 410, y_s[-1] + MS_WF, "p")
+    up1, up2 = [], []
+    for y, spec in zip(y_s, specs):
+        tap(d, xlc + 410, y - 1300, xrc, y - 890, "p", ends=250)
+        isl, st = mos_row(d, xs0, y, "nfet_lvt", MS_WF, MS_L, spec)
+        tie_dummies(d, isl[:1], xlc, y, y + MS_WF)
+        tie_dummies(d, isl[-1:], xrc + 410, y, y + MS_WF)
+        sd_band(d, st, "outp", y + 2200, y + 2800)
+        sd_band(d, st, "outn", y + 200, y + 800)
+        sd_band(d, st, "vss", y + 1200, y + 1800, xa=xlc, xb=xrc + 410)
+        for xcol in (xlc, xrc):
+            d.cuts("via1", xcol + 50, y + 1285, xcol + 360, y + 1715, 150, 170)
+        pad(d, x_op, y + 2500, "m2", "m3", 600, 600)
+        pad(d, x_on, y + 500, "m2", "m3", 600, 600)
+        up1.append(bus_pad(d, x_sg1, gate_bus(d, isl, "sg1", xa=x_sg1 - 300), "m3", +1))
+        up2.append(bus_pad(d, x_sg2, gate_bus(d, isl, "sg2", xb=x_sg2 + 300), "m3", -1))
+    d.box("m3", x_sg1 - 300, up1[0][1], x_sg1 + 300, cx1pl[1] + 10)
+    d.box("m3", x_sg2 - 300, up2[0][1], x_sg2 + 300, cx2pl[1] + 10)
+    # outputs and vsf down the axis to the bottom edge
+    d.box("m3", x_op - 300, 0, x_op + 300, y_f + 2900)
+    d.box("m3", x_on - 300, 0, x_on + 300, y_f + 1100)
+    d.box("m3", x_sf - 300, 0, x_sf + 300, pv[3])
 
     # ---- coupling MIMs: XCC1 (top plate tank, plate g1) under XCC2 (top plate g2, plate vdd)
     c1, c1top, c1pl = mim_plate(d, 500, y_p - 1400 - CC_W, CC_W, ext=(0, 0, 1000, 1200),

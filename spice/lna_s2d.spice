@@ -56,10 +56,10 @@ XMT m vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=100 ad=43.5 as=44
 * share the load's current, and neither needs a class-A bias above the peak signal current
 * (about 2.2 mA peak into 30 ohm at the P1dB, about 1.1 mA of it a device). The DC current is the sink's, a
 * mirror of the tail's finger (vsf); the follower carries the same.
-XMF1 vdd d2 outp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; outp, in phase with tank; 1.56 mA, 16 x 5 um: gm ~19 mS, half the former width at a third of its current
-XMF2 vdd d1 outn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; outn; equal to XMF1
-XMS1 outp sg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=18.27 pd=138.2 ps=138.2 ; 1.56 mA at tt (1.44-1.66 mA over the five corners): 41 of XMT's 3 um fingers at 38 uA a finger (1/2.5 of the tail); Vds - Vdsat >= 0.27 V (ss_hot)
-XMS2 outn sg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=18.27 pd=138.2 ps=138.2 ; equal to XMS1
+XMF1 vdd d2 outp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=18.85 as=11.6 pd=137.54 ps=84.64 ; outp, in phase with tank; 1.56 mA, 16 x 5 um: gm ~19 mS, half the former width at a third of its current; 13 drain strips (8 + 5 island ends), 8 source strips
+XMF2 vdd d1 outn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=17.4 as=11.6 pd=126.96 ps=84.64 ; outn; equal to XMF1; 12 drain strips (8 + 4 island ends), 8 source strips
+XMS1 outp sg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=26.97 pd=138.18 ps=203.98 ; 1.56 mA at tt (1.44-1.66 mA over the five corners): 41 of XMT's 3 um fingers at 38 uA a finger (1/2.5 of the tail); Vds - Vdsat >= 0.27 V (ss_hot); 21 drain strips, 31 source strips (islands end on vss)
+XMS2 outn sg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.3 nf=41 ad=18.27 as=26.97 pd=138.18 ps=203.98 ; equal to XMS1, strip for strip
 * the sinks' drive: 1 pF from the other side's drain (d1 in antiphase with d2, XMF1's gate) against
 * the sink's ~0.25 pF of gate; with 1.8 pF the stage gains 0.3 dB more and loads the drains more,
 * with 0.5 pF 0.55 dB less (blk_lna_s2d, tt, schematic)
