@@ -15,7 +15,9 @@ op
 let vsupply = v(vsup)
 let isupply_ma = -i(vsup) * 1e3
 let id_m1_ma = @m.xlna.xcore.xcas.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let id_tank_ma = @m.xlna.xcore.xcas.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+* the tank's current: both tank cascode groups, XM2A (always on) and XM2B (on in high gain,
+* the mode this bench runs in); the steering groups XM3A and XM3B carry the rest to vdd
+let id_tank_ma = (@m.xlna.xcore.xcas.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xlna.xcore.xcas.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
 let id_tail_ma = @m.xlna.xcore.xs2d.xmt.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let id_sink1_ma = @m.xlna.xcore.xs2d.xms1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let id_sink2_ma = @m.xlna.xcore.xs2d.xms2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3

@@ -203,17 +203,32 @@ def post_lgsettle(d):
 
 # ---------------------------------------------------------------- noise
 
+# Each group's instance-path prefixes in the schematic (spice/lna.spice and the core's blocks); a
+# generator goes to the first group that claims it. tests/test_probes.py resolves every prefix
+# against the schematic's devices and fails on one that names none.
 NOISE_GROUPS = [
     ("lg", ["xlna.xlg."]),
     ("rg", ["xlna.xcore.xcas.xrg"]),
-    ("lines", ["xlna.rgpoly", "xlna.rgline", "xlna.rsline"]),
-    ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2."]),
-    ("tank", ["xlna.xld.", "xlna.xcore.xcas.xm3.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
+    # the input loop's series metal that lna.spice carries: M1's gate poly and metal, the s strap,
+    # and the ant and lg leads between the pad, lna_trsw and Lg
+    ("lines", ["xlna.rgpoly", "xlna.rgline", "xlna.rsline", "xlna.rantl", "xlna.rlgl"]),
+    # M1 and the cascodes on its drain, the budget line "F-1 of M1 + cascode": the tank groups
+    # (XM2A, XM2B) and the steering groups (XM3A, XM3B) share M1's current on one gate level,
+    # so each group's channel noise reaches the tank alike, as partition noise of that current
+    # (docs/notes/input-steering-noise.md); the steering groups' noise is the cascode's, not the tank's
+    ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2a.", "xlna.xcore.xcas.xm2b.",
+            "xlna.xcore.xcas.xm3a.", "xlna.xcore.xcas.xm3b."]),
+    ("tank", ["xlna.xld.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
     ("sf", ["xlna.xcore.xs2d.xmf", "xlna.xcore.xs2d.xms"]),
     ("s2d", ["xlna.xcore.xs2d."]),
-    ("sw", ["xlna.xsw."]),
+    # the TR switch and its shunt path's wiring (the g strap and lna_trsw's own metal, in series
+    # with its drains)
+    ("sw", ["xlna.xsw.", "xlna.rgsw"]),
     ("ls", ["xlna.xls."]),
-    ("bias", ["xlna.xcore.xbias."]),
+    # the cascodes' gate bias: lna_bias makes vcas, and lna_mode's drivers put the switched
+    # groups' gates at vcas (or vss) from it, so their noise reaches the tank the way vcas's does,
+    # through the cascode gates and their bypasses
+    ("bias", ["xlna.xcore.xbias.", "xlna.xcore.xmode."]),
 ]
 
 
@@ -274,8 +289,8 @@ def post_iso(d):
 
 # ---------------------------------------------------------------- txsig
 
-TXSIG_PAIRS = ["vg", "sw_gd", "sw_gs", "m1_gs", "m1_gd", "m1_ds", "m2_ds", "m2_gd", "m3_ds",
-               "m3_gd", "b0_ds", "b0_dg", "b1_ds", "b1_dg", "b2_ds", "b2_dg"]
+TXSIG_PAIRS = ["vg", "sw_gd", "sw_gs", "m1_gs", "m1_gd", "m1_ds", "m2_ds", "m2_gd", "m2b_gd",
+               "m3_ds", "m3_gd", "m3b_gd", "b0_ds", "b0_dg", "b1_ds", "b1_dg", "b2_ds", "b2_dg"]
 
 
 def post_txsig(d):

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """run.py -- runs the measurement tests (tests/test_meas.py), the model's fit and bench tests
-(tests/test_model.py), the datasheet readers' tests (tests/test_datasheet.py) and the
-integration views' tests (tests/test_views.py: the Verilog stubs against their subcircuits, the
-antenna check on cells drawn at test time, which needs magic and $PYTHON_EXE's klayout.db), and
-prints their tally.
+(tests/test_model.py), the datasheet readers' tests (tests/test_datasheet.py), the benches'
+probes against the schematic (tests/test_probes.py: every device probe and noise group names a
+real device, which needs the kit under PDK_ROOT) and the integration views' tests
+(tests/test_views.py: the Verilog stubs against their subcircuits, the antenna check on cells
+drawn at test time, which needs magic and $PYTHON_EXE's klayout.db), and prints their tally.
 
 A case listed in KNOWN_MISSES that fails is printed as a listed miss and does not fail the run;
 any other failure does. The last line is 'N passed, N failed'.
@@ -22,7 +23,8 @@ KNOWN_MISSES = {}
 
 def main():
     suite = unittest.defaultTestLoader.loadTestsFromNames(
-        ["tests.test_meas", "tests.test_model", "tests.test_datasheet", "tests.test_views"])
+        ["tests.test_meas", "tests.test_model", "tests.test_datasheet", "tests.test_probes",
+         "tests.test_views"])
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     bad = result.failures + result.errors
     listed = [(t, e) for t, e in bad if t.id() in KNOWN_MISSES]

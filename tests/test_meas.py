@@ -662,6 +662,41 @@ class IsoLowGain(Folder):
         self.assertNotIn("rx_tx_db", out)
 
 
+class TxSig(Folder):
+    """post.py txsig: the largest voltage over every probed pair and the gate's late peak, on
+    sines of known peaks; the largest picked whichever pair holds it; short or missing runs fail."""
+
+    def write(self, peaks, t_end=12e-9, leave_out=None):
+        names = [n for n in post.TXSIG_PAIRS + ["vdd_chip"] if n != leave_out]
+        rows, n = [], int(t_end / 12.8074e-12)
+        for i in range(n + 1):
+            t = i * 12.8074e-12
+            s = math.sin(2 * math.pi * 2.44e9 * t)
+            rows.append([t] + [1.8 if k == "vdd_chip" else peaks.get(k, 0.1) * s for k in names])
+        write_wrdata(os.path.join(self.dir, "txsig.txt"), ["time"] + names, rows)
+
+    def test_largest_pair_in_both_orders(self):
+        for big, small in (("m2b_gd", "m3b_gd"), ("m3b_gd", "m2b_gd")):
+            with self.subTest(largest=big):
+                self.write({big: 1.9, small: 1.85, "vg": 0.15})
+                rc, figs, out = run_post("txsig", self.dir)
+                self.assertEqual(rc, 0, out)
+                self.assertAlmostEqual(figs["vdev_max_v"], 1.9, delta=0.005)
+                self.assertIn(f"vdev_max_at: {big}", out)
+                self.assertAlmostEqual(figs["vg_peak_v"], 0.15, delta=0.002)
+                self.assertAlmostEqual(figs["vdd_chip_max_v"], 1.8, places=6)
+
+    def test_short_and_missing_runs_fail(self):
+        self.write({}, t_end=5e-9)
+        rc, _, out = run_post("txsig", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("Error:", out)
+        self.write({}, leave_out="m2b_gd")
+        rc, _, out = run_post("txsig", self.dir)
+        self.assertEqual(rc, 1)
+        self.assertIn("m2b_gd", out)
+
+
 class RowsTable(Folder):
     """tools/rows_table.py: the README's worst corner and margin, read from run folders."""
 

@@ -41,7 +41,8 @@ Vtq tq 0 dc {vdd} ac 1
 .control
 op
 let id1_ma = @m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-let id2_ma = @m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+* the tank cascode's current: its two groups, XM2A (always on) and XM2B (on here, ghg at vcas)
+let id2_ma = (@m.xc.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xc.xm2b.msky130_fd_pr__nfet_01v8_lvt[id])*1e3
 let vd1_v = v(xc.d1)
 let vg_v = v(vg)
 echo "id_m1_ma = $&id1_ma"
@@ -80,7 +81,10 @@ let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let fm1 = 10^(nf_db/10) - 1
 let tot = onoise_spectrum^2
 let n_m1 = "onoise.m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt"^2
-let n_cas = "onoise.m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xc.xm3.msky130_fd_pr__nfet_01v8_lvt"^2
+* the cascodes: the tank groups and the steering groups, whose channel noise reaches the tank
+* alike, as partition noise of M1's current (docs/notes/input-steering-noise.md); XM3B is off here
+let n_cas = "onoise.m.xc.xm2a.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xc.xm2b.msky130_fd_pr__nfet_01v8_lvt"^2
+let n_cas = n_cas + "onoise.m.xc.xm3a.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xc.xm3b.msky130_fd_pr__nfet_01v8_lvt"^2
 let f_m1_cas = fm1*(n_m1 + n_cas)/tot
 let f_m1 = fm1*n_m1/tot
 let f_rg = fm1*(onoise_r.xc.xrg1.rbody^2 + onoise_r.xc.xrg2.rbody^2 + onoise_r.xc.xrg3.rbody^2 + onoise_r.xc.xrg4.rbody^2)/tot
