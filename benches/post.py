@@ -267,12 +267,23 @@ def post_noiseshare(d):
 
 def post_iso(d):
     """rx_tx_db: receive gain (the specification's mode) over transmit gain, lowgain low (the
-    locked row); rx_tx_lg_db: the same receive gain over transmit gain with lowgain high; the
-    antenna port's impedance in transmit (lowgain low). All at 2.44 GHz, best code."""
+    locked row); rx_tx_lg_db: the same receive gain over transmit gain with lowgain high;
+    lg_rx_tx_db: receive gain over transmit gain, both with lowgain high; the antenna port's
+    impedance in transmit (lowgain low). All at 2.44 GHz, best code (the high-gain one).
+
+    lg_rx_tx_db is the low-gain model set's iso_db (tools/model_params.py; design review D2): the
+    model takes its transmit gain in each mode as that mode's receive gain less its own iso_db, so
+    the low-gain set needs low-gain receive over low-gain transmit. It is measured here, from one
+    more ac point in the same run, rather than made in the fit as rx_tx_lg_db less the gain step:
+    that way both gains come from one run at one code on one mismatch draw, and the fit needs no
+    second bench (aclg) to have found the same best code. Whether low gain is below high gain is
+    the fit's check, not this one's: the locked row (rx_tx_db) does not hang on the mode."""
     _, rx = m.columns(os.path.join(d, "iso_rx.txt"), ["gd", "v(ant)"])
     _, tx = m.columns(os.path.join(d, "iso_tx.txt"), ["gd", "v(ant)"])
     _, txl = m.columns(os.path.join(d, "iso_tx_lg.txt"), ["gd", "v(ant)"])
+    _, rxl = m.columns(os.path.join(d, "iso_rx_lg.txt"), ["gd", "v(ant)"])
     g_rx, g_tx, g_txl = abs(rx["gd"][0]), abs(tx["gd"][0]), abs(txl["gd"][0])
+    g_rxl = abs(rxl["gd"][0])
     va = tx["v(ant)"][0]
     i_in = (EMF_AC - va) / 50.0
     if abs(i_in) == 0:
@@ -285,6 +296,8 @@ def post_iso(d):
     say("ztx_im_ohm", z.imag, "{:.2f}")
     say("gain_tx_lg_db", m.db20(g_txl))
     say("rx_tx_lg_db", m.db20(g_rx / g_txl))
+    say("gain_rx_lg_db", m.db20(g_rxl))
+    say("lg_rx_tx_db", m.db20(g_rxl / g_txl))
 
 
 # ---------------------------------------------------------------- txsig

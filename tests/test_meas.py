@@ -636,30 +636,44 @@ class LowGainSettle(Folder):
 
 
 class IsoLowGain(Folder):
-    """post.py iso: rx_tx_lg_db from the transmit run with lowgain high, beside rx_tx_db."""
+    """post.py iso: rx_tx_lg_db from the transmit run with lowgain high, beside rx_tx_db, and
+    lg_rx_tx_db, low-gain receive over that transmit (the low-gain model set's iso_db, D2)."""
 
-    def write(self, tx_lg=True):
-        rows = {"iso_rx.txt": 7.0 + 1.0j, "iso_tx.txt": 7e-5 + 0j, "iso_tx_lg.txt": 7e-4j}
-        for name, g in rows.items():
-            if name == "iso_tx_lg.txt" and not tx_lg:
+    # receive 7.07 V/V (17.0 dB) in high gain and 0.5 V/V (-6.0 dB) in low gain; transmit 7e-5
+    # and 7e-4 V/V (-83.1 and -63.1 dB): every ratio differs from the others
+    ROWS = {"iso_rx.txt": 7.0 + 1.0j, "iso_tx.txt": 7e-5 + 0j, "iso_tx_lg.txt": 7e-4j,
+            "iso_rx_lg.txt": -0.3 + 0.4j}
+
+    def write(self, leave_out=()):
+        for name, g in self.ROWS.items():
+            if name in leave_out:
                 continue
             write_wrdata(os.path.join(self.dir, name), ["frequency", "gd", "v(ant)"],
                          [[2.44e9, g, complex(1.2, 0.3)]])
 
-    def test_both_figures(self):
+    def test_all_figures(self):
         self.write()
         rc, figs, out = run_post("iso", self.dir)
         self.assertEqual(rc, 0, out)
         g_rx = abs(7.0 + 1.0j)
         self.assertAlmostEqual(figs["rx_tx_db"], 20 * math.log10(g_rx / 7e-5), delta=0.001)
         self.assertAlmostEqual(figs["rx_tx_lg_db"], 20 * math.log10(g_rx / 7e-4), delta=0.001)
+        self.assertAlmostEqual(figs["gain_rx_lg_db"], 20 * math.log10(0.5), delta=0.001)
+        self.assertAlmostEqual(figs["lg_rx_tx_db"], 20 * math.log10(0.5 / 7e-4), delta=0.001)
+        # the two low-gain ratios differ by the receive step, 23.0 dB here
+        self.assertAlmostEqual(figs["rx_tx_lg_db"] - figs["lg_rx_tx_db"],
+                               20 * math.log10(g_rx / 0.5), delta=0.001)
 
-    def test_missing_lowgain_run_fails(self):
-        self.write(tx_lg=False)
-        rc, _, out = run_post("iso", self.dir)
-        self.assertEqual(rc, 1)
-        self.assertIn("Error:", out)
-        self.assertNotIn("rx_tx_db", out)
+    def test_missing_lowgain_runs_fail(self):
+        for name in ("iso_tx_lg.txt", "iso_rx_lg.txt"):
+            with self.subTest(missing=name):
+                for f in os.listdir(self.dir):
+                    os.remove(os.path.join(self.dir, f))
+                self.write(leave_out=(name,))
+                rc, _, out = run_post("iso", self.dir)
+                self.assertEqual(rc, 1)
+                self.assertIn("Error:", out)
+                self.assertNotIn("rx_tx_db", out)
 
 
 class TxSig(Folder):

@@ -372,7 +372,15 @@ class Generator(unittest.TestCase):
                                               p[f"bw_c{k}_hz"]) / 20)
                         f.write(f" {fr:.10e} {-g:.10e} {0.0:.10e}\n")   # a sign flip: |gd| counts
             cls.folder("noise", c)
-            cls.folder("iso", c, log=f"rx_tx_db = {p['iso_db']}\nrx_tx_lg_db = {q['iso_db']}\n")
+            # iso's figures at the best code: receive 16.0 dB in high gain and 17 dB less in low
+            # gain; the low-gain set's iso_db is low-gain receive over transmit with lowgain high
+            # (lg_rx_tx_db), not high gain's receive over it (rx_tx_lg_db, 17 dB more)
+            g_rx, g_rx_lg = 16.0 - 0.5 * i, -1.0 - 0.5 * i
+            g_tx_lg = g_rx_lg - q["iso_db"]
+            cls.folder("iso", c, log=(f"gain_rx_db = {g_rx}\nrx_tx_db = {p['iso_db']}\n"
+                                      f"gain_tx_lg_db = {g_tx_lg}\nrx_tx_lg_db = {g_rx - g_tx_lg}\n"
+                                      f"gain_rx_lg_db = {g_rx_lg}\n"
+                                      f"lg_rx_tx_db = {g_rx_lg - g_tx_lg}\n"))
             d = cls.folder("p1db", c, log=f"ip1db_dbm = {p1:.3f}\ngain_ss_db = 16.0\n")
             cls.write_p1db(os.path.join(d, "p1db.txt"), pins, gains)
         with open(os.path.join(cls.rundir, "spec", "values.csv"), "w") as f:
@@ -437,7 +445,8 @@ class Generator(unittest.TestCase):
                                        delta=0.5, msg=f"{c} low-gain f0 code {k}")
                 self.assertAlmostEqual(lg[f"g0_c{k}_db"], want[f"g0_c{k}_db"], delta=0.005)
             self.assertEqual(lg["nf_db"], want["nf_db"])
-            self.assertEqual(lg["iso_db"], want["iso_db"])
+            self.assertAlmostEqual(lg["iso_db"], want["iso_db"], places=9)      # 85.0 + i dB
+            self.assertEqual(got["iso_db"], self.want[c]["iso_db"])             # 87.0 + i dB
             with open(os.path.join(out, f"lna_{c}.txt")) as f:
                 head = f.read()
             self.assertIn("GENERATED: do not edit", head)
@@ -554,7 +563,7 @@ def write_curve(path, f0, g0, bw):
 
 class LowGainFit(unittest.TestCase):
     """The low-gain set's readers in tools/model_params.py: the aclg curves and iso's
-    rx_tx_lg_db, on runs written here."""
+    lg_rx_tx_db (low-gain receive over transmit with lowgain high), on runs written here."""
 
     def setUp(self):
         self.run = tempfile.mkdtemp(prefix="modelparams-lg-")
@@ -592,10 +601,29 @@ class LowGainFit(unittest.TestCase):
         with self.assertRaises(m.MeasureError):        # no noiselg run at all
             mp.fit_corner(self.run, "tt", {}, "lg")
 
-    def test_iso_without_its_low_gain_figure_fails(self):
+    def iso_log(self, text):
         for b in ("noiselg", "iso"):
-            os.makedirs(os.path.join(self.run, "spec", b, "tt"))
+            os.makedirs(os.path.join(self.run, "spec", b, "tt"), exist_ok=True)
             with open(os.path.join(self.run, "spec", b, "tt", "post.log"), "w") as f:
-                f.write("rx_tx_db = 85.0\n" if b == "iso" else "nf_db = 13.7\n")
-        with self.assertRaisesRegex(m.MeasureError, "rx_tx_lg_db"):
+                f.write(text if b == "iso" else "nf_db = 13.7\n")
+
+    def test_iso_without_its_low_gain_figure_fails(self):
+        self.iso_log("rx_tx_db = 85.0\n")
+        with self.assertRaisesRegex(m.MeasureError, "lg_rx_tx_db"):
             mp.fit_corner(self.run, "tt", {}, "lg")
+        # a run from before the low-gain receive point: rx_tx_lg_db alone is not taken
+        self.iso_log("gain_rx_db = 16.0\nrx_tx_db = 85.0\nrx_tx_lg_db = 102.5\n")
+        with self.assertRaisesRegex(m.MeasureError, "lg_rx_tx_db gain_rx_lg_db"):
+            mp.fit_corner(self.run, "tt", {}, "lg")
+
+    def test_low_gain_iso_known_answer_and_inactive_mode(self):
+        iso = os.path.join(self.run, "spec", "iso", "tt")
+        self.iso_log("gain_rx_db = 16.0\nrx_tx_db = 85.0\nrx_tx_lg_db = 102.5\n"
+                     "gain_rx_lg_db = -1.0\nlg_rx_tx_db = 85.5\n")
+        self.assertEqual(mp.lowgain_iso(iso, "tt"), 85.5)
+        # lowgain did not act: low-gain receive equal to, or above, high gain's
+        for lg in (16.0, 16.5):
+            self.iso_log(f"gain_rx_db = 16.0\nrx_tx_db = 85.0\nrx_tx_lg_db = 85.0\n"
+                         f"gain_rx_lg_db = {lg}\nlg_rx_tx_db = 85.0\n")
+            with self.assertRaisesRegex(m.MeasureError, "lowgain did not act"):
+                mp.lowgain_iso(iso, "tt")

@@ -12,7 +12,8 @@ the specification's mode) from
   RUN_DIR/spec/p1db/CORNER/p1db.txt, post.log  the stepped compression run: a1, a3, vsat, P1dB
 and low gain (lowgain high) from the same runs' low-gain benches:
   RUN_DIR/spec/values.csv                      lg_nf (noiselg.nf_db)
-  RUN_DIR/spec/iso/CORNER/post.log             rx_tx_lg_db (transmit with lowgain high)
+  RUN_DIR/spec/iso/CORNER/post.log             lg_rx_tx_db (receive over transmit, both with
+                                               lowgain high)
   RUN_DIR/spec/aclg/CORNER/aclg_main_*.txt     each code's low-gain curve
   RUN_DIR/spec/p1dblg/CORNER/p1db.txt, post.log  the low-gain compression run
 fits them (benches/lnameas.py) and writes OUT_DIR/lna_CORNER.txt and OUT_DIR/lna_CORNER_lowgain.txt
@@ -198,6 +199,27 @@ def fit_ac(d, curve="ac_main"):
     return f0, g0, bw, err, code
 
 
+def lowgain_iso(iso_d, corner):
+    """The low-gain set's iso_db: iso's lg_rx_tx_db, low-gain receive over transmit with lowgain
+    high. The model subtracts a mode's iso_db from that mode's own receive gain (lna_model.sv,
+    tx), so the low-gain set takes the ratio to low gain's receive gain; iso's rx_tx_lg_db (high
+    gain's receive over the same transmit) would put the model's low-gain transmit gain one
+    gain step too low (design review D2). iso measures the ratio itself (benches/post.py iso
+    says why there and not here); a run without it, or whose low gain is not below its high gain,
+    fails."""
+    figs = m.read_print(os.path.join(iso_d, "post.log"))
+    need = ["lg_rx_tx_db", "gain_rx_lg_db", "gain_rx_db"]
+    missing = [k for k in need if k not in figs]
+    if missing:
+        raise m.MeasureError(f"iso's post.log at {corner} has no {' '.join(missing)} "
+                             "(a run from before the low-gain receive point)")
+    if not figs["gain_rx_lg_db"] < figs["gain_rx_db"]:
+        raise m.MeasureError(f"iso at {corner}: the receive gain with lowgain high "
+                             f"({figs['gain_rx_lg_db']} dB) is not below high gain's "
+                             f"({figs['gain_rx_db']} dB): lowgain did not act")
+    return figs["lg_rx_tx_db"]
+
+
 def fit_corner(run, corner, values, mode="hg"):
     """Every parameter of one corner in one mode ("hg" or "lg"), and a few lines on how well
     the fits sit."""
@@ -208,10 +230,7 @@ def fit_corner(run, corner, values, mode="hg"):
     if mode == "hg":
         iso = value(values, "isolation", corner)
     else:
-        figs = m.read_print(os.path.join(iso_d, "post.log"))
-        if "rx_tx_lg_db" not in figs:
-            raise m.MeasureError(f"iso's post.log at {corner} has no rx_tx_lg_db")
-        iso = figs["rx_tx_lg_db"]
+        iso = lowgain_iso(iso_d, corner)
     d = run_dir(run, md["p1db"], corner)
     figs = m.read_print(os.path.join(d, "post.log"))
     if "ip1db_dbm" not in figs:
@@ -249,8 +268,9 @@ def header(corner, run, notes, note, mode="hg"):
          "layouts), with the coils as lumped models."]
     if lg:
         h += ["f0, g0, bw: aclg (each code's low-gain peak by a parabola in dB, its half-power",
-              "points); nf_db: noiselg.nf_db; iso_db: iso.rx_tx_lg_db (transmit, lowgain high);",
-              "a1, a3, vsat_v: the p1dblg run's steps; p1db_dbm: p1dblg.ip1db_dbm."]
+              "points); nf_db: noiselg.nf_db; iso_db: iso.lg_rx_tx_db (receive over transmit, both",
+              "with lowgain high); a1, a3, vsat_v: the p1dblg run's steps; p1db_dbm:",
+              "p1dblg.ip1db_dbm."]
     else:
         h += ["f0, g0, bw: ac (each code's gain peak by a parabola in dB, its half-power points);",
               "nf_db: noise.nf_db; iso_db: iso.rx_tx_db; a1, a3, vsat_v: the p1db run's steps;",
