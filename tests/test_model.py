@@ -522,6 +522,82 @@ class Generator(unittest.TestCase):
         self.assert_fails(os.path.join(self.dir, "nothing"), "extracted")
 
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model as bench  # noqa: E402
+
+
+class ModelTransmit(unittest.TestCase):
+    """benches/model.py's transmit check (design review D2): the transistors' transmit gain read
+    at the deck's best code in each mode, and the model's larger error over the two modes."""
+
+    HG = [15.0, 15.7, 16.2, 16.3, 16.0, 15.4, 14.6, 13.7]      # best code 3
+    LG = [g - 17.6 for g in HG]
+
+    def setUp(self):
+        self.dir = tempfile.mkdtemp(prefix="modeltx-")
+        self.write(-68.8, -68.9)
+
+    def tearDown(self):
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+    def write(self, g_hg, g_lg):
+        for name, g in zip(bench.TX_FILES, (g_hg, g_lg)):
+            v = 10 ** (g / 20) * complex(0.6, -0.8)
+            with open(os.path.join(self.dir, name), "w") as f:
+                f.write(" frequency gd gd\n")
+                f.write(f" {2.44e9:.10e} {v.real:.10e} {v.imag:.10e}\n")
+
+    def test_known_gains_at_the_best_code(self):
+        code, tx = bench.transmit_gains(self.dir, "model_tx_code = 3\n", [self.HG, self.LG])
+        self.assertEqual(code, 3)
+        self.assertAlmostEqual(tx[0], -68.8, places=6)
+        self.assertAlmostEqual(tx[1], -68.9, places=6)
+
+    def test_worst_mode_in_both_orders_and_signs(self):
+        # the committed low-gain sets' fault: the model 17.6 dB under in low gain
+        err, mode = bench.transmit_err([-68.83, -86.41], [-68.81, -68.81])
+        self.assertAlmostEqual(err, 17.6, places=6)
+        self.assertEqual(mode, 1)
+        err, mode = bench.transmit_err([-86.41, -68.83], [-68.81, -68.81])
+        self.assertAlmostEqual(err, 17.6, places=6)
+        self.assertEqual(mode, 0)
+        # 0.3 dB over in high gain against 0.5 dB under in low gain: the larger magnitude
+        err, mode = bench.transmit_err([-68.5, -69.3], [-68.8, -68.8])
+        self.assertAlmostEqual(err, 0.5, places=6)
+        self.assertEqual(mode, 1)
+        err, mode = bench.transmit_err([-68.3, -69.1], [-68.8, -68.8])
+        self.assertAlmostEqual(err, 0.5, places=6)
+        self.assertEqual(mode, 0)
+        with self.assertRaises(bench.BenchError):
+            bench.transmit_err([-68.8], [-68.8, -68.8])
+
+    def test_bad_runs_fail(self):
+        gains = [self.HG, self.LG]
+        for out, says in (("model_tx_code = 5\n", "best code in high gain is 3"),
+                          ("", "0 'model_tx_code' lines"),
+                          ("model_tx_code = 3\nmodel_tx_code = 3\n", "2 'model_tx_code'")):
+            with self.assertRaisesRegex(bench.BenchError, says):
+                bench.transmit_gains(self.dir, out, gains)
+        self.write(-68.8, 0.0)               # low gain's transmit above its receive gain, -1.3 dB
+        with self.assertRaisesRegex(bench.BenchError, "tx did not act"):
+            bench.transmit_gains(self.dir, "model_tx_code = 3\n", gains)
+        os.remove(os.path.join(self.dir, bench.TX_FILES[1]))
+        with self.assertRaises(m.MeasureError):
+            bench.transmit_gains(self.dir, "model_tx_code = 3\n", gains)
+
+    def test_deck_measures_transmit_in_both_modes_after_receive(self):
+        text = bench.deck("h.spice", "n.spice")
+        lines = text.splitlines()
+        tx_at = lines.index("alter vtx dc = $&vddv")
+        self.assertGreater(tx_at, max(i for i, ln in enumerate(lines) if "model_aclg_" in ln))
+        for name in bench.TX_FILES:
+            self.assertEqual(lines.count(f"wrdata {name} gd"), 1)
+            self.assertGreater(lines.index(f"wrdata {name} gd"), tx_at)
+        self.assertLess(lines.index(f"wrdata {bench.TX_FILES[0]} gd"),
+                        lines.index("alter vlowgain dc = $&vddv", tx_at))
+        self.assertEqual(text.count("model_tx_code"), 1)
+
+
 class ModelBench(unittest.TestCase):
     """benches/model.py outside signoff: no run folder, no netlist, so it must fail."""
 
