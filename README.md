@@ -97,7 +97,10 @@ char`), and committed. model/lna_model_tb.sv checks it under
 Verilator on every corner's pair of sets in both modes (`make model-tb`, part of `make test`);
 the model bench (benches/model.py, bench `model` of signoff/lna.toml) runs the extracted netlist
 at 2.44 GHz at every code in both modes and the committed model under Verilator, and prints
-gain_err_db over both modes (the row model_agreement) and the model's IIP3 (the stretch row iip3). How to use it:
+gain_err_db over both modes (the row model_agreement) and the model's IIP3 (the stretch row iip3);
+it also runs transmit at the best code in both modes and prints the model's larger transmit-gain
+error, tx_err_db (no row reads it; design review D2: the low-gain set's iso_db is low-gain
+receive over transmit, iso's lg_rx_tx_db, from the next `make model-params`). How to use it:
 docs/datasheet.md, "Using the model".
 
 ## Results
@@ -325,7 +328,8 @@ code's peak against high gain's, low-gain S11, the supply power in each mode), l
 point a mode at the best code: the step; the short bench that the mode fault reruns), noiselg,
 p1dblg (the p1db stimulus in low gain) and lgsettle (one transient that toggles lowgain twice
 under a -40 dBm tone; each mode's final level read where it has settled, or the run fails);
-iso also prints transmit with lowgain high. Each finds the best code itself (`benches/bestcode.inc`),
+iso also prints transmit with lowgain high, over high gain's receive (rx_tx_lg_db) and over low
+gain's (lg_rx_tx_db, the low-gain model set's iso_db). Each finds the best code itself (`benches/bestcode.inc`),
 stepping the codes with `alter` on the pin sources and no reset, so all codes share one mismatch
 draw. The row benches read the core's ports only; margins, noiseshare and txsig probe inside the
 core and run with `--schematic` in signoff/lna.toml (txsig also runs in signoff/lna_trsw.toml,
@@ -345,12 +349,21 @@ parameter sets' fits (`tools/model_params.py`, `benches/lnameas.py`) are tested 
 `tests/test_model.py`: a one-pole bandpass's peak and half-power bandwidth, a1, a3 and the soft
 limit recovered from a synthetic compression run, IIP3 from a cubic of known coefficients,
 gain_err_db's worst over the codes with unequal errors in both orders and its sign, the
+transmit check's worst mode in both orders and signs and its reading of the deck's best code,
+the low-gain set's iso_db from iso's lg_rx_tx_db (17 dB apart from rx_tx_lg_db there), the
 parameter file's writer and reader against the model's own good and bad cases, and missing,
 garbled, void or schematic runs (or runs with the switch from its schematic), which must fail.
 The datasheet's readers (`tools/datasheet_plots.py`, `tools/datasheet_table.py`) are tested by
 `tests/test_datasheet.py`; the stubs' port check and the antenna check's reading
 (`tools/stub_ports.py`, `tools/magic_views.py`) by `tests/test_views.py`, on stubs with a port
 missing or swapped and on small cells drawn at test time with and without a violation.
+`tests/test_probes.py` (tools/probe_paths.py) resolves every path that a deck in benches/ and
+benches/blocks/ takes into the schematic (device probes `@m.PATH[...]`, noise generators, nets
+inside instances) and every prefix of post.py's NOISE_GROUPS against the schematic as it stands
+(the decks' instance lines, the .subckt files under spice/, the kit's subcircuits), and fails
+naming each that reaches no device, and on a MOS or resistor of the LNA in no noise group
+(design review D4); its own cases (tests/cases/probes/) slip a device's name, a net, a kit
+device's kind, a deck's syntax and a spice file.
 `benches/nfsweep.sp` gives the datasheet's NF curve; no row uses it.
 
 Design failures met on the way are in docs/notes/, the design review's findings with the runs
