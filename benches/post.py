@@ -203,17 +203,32 @@ def post_lgsettle(d):
 
 # ---------------------------------------------------------------- noise
 
+# Each group's instance-path prefixes in the schematic (spice/lna.spice and the core's blocks); a
+# generator goes to the first group that claims it. tests/test_probes.py resolves every prefix
+# against the schematic's devices and fails on one that names none.
 NOISE_GROUPS = [
     ("lg", ["xlna.xlg."]),
     ("rg", ["xlna.xcore.xcas.xrg"]),
-    ("lines", ["xlna.rgpoly", "xlna.rgline", "xlna.rsline"]),
-    ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2."]),
-    ("tank", ["xlna.xld.", "xlna.xcore.xcas.xm3.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
+    # the input loop's series metal that lna.spice carries: M1's gate poly and metal, the s strap,
+    # and the ant and lg leads between the pad, lna_trsw and Lg
+    ("lines", ["xlna.rgpoly", "xlna.rgline", "xlna.rsline", "xlna.rantl", "xlna.rlgl"]),
+    # M1 and the cascodes on its drain, the budget line "F-1 of M1 + cascode": the tank groups
+    # (XM2A, XM2B) and the steering groups (XM3A, XM3B) share M1's current on one gate level,
+    # so each group's channel noise reaches the tank alike, as partition noise of that current
+    # (docs/notes/input-steering-noise.md); the steering groups' noise is the cascode's, not the tank's
+    ("m1", ["xlna.xcore.xcas.xm1.", "xlna.xcore.xcas.xm2a.", "xlna.xcore.xcas.xm2b.",
+            "xlna.xcore.xcas.xm3a.", "xlna.xcore.xcas.xm3b."]),
+    ("tank", ["xlna.xld.", "xlna.xcore.xbank.", "xlna.xcore.xrsn"]),
     ("sf", ["xlna.xcore.xs2d.xmf", "xlna.xcore.xs2d.xms"]),
     ("s2d", ["xlna.xcore.xs2d."]),
-    ("sw", ["xlna.xsw."]),
+    # the TR switch and its shunt path's wiring (the g strap and lna_trsw's own metal, in series
+    # with its drains)
+    ("sw", ["xlna.xsw.", "xlna.rgsw"]),
     ("ls", ["xlna.xls."]),
-    ("bias", ["xlna.xcore.xbias."]),
+    # the cascodes' gate bias: lna_bias makes vcas, and lna_mode's drivers put the switched
+    # groups' gates at vcas (or vss) from it, so their noise reaches the tank the way vcas's does,
+    # through the cascode gates and their bypasses
+    ("bias", ["xlna.xcore.xbias.", "xlna.xcore.xmode."]),
 ]
 
 
@@ -252,12 +267,23 @@ def post_noiseshare(d):
 
 def post_iso(d):
     """rx_tx_db: receive gain (the specification's mode) over transmit gain, lowgain low (the
-    locked row); rx_tx_lg_db: the same receive gain over transmit gain with lowgain high; the
-    antenna port's impedance in transmit (lowgain low). All at 2.44 GHz, best code."""
+    locked row); rx_tx_lg_db: the same receive gain over transmit gain with lowgain high;
+    lg_rx_tx_db: receive gain over transmit gain, both with lowgain high; the antenna port's
+    impedance in transmit (lowgain low). All at 2.44 GHz, best code (the high-gain one).
+
+    lg_rx_tx_db is the low-gain model set's iso_db (tools/model_params.py; design review D2): the
+    model takes its transmit gain in each mode as that mode's receive gain less its own iso_db, so
+    the low-gain set needs low-gain receive over low-gain transmit. It is measured here, from one
+    more ac point in the same run, rather than made in the fit as rx_tx_lg_db less the gain step:
+    that way both gains come from one run at one code on one mismatch draw, and the fit needs no
+    second bench (aclg) to have found the same best code. Whether low gain is below high gain is
+    the fit's check, not this one's: the locked row (rx_tx_db) does not hang on the mode."""
     _, rx = m.columns(os.path.join(d, "iso_rx.txt"), ["gd", "v(ant)"])
     _, tx = m.columns(os.path.join(d, "iso_tx.txt"), ["gd", "v(ant)"])
     _, txl = m.columns(os.path.join(d, "iso_tx_lg.txt"), ["gd", "v(ant)"])
+    _, rxl = m.columns(os.path.join(d, "iso_rx_lg.txt"), ["gd", "v(ant)"])
     g_rx, g_tx, g_txl = abs(rx["gd"][0]), abs(tx["gd"][0]), abs(txl["gd"][0])
+    g_rxl = abs(rxl["gd"][0])
     va = tx["v(ant)"][0]
     i_in = (EMF_AC - va) / 50.0
     if abs(i_in) == 0:
@@ -270,12 +296,14 @@ def post_iso(d):
     say("ztx_im_ohm", z.imag, "{:.2f}")
     say("gain_tx_lg_db", m.db20(g_txl))
     say("rx_tx_lg_db", m.db20(g_rx / g_txl))
+    say("gain_rx_lg_db", m.db20(g_rxl))
+    say("lg_rx_tx_db", m.db20(g_rxl / g_txl))
 
 
 # ---------------------------------------------------------------- txsig
 
-TXSIG_PAIRS = ["vg", "sw_gd", "sw_gs", "m1_gs", "m1_gd", "m1_ds", "m2_ds", "m2_gd", "m3_ds",
-               "m3_gd", "b0_ds", "b0_dg", "b1_ds", "b1_dg", "b2_ds", "b2_dg"]
+TXSIG_PAIRS = ["vg", "sw_gd", "sw_gs", "m1_gs", "m1_gd", "m1_ds", "m2_ds", "m2_gd", "m2b_gd",
+               "m3_ds", "m3_gd", "m3b_gd", "b0_ds", "b0_dg", "b1_ds", "b1_dg", "b2_ds", "b2_dg"]
 
 
 def post_txsig(d):
