@@ -27,7 +27,7 @@ from lna_bias import draw_bias, CTC_N
 
 
 # ---- the core's own parts (spice/lna_core.spice) ---------------------------------------------
-CT_W = 17710                # XCT fixed tank MIM, 17.71 x 17.71 um; top plate on vss, bottom on tank
+CT_W = 17640                # XCT fixed tank MIM, 17.64 x 17.64 um; top plate on vss, bottom on tank
 CD_W, CD_N = 30000, 28      # XCD decoupling: 28 MIMs of 30 x 30 um (50.4 pF)
 CSN_N = 14                  # XCSN snubber: 14 MIMs of 30 x 30 um
 RSN_W, RSN_L, RSN_N = 5730, 0.52, 30    # XRSN: 30 res_high_po 5.73 um wide in parallel; the

@@ -9,16 +9,17 @@ xmode lowgain tx vcas ghg glg vss lna_mode
 xcas g s tank vg vcas ghg glg vdd vss lna_cascode
 xbank tank tune2 tune1 tune0 vdd vss lna_bank
 xs2d tank outp outn vcm vtail vtailc vsf vdd vss lna_s2d
-* fixed tank capacitance, 0.64 pF (17.86 um square x 2 fF/um2): the blocks and their wiring put
+* fixed tank capacitance, 0.62 pF (17.64 um square x 2 fF/um2): the blocks and their wiring put
 * about 0.4 pF on the tank where Ld = 3.7 nH needs 1.05 pF for code 0 to peak at 2.55 GHz.
 * Trimmed on the extracted core so that the range's two ends miss 2.44 GHz by about the same at
-* the worst corners: code 0 at ss_hot 4.9 MHz below, code 7 at ss_hot_cap_low 4.4 MHz above (ac,
-* extracted; docs/notes/tank-extracted-trim.md). +10 fF here moves code 0 at ss_hot by about
+* the worst corners: code 0 at ss_hot 4.2 MHz below, code 7 at ss_hot_cap_low 4.4 MHz above (ac,
+* extracted; docs/notes/tank-extracted-trim.md); re-trimmed from 17.71 um for the push-pull
+* output stage's drawing (issue 18, design review D3: 10.0 MHz at ss_hot with 17.71 um). +10 fF here moves code 0 at ss_hot by about
 * -10.8 MHz. Bottom plate (met3, second port) on the tank, top plate to vss.
 * The tank is 81% (code 0) to 92% (code 7) MIM at tt; the plan's former 65% line is withdrawn
 * (its "Tuning margins": a means to the tuning rows, which this fixed MIM meets):
 * docs/notes/tank-tuning-margin.md and docs/notes/tank-mim-share.md
-XCT vss tank sky130_fd_pr__cap_mim_m3_1 w=17.71 l=17.71
+XCT vss tank sky130_fd_pr__cap_mim_m3_1 w=17.64 l=17.64
 * decoupling at Ld's foot: 28 x 1.8 pF = 50.4 pF (R8 asks >= 50 pF); -j1.3 ohm at 2.44 GHz
 * against Ld's +j57 ohm, so it moves the tank by about 1%
 XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""run.py -- runs the measurement tests (tests/test_meas.py), the compression budget's (tests/test_compress.py), the model's fit and bench tests
-(tests/test_model.py), the datasheet readers' tests (tests/test_datasheet.py), the benches'
+"""run.py -- runs the measurement tests (tests/test_meas.py), the compression budget's
+(tests/test_compress.py), the model's fit and bench tests (tests/test_model.py), the datasheet readers' tests (tests/test_datasheet.py), the benches'
 probes against the schematic (tests/test_probes.py: every device probe and noise group names a
 real device, which needs the kit under PDK_ROOT) and the integration views' tests
 (tests/test_views.py: the Verilog stubs against their subcircuits, the antenna check on cells

@@ -14,3 +14,14 @@
   um, 5.5 MHz worst (ss_hot_cap_low), top step 39.40 MHz at tt.
 - Because the wiring adds fixed, non-MIM capacitance, the corners now move the range less than on
   the schematic (code 0 at ss_hot -4.5% against -5.0%), which is where the extra margin comes from.
+
+## Re-trim for the push-pull output stage (issue 18, design review D3)
+
+With the output stage redrawn (docs/notes/layout-s2d-push-pull.md) and XCT at 17.71 um, the
+extracted ac at the five corners (`signoff sim signoff/lna.toml ac --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 5`, 2026-12-23, both cells extracted)
+put code 0 at ss_hot 10.0 MHz under 2.44 GHz (2.4300 GHz) and code 7 at ss_hot_cap_low 0.2 MHz
+under it (2.4398 GHz): both ends low, and ss_hot on the issue's 10 MHz budget. XCT at 17.64 um
+(about 5 fF less) raises every peak about 5.5 MHz: the same run gives tune_center 1.20 / 4.20 /
+3.62 / 0.58 / 4.40 MHz at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low and a top step of
+39.08 MHz at tt (38.76 with 17.71 um); DRC, LVS and antennas stay clean.
