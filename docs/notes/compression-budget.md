@@ -90,3 +90,26 @@ followers (drains to outp - outn). The stage that compresses first is the pair a
 compress by no more than 0.24 dB (tt) and 0.29 dB (ss_hot) up to -5 dBm, where the pair is
 fully steered. Their own 1 dB point therefore lies at least 19 dB of input beyond the P1dB (a
 lower bound that the pair's swing sets).
+
+## With the push-pull output stage (issue 18, after the rebuild)
+
+Same command (`make compress`, schematic, tt and ss_hot, 2026-12-23) on the tree with the
+push-pull followers (docs/notes/s2d-output-stage-choice.md) and the re-trimmed tank:
+
+| figure (schematic) | tt | ss_hot |
+|---|---|---|
+| small-signal gain in / pair / out / LNA (dB) | 26.97 / -4.80 / -4.73 / 17.45 | 25.62 / -4.90 / -5.68 / 15.04 |
+| LNA input P1dB, ip1db_dbm | -23.835 | -24.025 |
+| compression at that P1dB: in / pair / out (dB) | 0.288 / 0.730 / -0.018 | 0.614 / 0.380 / 0.007 |
+| own 1 dB point: in / pair (dBm) | -19.75 / -22.78 | -21.91 / -20.20 |
+| own 1 dB point: out | not reached: 0.038 dB at -5 dBm | not reached: 0.051 dB at -5 dBm |
+| compresses first | 2, the pair, at -22.78 dBm | 1, the input stage, at -21.91 dBm |
+| out_stage_beyond_first_min_db (lower bound; plan: >= 2 dB) | 17.78 | 16.91 |
+
+The output stage no longer takes a share of the 1 dB: at the P1dB it is within 0.02 dB of its
+small-signal gain, and at the top step, with the pair fully steered, it has compressed 0.04-0.05
+dB, where the class-A followers had 0.24-0.29 dB. The P1dB rose by 0.41 dB at tt and 0.39 dB at
+ss_hot (schematic), about what the estimate above gave for followers that do not compress. Its
+1 dB point is again beyond anything the pair can drive it to, so 17.8 dB (tt) and 16.9 dB
+(ss_hot) beyond the first stage's are lower bounds. The stage that compresses first is the pair
+at tt and the input stage at ss_hot, as before the rebuild.
