@@ -4,8 +4,10 @@ Transistor-level IP: the receive front end of a 2.4 GHz wireless microcontroller
 1.8 V devices. It shares the antenna pin with the transmitter through a TR switch, amplifies with
 an inductively degenerated cascode whose load tank is tuned by a 3-bit binary-weighted switched
 MIM bank, and drives a passive image-reject mixer's 60 ohm port differentially through a
-single-to-differential stage and source followers. The specification asks a noise figure of
-5.0 dB or better, after extraction, at every corner. A second mode for strong signals, low
+single-to-differential stage and push-pull source followers. The specification asks a noise
+figure of 5.0 dB or better, after extraction, at every corner; the LNA draws 18.7 mW at tt,
+inside a wireless microcontroller's receive budget (the project's own power_mcu row, 20 mW;
+design review D1, S5). A second mode for strong signals, low
 gain (the `lowgain` pin high), takes about 17 dB off by steering the signal current away from
 the tank at one cascode gate level (design review C5, Q1 to Q3); every locked row is judged with
 lowgain low, the specification's mode.
@@ -25,7 +27,8 @@ The datasheet is docs/datasheet.md.
 ```
             lna_trsw (drawn, beside the core)      lna_core (drawn)
  ant ──┤XCS├── lg ─[Lg 11.3 nH]─┬─ g ──► lna_cascode ─► tank ─┬──► lna_s2d ──► outp
-                                │       M1 200 um lvt  │      │    pair, followers ──► outn
+                                │       M1 200 um lvt  │      │    pair, push-pull ──► outn
+                                │                      │      │    followers
   tx ──► inverters ──► shunt ───┘       cascode +      │      ├── lna_bank ◄── tune2..0
        (gate at 0.92 vdd)  nfet         steering       │      │   1/2/4 x 60 fF MIM, switched
                               lowgain ──► lna_mode ──► the cascodes' switched finger groups
@@ -40,7 +43,7 @@ The datasheet is docs/datasheet.md.
 | spice/lna_cascode.spice | lna_cascode | M1 (nfet_01v8_lvt, 200 um, contacted at both ends) fed through 110 kohm, a cascode to the tank and a steering cascode to vdd, each in finger groups: 25 um on in both modes, 14 um of it to the tank in high gain (56% of the signal), 2 um in low gain |
 | spice/lna_mode.spice | lna_mode | the gain-mode drivers: an inverter and two NORs with tx, run from vcas, that put the switched groups' gates at vcas or vss; each switched gate's 1 pF bypass |
 | spice/lna_bank.spice | lna_bank | three binary bits of a 60 fF unit MIM, each with an nfet switch scaled with it, off drains held from the inverted bit, CMOS drivers |
-| spice/lna_s2d.spice | lna_s2d | MIM-coupled degenerated pair (both gates from vcm through equal RC), loads on their own filtered supply, cascoded tail, nfet followers |
+| spice/lna_s2d.spice | lna_s2d | MIM-coupled degenerated pair (both gates from vcm through equal RC), loads on their own filtered supply, cascoded tail, push-pull nfet followers (1.56 mA each): each follower's sink, a mirror of the tail's finger, driven in antiphase from the other side's follower gate through a 1 pF MIM (docs/notes/s2d-output-stage-choice.md) |
 | spice/lna_core.spice | lna_core | the four blocks above, a fixed tank MIM, 50 pF of decoupling at Ld's foot and an RC snubber: the drawn cell |
 | spice/lna.spice | lna | top level: core, switch, Lg, Ls, Ld, and the drawn input loop's series metal that no extraction carries (M1's gate poly and metal, the s strap, the g strap between the two cells, the ant and lg leads) |
 | spice/coil.spice | coil | lumped coil: L in series with 2 pi 2.44 GHz L / Q (Lg, Ls Q = 30; Ld Q = 10) |
@@ -58,13 +61,14 @@ levels, so there is no RTL and no digital flow.
 
 ## Layout
 
-lna_core is 419 x 256 um (107,344 um2, signoff's lna_core.area_um2) and carries 7.56 pF of
-extracted wiring capacitance (the sum of the capacitors in signoff's extracted netlist at tt,
-2026-12-23). lna_mode (the gain-mode drivers and their two 1 pF bypasses) stands right of
+lna_core is 419 x 256 um (107,344 um2, signoff's lna_core.area_um2) and carries 7.50 pF of
+extracted wiring capacitance (signoff's lna_core.wiring_fF in issue 18's release run). lna_mode (the gain-mode drivers and their two 1 pF bypasses) stands right of
 XCT, its ghg and glg lines straight from the cascode's switched groups (docs/notes/layout-mode-groups.md). The bank stands as rows of one unit MIM with each bit's switch
 beside its caps; the s2d pair and followers are interdigitated with dummies, the pair's islands
 ending on drains so that its sources carry the schematic's junction (docs/notes/s2d-pair-source-area.md),
-its loads and degeneration matched strips; the mirrors are in common centroid; the decoupling MIM
+its loads and degeneration matched strips; the push-pull followers' sinks sit in ABBA and BAAB rows
+under their two coupling MIMs, d1 and d2 crossing to the other side's sink on equal met5 lines
+(docs/notes/layout-s2d-push-pull.md); the mirrors are in common centroid; the decoupling MIM
 field lies under the vdd sheet on met5; one vss. The logic pins tune2..0, tx and lowgain carry the kit's
 n+ / pwell diode against the antenna rules (docs/notes/layout-antenna-c7.md). `make layout-png`
 draws docs/lna_core.png, docs/lna_trsw.png and docs/lna_pair.png.
@@ -105,128 +109,141 @@ docs/datasheet.md, "Using the model".
 
 ## Results
 
-This table is issue 13's release run, on the tree before the low-gain mode, and was not made
-again: on this tree `signoff run signoff/lna.toml --release` (2026-12-23) met all 22 rows (the
-16 here and the six low-gain rows) with both cells extracted, but its folder was emptied by a
-later run before its table was printed; the finger split lowered the high gain at 2.44 GHz by
-about 0.25 dB (16.52 to 16.27 dB at tt, ac, extracted) and the NF at tt went from 2.50 to
-2.56 dB (noise, extracted; `make char`). The low-gain mode's figures at every corner are in
-docs/datasheet.md, "Low-gain mode", from this tree's `make char`. Issue 13's run: extracted,
-`signoff run signoff/lna.toml --release` (lna_core and lna_trsw from their layouts, capacitance
-only; the coils as lumped models; SIGNOFF PASS).
-Schematic: `signoff sim signoff/lna.toml ac noise iso stab p1db tran --schematic --corner
-tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 3 --out build/signoff/sch`. Each cell is
-schematic / extracted; then the extracted worst over the row's corners and its margin to the
-limit; the last column is the model's figure, worst over the same corners, where the model
-carries one: its committed parameter sets (model/params: nf_db, iso_db, p1db_dbm, each code's
-f0) and the model bench's Verilator runs in the extracted run (each corner's best model gain at
-2.44 GHz, gain_err_db, iip3_dbm). Corners: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res
-and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_cold (ff, 1.98 V, -40 C, res and
-cap low), ss_hot_cap_low (ss, 1.62 V, 85 C, res and cap low). Rows set at tt alone were judged at
-tt alone. The table is printed by `python3 tools/rows_table.py build/signoff/sch
-build/signoff/lna model/params`.
+Issue 18's release run (2026-12-23, on main at commit 50cef44, the push-pull output stage and the
+re-trimmed tank): `signoff run signoff/lna.toml --release -j 6`, every row at its corners with
+lna_core and lna_trsw extracted from their layouts (capacitance only; the coils as lumped models),
+SIGNOFF PASS: the 16 locked rows and the 7 of the project's own (the six low-gain rows and
+power_mcu) met, 20 mismatch samples at tt, faults 4 of 4 caught. Schematic: `signoff sim
+signoff/lna.toml ac noise iso stab p1db tran --schematic --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_cap_low --samples 0 -j 2 --out build/signoff/sch` on the same
+circuit. Each cell is schematic / extracted; then the extracted worst over the row's corners and
+its margin to the limit; the last column is the model's figure, worst over the same corners,
+where the model carries one: its committed parameter sets (model/params: nf_db, iso_db,
+p1db_dbm, each code's f0, refitted on this circuit by `make model-params`) and the model
+bench's Verilator runs in the extracted run (each corner's best model gain at 2.44 GHz,
+gain_err_db, iip3_dbm). Corners: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res and cap
+high), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_cold (ff, 1.98 V, -40 C, res and cap
+low), ss_hot_cap_low (ss, 1.62 V, 85 C, res and cap low). Rows set at tt alone were judged at tt
+alone. The table is printed by `python3 tools/rows_table.py build/signoff/sch build/signoff/lna
+model/params`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_cap_low | worst (extracted) | margin | model (worst) |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | <= 5 dB | 2.448 / 2.498 | 3.303 / 3.427 | 1.847 / 1.889 | 1.916 / 1.744 | 3.895 / 3.542 | 3.542 | 1.458 | 3.542 |
-| gain | >= 12 dB | 17.43 / 16.52 | 15.57 / 14.66 | 18.55 / 17.68 | none / 18.23 | 12.48 / 13.87 | 13.87 | 1.865 | 13.84 |
-| s11 | <= -7 dB | -12.72 / -17.26 | -14.72 / -14.42 | -14.3 / -15.51 | none / -21.28 | -11.06 / -17.73 | -14.42 | 7.425 | - |
-| tune_center | <= 20 MHz | 1.656 / 1.674 | 14.76 / 5.487 | 15.34 / 4.827 | none / 1.656 | 154.5 / 4.212 | 5.487 | 14.51 | 5.487 |
-| tune_low | <= 2.34 GHz | 2.442 / 2.314 |  |  |  |  | 2.314 | 0.02564 | 2.314 |
-| tune_high | >= 2.54 GHz | 2.759 / 2.548 |  |  |  |  | 2.548 | 0.00849 | 2.548 |
-| tune_step | <= 40 MHz | 53.84 / 38.98 |  |  |  |  | 38.98 | 1.023 | 38.98 |
-| isolation | >= 30 dB | 106 / 85.95 | 99.94 / 83.2 | 114.1 / 86.83 | 114.6 / 88.61 | 99.16 / 82.48 | 82.48 | 52.48 | 82.48 |
-| p1db | >= -25 dBm | -24.42 / -23.64 |  |  |  |  | -23.64 | 1.359 | -23.64 |
-| power | <= 32 mW | 29.47 / 29.46 |  |  |  |  | 29.46 | 2.54 | - |
-| main_tt | >= 12 dB | 17.12 / 16.18 |  |  |  |  | 16.18 | 4.176 | - |
-| main | >= 12 dB | 17.12 / 16.18 | 15.09 / 14.27 | 18.06 / 17.29 | 17.46 / 17.92 | 13.17 / 13.57 | 13.57 | 1.569 | - |
-| stability | >= 1 | 2.909 / 1.638 | 2.512 / 1.469 | 2.649 / 1.56 | 2.665 / 1.922 | 2.649 / 1.525 | 1.469 | 0.4691 | - |
-| gain_mismatch | >= 12 dB | 16.11 .. 16.95 (20 samples) |  |  |  |  | 16.11 | 4.114 | - |
-| step_mismatch | <= 40 MHz | 38.85 .. 39.08 (20 samples) |  |  |  |  | 39.08 | 0.919 | - |
-| model_agreement | <= 1 dB | none / 0.1459 | none / 0.0288 | none / 0.0294 | none / 0.4267 | none / 0.5219 | 0.5219 | 0.4781 | 0.5219 |
-| nf_tt (stretch) | <= 3.5 dB | 2.448 / 2.498 |  |  |  |  | 2.498 | 1.002 | 2.498 |
-| iip3 (stretch) | >= -15 dBm | none / -14.11 |  |  |  |  | -14.11 | 0.893 | -14.11 |
+| nf | <= 5 dB | 2.444 / 2.523 | 3.295 / 3.473 | 1.838 / 1.903 | 1.928 / 1.771 | 3.91 / 3.584 | 3.584 | 1.416 | 3.584 |
+| gain | >= 12 dB | 17.58 / 16.21 | 15.34 / 13.86 | 18.96 / 17.52 | none / 18.16 | 12.31 / 13.38 | 13.38 | 1.38 | 13.36 |
+| s11 | <= -7 dB | -12.83 / -16.83 | -14.82 / -14.26 | -14.34 / -15.19 | none / -20.11 | -11.18 / -17.58 | -14.26 | 7.257 | - |
+| tune_center | <= 20 MHz | 5.896 / 1.201 | 10.07 / 4.195 | 10.57 / 3.618 | none / 0.582 | 159.2 / 4.401 | 4.401 | 15.6 | 4.401 |
+| tune_low | <= 2.34 GHz | 2.446 / 2.315 |  |  |  |  | 2.315 | 0.02539 | 2.315 |
+| tune_high | >= 2.54 GHz | 2.765 / 2.549 |  |  |  |  | 2.549 | 0.00922 | 2.549 |
+| tune_step | <= 40 MHz | 54.26 / 39.08 |  |  |  |  | 39.08 | 0.923 | 39.08 |
+| isolation | >= 30 dB | 106.8 / 85.12 | 101.5 / 82.25 | 114.4 / 86.11 | 114.3 / 87.85 | 100.7 / 81.52 | 81.52 | 51.52 | 81.52 |
+| p1db | >= -25 dBm | -23.84 / -22.96 |  |  |  |  | -22.96 | 2.043 | -22.96 |
+| power | <= 32 mW | 18.68 / 18.66 |  |  |  |  | 18.66 | 13.34 | - |
+| main_tt | >= 12 dB | 17.32 / 15.88 |  |  |  |  | 15.88 | 3.878 | - |
+| main | >= 12 dB | 17.32 / 15.88 | 14.91 / 13.48 | 18.53 / 17.16 | 17.71 / 17.86 | 12.98 / 13.08 | 13.08 | 1.08 | - |
+| stability | >= 1 | 2.706 / 1.962 | 2.302 / 1.725 | 2.708 / 1.915 | 4.102 / 2.542 | 2.466 / 1.801 | 1.725 | 0.725 | - |
+| gain_mismatch | >= 12 dB | 15.78 .. 16.74 (20 samples) |  |  |  |  | 15.78 | 3.776 | - |
+| step_mismatch | <= 40 MHz | 38.94 .. 39.19 (20 samples) |  |  |  |  | 39.19 | 0.811 | - |
+| model_agreement | <= 1 dB | none / 0.2009 | none / 0.198 | none / 0.2109 | none / 0.6204 | none / 0.6616 | 0.6616 | 0.3384 | 0.6616 |
+| nf_tt (stretch) | <= 3.5 dB | 2.444 / 2.523 |  |  |  |  | 2.523 | 0.9767 | 2.523 |
+| iip3 (stretch) | >= -15 dBm | none / -13.41 |  |  |  |  | -13.41 | 1.592 | -13.41 |
+
+The project's own rows in the same release run (signoff/lna.toml; extracted):
+
+| row | limit | figure (worst over its corners) | where |
+|---|---|---|---|
+| power_mcu (issue 18) | tran.pdc_mw <= 20 mW at tt | 18.663 mW | tt |
+| lg_step | >= 15 dB, every corner | 17.17 dB (17.17-18.09) | ff_cold |
+| lg_p1db | >= -20 dBm at tt | -18.26 dBm | tt |
+| lg_s11 | <= -7 dB, every corner | -15.46 dB | ss_hot |
+| lg_nf | <= 18 dB, every corner | 16.43 dB | ss_hot_cap_low |
+| lg_shift | <= 10 MHz at tt | 8.92 MHz | tt |
+| lg_settle | <= 1000 ns at tt | 79.1 ns | tt |
 
 The schematic has no wiring capacitance since the core is drawn (the extraction supplies it,
 about 110 fF on the tank), and the tank is trimmed on the extracted netlist, so on the schematic
 the tuning range sits about 5% high: its ac run at ff_cold finds code 0's peak above the 2.9 GHz
 sweep and is void ('none'), and tune_center misses at ss_hot_cap_low. The extracted column is
-the one signed off. The stability row sweeps 0.1 to 20 GHz (design review C1; the locked row's
-words say 10 GHz, and the wider sweep can only find a lower mu): at every corner the least mu
-lies at the sweep's top end, code 7, still falling there (stab prints mu_min_at_top = 1), and the
-coils' lumped model, which has no self-resonance, bounds what the sweep's upper part means.
-`signoff run signoff/lna_core.toml` (drc, lvs, pex, lef and the locked row on the core alone, NF
-at tt / ss_hot / ss_cold / ff_cold with lna_core extracted) and `signoff run
-signoff/lna_trsw.toml` (drc, lvs, pex, lef, isolation with lna_trsw extracted and the core's
-schematic, and the switch's own transmit rows) end SIGNOFF PASS.
+the one signed off. The stability row sweeps 0.1 to 20 GHz (design review C1): at every corner
+the least mu lies at the sweep's top end, code 7, still falling there (stab prints
+mu_min_at_top = 1), and the coils' lumped model, which has no self-resonance, bounds what the
+sweep's upper part means. `signoff run signoff/lna_core.toml --release` (drc, lvs, pex, lef and
+the locked row on the core alone: NF 2.58 / 3.51 / 1.95 / 1.82 dB at tt / ss_hot / ss_cold /
+ff_cold with lna_core extracted and lna_trsw from its schematic) and `signoff run
+signoff/lna_trsw.toml --release` (drc, lvs, pex, lef, isolation with lna_trsw extracted and the
+core's schematic, and the switch's own transmit rows) end SIGNOFF PASS.
 
-Gain and bank Q at every code (ac, extracted, tt; bank Q through its drawn straps). The tank is
-81% (code 0) to 92% (code 7) MIM (docs/notes/tank-mim-share.md, a scratch run of the tank's
-capacitance with the MIM's value moved 10%; the plan's former 65% line is withdrawn):
+**Power (issue 18).** The output stage's push-pull followers (docs/notes/s2d-output-stage-choice.md)
+take the LNA from 29.47 mW (issue 14's CI run, extracted, tt) to 18.66 mW at tt (tran,
+extracted, this release; 15.76-21.66 mW over the five corners): 10.37 mA,
+under the plan's 10.5 mA ledger. By block (blk_lna_bias at tt, schematic, before / after): bias
+0.251 / 0.251 mA, cascode 3.493 / 3.494, s2d tail 3.505 / 3.506, output stage 9.135 / 3.118
+(two sinks of 4.567 / 1.559), in all 16.384 / 10.370 mA, which times 1.8 V is the extracted
+transient's 18.66 mW within 0.01 mW. The sinks' current is a mirror of the tail's finger:
+1.433-1.663 mA over the five corners, -8% / +7% of tt's. The compression budget (`make
+compress`, schematic; docs/notes/compression-budget.md): the pair compresses first at tt (its own
+1 dB point at -22.78 dBm) and the input stage at ss_hot (-21.91 dBm); the output stage is within
+0.02 dB of its small-signal gain at the P1dB and 0.04-0.05 dB at -5 dBm, where the pair is fully
+steered, so its own 1 dB point lies at least 17.8 dB (tt) and 16.9 dB (ss_hot) beyond the first
+stage's (the plan: 2 dB; a lower bound that the pair's swing sets). The datasheet's "Power
+budget" has each line of the plan's step-6 table before and after.
+
+Gain and bank Q at every code (ac, extracted, tt, this release; bank Q through its drawn straps).
+The tank is 81% (code 0) to 92% (code 7) MIM (docs/notes/tank-mim-share.md, a scratch run of
+the tank's capacitance with the MIM's value moved 10%, on an earlier tree; the plan's former 65%
+line is withdrawn):
 
 | code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF |
 |---|---|---|---|---|---|---|---|
-| 0 | 2.5485 | 2.5532 | 15.14 | 16.53 | 217.2 | 86.3 | 1048 |
-| 1 | 2.5095 | 2.5120 | 15.89 | 16.55 | 251.8 | 87.8 | 1084 |
-| 2 | 2.4730 | 2.4733 | 16.38 | 16.55 | 285.9 | 88.1 | 1120 |
-| 3 | 2.4383 | 2.4365 | 16.52 | 16.52 | 320.0 | 90.0 | 1156 |
-| 4 | 2.4053 | 2.4014 | 16.28 | 16.48 | 354.1 | 90.0 | 1192 |
-| 5 | 2.3732 | 2.3673 | 15.69 | 16.41 | 388.7 | 92.4 | 1228 |
-| 6 | 2.3434 | 2.3356 | 14.91 | 16.32 | 422.3 | 93.5 | 1264 |
-| 7 | 2.3144 | 2.3047 | 14.01 | 16.22 | 456.4 | 95.0 | 1301 |
+| 0 | 2.5492 | 2.5565 | 14.79 | 16.14 | 217.2 | 86.9 | 1044 |
+| 1 | 2.5101 | 2.5151 | 15.54 | 16.19 | 251.8 | 88.4 | 1080 |
+| 2 | 2.4736 | 2.4762 | 16.04 | 16.21 | 285.9 | 88.7 | 1117 |
+| 3 | 2.4388 | 2.4393 | 16.21 | 16.21 | 320.0 | 90.5 | 1152 |
+| 4 | 2.4057 | 2.4040 | 15.99 | 16.18 | 354.1 | 90.2 | 1189 |
+| 5 | 2.3736 | 2.3697 | 15.44 | 16.14 | 388.7 | 92.5 | 1225 |
+| 6 | 2.3437 | 2.3379 | 14.69 | 16.08 | 422.3 | 93.6 | 1261 |
+| 7 | 2.3146 | 2.3069 | 13.81 | 16.00 | 456.4 | 95.1 | 1297 |
 
 Other figures of the same extracted run, for the design review (docs/design-review.md):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_cap_low |
 |---|---|---|---|---|---|
-| gain peaks, code 0 .. 7 (GHz) | 2.548 .. 2.314 | 2.435 .. 2.198 | 2.435 .. 2.196 | 2.672 .. 2.442 | 2.660 .. 2.444 |
+| gain peaks, code 0 .. 7 (GHz) | 2.549 .. 2.315 | 2.436 .. 2.198 | 2.436 .. 2.197 | 2.670 .. 2.441 | 2.660 .. 2.444 |
 | best code | 3 | 0 | 0 | 7 | 7 |
-| incident to tank / tank to output (dB) | 26.71 / -10.19 | 25.59 / -10.93 | 27.31 / -9.63 | 27.43 / -9.20 | 25.44 / -11.58 |
-| bank Q, least over the codes | 86.3 | 60.6 | 80.8 | 87.0 | 76.6 |
-| output imbalance (dB / deg) | +0.04 / +1.4 | +0.06 / -2.7 | +0.19 / -1.6 | -0.20 / +2.6 | -0.32 / -1.1 |
-| vdd ripple at -25 dBm (mV) | 7.4 | 6.0 | 7.3 | 8.6 | 6.8 |
-| antenna impedance in transmit (ohm) | 16.5 + j149 | 20.9 + j152 | 17.0 + j153 | 13.0 + j144 | 20.8 + j144 |
-| settle time from power-up (ns) | 807 | 707 | 1182 | 692 | 337 |
+| incident to tank / tank to output (dB) | 26.42 / -10.21 | 25.31 / -11.45 | 27.03 / -9.51 | 27.06 / -8.90 | 25.15 / -11.77 |
+| bank Q, least over the codes | 86.9 | 60.6 | 81.5 | 87.2 | 76.8 |
+| output imbalance (dB / deg) | -0.11 / -0.0 | -0.07 / -1.1 | -0.03 / -0.6 | -0.18 / +0.4 | -0.19 / -0.9 |
+| vdd ripple at -25 dBm (mV) | 7.1 | 5.8 | 7.1 | 8.3 | 6.6 |
+| antenna impedance in transmit (ohm) | 16.5 + j149 | 20.8 + j152 | 17.0 + j153 | 13.0 + j144 | 20.8 + j144 |
+| settle time from power-up (ns) | 672 | 667 | 1117 | 597 | 822 |
 | reference headroom (V) | 0.62 | 0.39 | 0.41 | 0.86 | 0.44 |
-| supply power (mW) | 29.5 | 24.4 | 24.7 | 34.6 | 26.5 |
+| supply power (mW) | 18.66 | 15.76 | 15.84 | 21.66 | 16.69 |
+| model's transmit-gain error, both modes (dB; tx_err_db, design review D2) | 0.019 | 0.020 | 0.021 | 0.023 | 0.023 |
 
-Supply power is a row at tt only; at ff_cold it is 34.6 mW.
+Supply power is a row at tt only (the locked 32 mW and the project's 20 mW); at ff_cold it is
+21.66 mW, under the plan's 26 mW for every corner.
 
-The drawn switch against its schematic (ac, noise and iso on signoff/lna.toml at the five
-corners, `--samples 0 -j 2`, lna_core extracted in both; the schematic switch from the same
-command on commit fd14ede, before the switch was drawn, with its 38 um XCS; the drawn one with
-its 30 um XCS, which re-centres the match on the 32.8 fF that the drawing puts on g:
-docs/notes/trsw-drawn-g-load.md; the s2d as before its rework in both):
+The drawn switch against its schematic was compared in issue 13 (docs/notes/trsw-drawn-g-load.md,
+the s2d as before its rework and the class-A followers in both; not run again): NF within -0.019
+to +0.016 dB, isolation 1.3 to 2.4 dB lower, S11 no corner worse with XCS at 30 um, 0.276 ohm in
+the shunt path, and 32.8 fF at g against the plan's 20 fF (a plan figure in signoff/pending).
 
-| corner | S11 dB | NF dB | isolation dB | antenna impedance in transmit (ohm) |
-|---|---|---|---|---|
-| tt | -15.61 -> -17.22 | 2.659 -> 2.652 | 87.63 -> 85.95 | 15.6 + j159.0 -> 16.5 + j148.8 |
-| ss_hot | -14.26 -> -14.40 | 3.646 -> 3.647 | 84.49 -> 83.19 | 19.7 + j161.1 -> 20.9 + j152.3 |
-| ss_cold | -14.28 -> -15.49 | 2.041 -> 2.023 | 88.35 -> 86.82 | 16.0 + j161.5 -> 17.0 + j152.7 |
-| ff_cold | -16.68 -> -21.26 | 1.850 -> 1.842 | 91.05 -> 88.62 | 12.2 + j156.2 -> 13.0 + j144.4 |
-| ss_hot_cap_low | -16.38 -> -17.69 | 3.681 -> 3.697 | 83.98 -> 82.48 | 19.7 + j155.5 -> 20.8 + j143.6 |
-
-The plan's budget for the drawn switch: NF within 0.05 dB (met: -0.019 to +0.016 dB), isolation
-within 3 dB (met: 1.3 to 2.4 dB lower), S11 within 0.5 dB (no corner worse; four corners 1.2 to
-4.6 dB better, with XCS re-sized), 0.3 ohm in the shunt path (met: 0.276 ohm of drawn wiring and
-strap), 20 fF at g (missed: 32.8 fF, about 20 fF of it the shunt nfet's own S/D strips; a plan
-figure in signoff/pending). With 38 um of XCS the drawn load had moved S11 by +2.9 to +4.7 dB.
-
-From schematic runs (they probe inside the core, `--schematic`, every corner; margins on
-2026-12-23 on this tree): the s2d tail, its cascode and the follower sinks keep at least 0.064,
-0.128 and 0.235 V over Vdsat (margins; M1 0.097 V, all at ss_hot_cap_low or ss_hot). In transmit
-under +10 dBm from the transmitter (txsig with lna_trsw extracted, `signoff run
-signoff/lna_trsw.toml`, rows tx_swing and tx_stress) the gate's peak is at most 0.181 V
-(ss_hot_cap_low; plan 0.2 V) and no transistor sees more than 1.973 V (ff_cold, a bank switch at
-the on-chip supply). Receive after transmit (rxtx, extracted, tt: tx falls with a -40 dBm tone at
-the antenna): the gain is back
-within 1 dB 210 ns later and within 0.05 dB after 350 ns, set by M1's gate recharging through
-its 110 kohm feed against XCS (docs/notes/rxtx-recovery.md). The wake-up from power-up (the
-table's settle time) is shorter than before for the same reason: XCS went from 2.9 to 1.8 pF.
+From schematic runs (they probe inside the core, `--schematic`, every corner; `signoff sim
+signoff/lna.toml margins noiseshare --schematic --corner (the five) --samples 0 -j 2`,
+2026-12-23, this circuit): the s2d tail, its cascode and the follower sinks keep at least 0.064,
+0.130 and 0.269 V over Vdsat (M1 0.096 V; all at ss_hot_cap_low or ss_hot); the followers' share
+of F-1 is 0.055 at tt (0.113 at ss_hot), the s2d pair's 0.134. In transmit under +10 dBm from
+the transmitter (txsig with lna_trsw extracted, `signoff run signoff/lna_trsw.toml --release`,
+rows tx_swing and tx_stress) the gate's peak is at most 0.181 V (ss_hot_cap_low; plan 0.2 V) and
+no transistor sees more than 1.977 V (ff_cold: the cascode's switched tank group, drain on the
+tank at the on-chip supply's peak, gate at vss in transmit; txsig now covers the switched groups'
+gates, design review D4). Receive after transmit (rxtx, extracted, tt, issue 13's tree; not run
+again): the gain is back within 1 dB 210 ns later and within 0.05 dB after 350 ns, set by M1's
+gate recharging through its 110 kohm feed against XCS (docs/notes/rxtx-recovery.md).
 
 ## Crossings
 
-Run once, outside CI (`make crossings`, 2026-12-23, on this tree): the whole LNA's ac and noise
+Run once, outside CI (`make crossings`, 2026-12-23, on issue 18's circuit, the push-pull output stage): the whole LNA's ac and noise
 on the extracted cells, and each block's bench (benches/blocks/, schematic), at the two crossings
 of the specification's ranges that no locked corner covers. Both meet every row that applies
 there; neither needed a corner of its own. (`make crossings` prints each row judged at a
@@ -234,8 +251,8 @@ crossing where the specification does not judge it: the tuning span and steps, r
 
 | crossing | NF (dB) | gain (dB) | S11 (dB) | tune_center (MHz) | peaks (GHz) | top step (MHz) | imbalance (dB / deg) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.62 V, 85 C, res and cap low (ff_cold with --at temp=85 --at vdd=1.62) | 3.24 | 14.31 | -19.56 | 0.5 | 2.441 .. 2.666 | 37.4 | -0.38 / +2.3 |
-| ff, 1.98 V, -40 C, res and cap high (ff_cold_cap_high) | 1.74 | 18.82 | -15.76 | 7.6 | 2.196 .. 2.448 | 42.4 | +0.15 / +3.3 |
+| ff, 1.62 V, 85 C, res and cap low (ff_cold with --at temp=85 --at vdd=1.62) | 3.29 | 13.85 | -19.08 | 0.05 | 2.440 .. 2.665 | 37.4 | -0.28 / -0.1 |
+| ff, 1.98 V, -40 C, res and cap high (ff_cold_cap_high) | 1.77 | 18.46 | -15.20 | 7.3 | 2.196 .. 2.447 | 42.3 | -0.07 / +0.7 |
 
 The block benches ran at both crossings (currents, margins, bank C and Q, input match): the
 least margin there is the s2d tail's 0.170 V over Vdsat at the hot one.
@@ -290,33 +307,31 @@ lock, never edited.
 
 Planted faults, each a patch applied to a copy whose first lines say it is a deliberate test bug:
 the tune bits swapped in lna.spice (fails tune_step); the cascode's steering split put back at
-12/13 um in schematic and drawing (the high-gain tank group 10 um, the always-on steering group
-13 um: every code's high gain about 1.3 dB lower while the other rows hold; fails
-model_agreement, plan review P3); a via left out of the bank's drawing (fails lvs); and the
-TR switch's driver input tied to vss in schematic and drawing, so that the shunt switch is never
-driven (fails tx_swing: 4.8-5.5 V peak at g); and the mode drivers' inputs swapped in schematic
-and drawing, so that lowgain low gives low gain (fails lg_step: -17.1 to -18.1 dB at the five
-corners). All five are caught. The issue that asked for the
-last one aimed it at the isolation row, which it cannot fail: the cascode, turned off in
-transmit, keeps 87 dB of isolation alone (docs/notes/trsw-fault-not-caught.md). A fifth,
-tests/faults/model_param_1db.patch, one model parameter 1 dB off, makes the model's own Verilator
-bench fail (run once by hand: docs/notes/model-tb-1db-patch.md).
+12/13 um in schematic and drawing (every code's high gain about 1.3 dB lower while the other rows
+hold; fails model_agreement, plan review P3); the mode drivers' inputs swapped in schematic and
+drawing, so that lowgain low gives low gain (fails lg_step); each push-pull sink's coupling MIM
+taken from its own side's drain in schematic and drawing (issue 18: the sinks then pull in phase
+with their followers and the gain collapses; fails the gain row); a via left out of the bank's
+drawing (fails lvs); and the TR switch's driver input tied to vss in schematic and drawing, so
+that the shunt switch is never driven (fails tx_swing). All six are caught (below). The issue
+that asked for the last one aimed it at the isolation row, which it cannot fail: the cascode,
+turned off in transmit, keeps 87 dB of isolation alone (docs/notes/trsw-fault-not-caught.md). A
+seventh, tests/faults/model_param_1db.patch, one model parameter 1 dB off, makes the model's own
+Verilator bench fail (run once by hand: docs/notes/model-tb-1db-patch.md).
 
-Release of issue 13 (2026-12-23, `signoff run CONFIG --release` on each configuration, on the
-tree before the low-gain mode; on this tree the release run of signoff/lna.toml met all 22 rows
-and caught mode_gates_inverted and steering_split_reverted, and tune_bits_swapped's patch,
-which no longer applied, was mended; the CI run on a clean clone judges all three
-configurations again):
+Release of issue 18 (2026-12-23, `signoff run CONFIG --release` on each configuration, on main at
+commit 50cef44; the CI run on a clean clone judges all three configurations again):
 
 | configuration | last line | checks |
 |---|---|---|
-| signoff/lna.toml | SIGNOFF PASS lna | lock; spec 16 of 16 rows met with both cells extracted at their corners and in 20 mismatch samples (stretch rows printed: nf_tt 2.50 dB, iip3 -14.11 dBm on the model); faults 2 of 2 caught (tune_bits_swapped fails tune_step, 166 MHz; steering_split_reverted fails model_agreement, 1.37-1.43 dB at the five corners) |
-| signoff/lna_core.toml | SIGNOFF PASS lna_core | lock; drc (KLayout and Magic); lvs; pex; lef; spec (its NF row: 1.80-3.47 dB); faults 1 of 1 caught (bank_missing_via fails lvs) |
-| signoff/lna_trsw.toml | SIGNOFF PASS lna_trsw | lock; drc (KLayout and Magic); lvs; pex; lef; spec (isolation 97.1 dB least, tx_swing 0.181 V, tx_stress 1.973 V, five corners); faults 1 of 1 caught (trsw_gate_undriven fails tx_swing) |
+| signoff/lna.toml | SIGNOFF PASS lna | lock; spec 23 of 23 rows met with both cells extracted at their corners and in 20 mismatch samples (stretch rows printed: nf_tt 2.52 dB, iip3 -13.41 dBm on the model); faults 4 of 4 caught (tune_bits_swapped fails tune_step, 166.5 MHz at tt; mode_gates_inverted fails lg_step, -17.2 to -18.1 dB; steering_split_reverted fails model_agreement, 1.24-1.48 dB; s2d_sink_drive_same_side fails gain, -1.1 to 5.8 dB at the five corners) |
+| signoff/lna_core.toml | SIGNOFF PASS lna_core | lock; drc (KLayout and Magic); lvs; pex (7.50 pF of wiring); lef; spec (its NF row: 1.82-3.51 dB); faults 1 of 1 caught (bank_missing_via fails lvs) |
+| signoff/lna_trsw.toml | SIGNOFF PASS lna_trsw | lock; drc (KLayout and Magic); lvs; pex; lef; spec (isolation 97.6 dB least, tx_swing 0.181 V, tx_stress 1.977 V, five corners); faults 1 of 1 caught (trsw_gate_undriven fails tx_swing, 4.8-5.5 V) |
 
 `signoff/pending` holds no part of the specification: every row is met with both cells
-extracted. It lists one plan figure still missed, a row of the project's own that gates nothing:
-the drawn switch's capacitance at g (32.8 fF against the plan's 20 fF).
+extracted. It lists, as rows of the project's own that gate nothing, one plan figure still missed
+(the drawn switch's capacitance at g, 32.8 fF against the plan's 20 fF) and one finding on the
+transient benches' reading (their tone gains read about 0.135 dB low, the conservative side).
 
 ## Benches and measurements
 

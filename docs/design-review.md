@@ -8,10 +8,13 @@ run of this project that shows it handled, its figure, and its status: handled, 
 shows it is not yet answered) or pending (not built yet, with the reason). The second review's
 two cases are in doc/design_review.rst.
 
-The rows C5 and Q1 to Q3 name runs on this tree (issue 14, the low-gain mode). The other rows
-keep the figures of the run before the low-gain mode (issue 13's release run) and were not run
-again; the finger split lowered the high gain at 2.44 GHz by about 0.25 dB (16.52 to 16.27 dB at
-tt; every row still met, datasheet "Every row of the specification").
+The rows D1 to D4 and S5 name runs of issue 18 (the push-pull output stage; 2026-12-23): its
+release run `signoff run signoff/lna.toml --release -j 6` on main at commit 50cef44 (SIGNOFF
+PASS, every row with both cells extracted), its `make char`, and the schematic and block runs
+each row names. The rows C5 and Q1 to Q3 name runs of issue 14 (the low-gain mode), and the other
+rows keep the figures of issue 13's release run and were not run again, unless they say so; the
+output stage's rebuild moved the high gain at 2.44 GHz at tt from 16.27 to 16.21 dB and the NF
+at tt from 2.56 to 2.52 dB (both extracted), and every row still holds (README, "Results").
 Unless a row says otherwise the run is `signoff run signoff/lna.toml --release` on 2026-12-23,
 every row bench with lna_core and lna_trsw extracted from their layouts (capacitance-only
 extraction; the coils as lumped models), at the five locked corners. "schematic" marks a run
@@ -28,7 +31,7 @@ with `--schematic`, which needs the schematic's device names.
 | R7 "alter, reset" simulated one code eight times | ac at tt | eight distinct peaks 2.5506 ... 2.3141 GHz; code 0 run again after the others repeats its sweep exactly (or the run is void) | handled |
 | R8 tank current through the bond wire | ac: vdd_ripple_mv; stab: mu_min | on-chip vdd ripple 7.4 mV at tt for a -25 dBm tone (8.6 at ff_cold); mu_min 1.47 (ss_hot) to 1.92, 0.1-20 GHz, every code (at 20 GHz, the sweep's top: C1) | handled |
 | R9 ss_hot gain allowance | ac: gain_tank_db, gain_s2d_db | tank +26.71 / +25.59 dB, s2d and followers -10.19 / -10.93 dB at tt / ss_hot: a drop of 1.86 dB (limit 3 dB) | handled, with plain mirrors and the coils' Q held. Sensitivity run with the coils' metal tempco: C6 |
-| R10 followers' current rule and power | tran pdc_mw and p1db at tt | 29.46 mW (limit 32), -23.64 dBm (limit -25) | handled |
+| R10 followers' current rule and power | tran pdc_mw and p1db at tt (issue 18 release) | 18.66 mW (limit 32; the project's power_mcu 20), -22.96 dBm (limit -25); the plan's "follower signal current <= 55% of its bias" is withdrawn with the class-A followers (D1): the push-pull sinks share the load current with their followers | handled, superseded by D1 |
 | R11 transmit mode judged only in small signal | txsig at every corner (`signoff run signoff/lna_trsw.toml`: lna_trsw extracted, the core's schematic; rows tx_swing and tx_stress); iso | v(g) 0.181 V peak at worst (ss_hot_cap_low; plan 0.2 V); largest transistor voltage 1.973 V (ff_cold, a bank switch at the on-chip supply; limit 1.98); Ztx 16.5 + j149 ohm at tt; rx - tx 82.5 dB least | handled (B4); the switch's undriven-gate fault fails tx_swing (C2) |
 | R12 AC-coupled pair settled unevenly | tran: settle_ns | 1182 ns at ss_cold, 337-807 ns elsewhere, found in the run; gain measured after it | handled (the method); the wake-up is M1's gate RC (B8) |
 | R13 mirror input headroom at ss_cold | tran: iref_headroom_v | 0.411 V at ss_cold, 0.389 V least (ss_hot); limit 0.25 V | handled |
@@ -58,20 +61,25 @@ with `--schematic`, which needs the schematic's device names.
 | Q3 `lg` already names the RF net between the switch and Lg | tests/test_views.py (the stub against its subcircuit); lvs of lna_core; every bench through benches/fixture.inc | the pin is `lowgain`, after tx on lna and lna_core (views/lna_core.v, LEF: 13 pins); the fixture holds it low through 1 kohm; every locked row holds with it low | handled |
 | Q4 an analog configuration needs a locked limits file of its own name | `signoff run signoff/lna_trsw.toml` (lock) | the lock gained lna_trsw.limits.toml; the project's copy is equal, and the lock check passes with the project's own rows (tx_swing, tx_stress) beside the locked one | handled |
 | Q5 one stub for lna describes a macro with no layout | tests/test_views.py; the lef check of both configurations | one stub per drawn macro (views/lna_core.v, views/lna_trsw.v), each LEF named in its cell's entry; the datasheet says what the integrator joins (the coils, the g strap, the ant and lg leads) | handled |
+| D1 the high-gain compression is the pair's, not the followers' | compress at tt and ss_hot (`make compress`, schematic; benches/blocks/lna_compress.sp, tests/test_compress.py), before and after the rebuild; the two output stages compared (ac noise p1db tran stab, schematic, tt and ss_hot; docs/notes/s2d-output-stage-choice.md) | before: the pair compresses first at tt (own 1 dB point -22.73 dBm), the input stage at ss_hot (-21.99 dBm); the class-A followers took 0.10 dB of the LNA's 1 dB at the P1dB. After (push-pull followers, 1.56 mA each): the output stage is within 0.02 dB of its small-signal gain at the P1dB and within 0.05 dB at -5 dBm, its own 1 dB point at least 17.8 dB (tt) / 16.9 dB (ss_hot) beyond the first stage's (plan: 2 dB; a lower bound, the pair's swing); P1dB -22.96 dBm at tt (release, extracted; -23.38 before) | handled: the output stage sized to the pair's limit; the input stage is the first at ss_hot, recorded (docs/notes/compression-budget.md) |
+| D2 the model's transmit gain in low gain is off by the step | the model bench in the release run (tx_err_db at the five corners); tests of the fit (tests/test_model.py) | the low-gain sets' iso_db is iso's lg_rx_tx_db, the low-gain receive gain over the transmit gain with lowgain high (67.51 dB at tt; 85.08 dB before); the model's transmit gain against the transistors' in both modes: 0.019 / 0.020 / 0.021 / 0.023 / 0.023 dB at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (17.60 dB in low gain on the former sets) | handled (docs/notes/model-lowgain-transmit.md) |
+| D3 the tuning margin at ss_hot halved with the finger split | ac at the five corners, extracted, before and after XCT's re-trim; step_mismatch | with the new stage and XCT at 17.71 um: 10.0 MHz at ss_hot; XCT at 17.64 um: tune_center 1.20 / 4.20 / 3.62 / 0.58 / 4.40 MHz at tt / ss_hot / ss_cold / ff_cold / ss_hot_cap_low (issue budget 10 MHz); top step 39.08 MHz at tt, 38.94-39.19 MHz in the 20 samples (limit 40) | handled (docs/notes/tank-extracted-trim.md) |
+| D4 the README's main command fails on a fresh clone | tests/test_probes.py in `make test` (every device probe and noise group in benches/ and benches/blocks/ against the schematic); `signoff sim signoff/lna.toml txsig margins noiseshare --schematic --corner tt` and the block benches; `make` on the clean clone of CI | margins, noiseshare and blk_lna_input name the finger groups (XM2A + XM2B) and lna_mode's devices; noiseshare finds 0 of F-1 in no group (was 18%); the test names each probe that reaches no device and each MOS or resistor in no group | handled (docs/notes/probes-after-finger-split.md) |
+| S5 step 6's power ledger landed on its row, on stale baselines | blk_lna_bias at the five corners (schematic) before and after; tran pdc_mw in the release run (extracted) | ledger at tt: bias 0.251, cascode 3.494, s2d tail 3.506, output stage 3.118 mA: 10.370 mA (budget 10.5), 18.67 mW, against the transient's 18.66 mW (power_mcu, limit 20); 15.76-21.66 mW over the five corners (plan: no corner above 26); NF 2.52 dB at tt (plan line 2.65), baselines from issue 14's CI run | handled |
 
 ## Gain peak, tank and bank per code
 
-From the same run (benches/post.py ac, extracted core, tt). ctank is the tank's capacitance at
-its own resonance from the slope of its susceptance; cbank and qbank are the drawn bank alone,
-through its straps, at 2.44 GHz.
+From issue 18's release run (benches/post.py ac, extracted core, tt). ctank is the tank's
+capacitance at its own resonance from the slope of its susceptance; cbank and qbank are the
+drawn bank alone, through its straps, at 2.44 GHz.
 
 | code | fpk GHz | ftank GHz | gain at 2.44 GHz dB | gain at its peak dB | cbank fF | qbank | ctank fF |
 |---|---|---|---|---|---|---|---|
-| 0 | 2.5485 | 2.5532 | 15.14 | 16.53 | 217.2 | 86.3 | 1048 |
-| 1 | 2.5095 | 2.5120 | 15.89 | 16.55 | 251.8 | 87.8 | 1084 |
-| 2 | 2.4730 | 2.4733 | 16.38 | 16.55 | 285.9 | 88.1 | 1120 |
-| 3 | 2.4383 | 2.4365 | 16.52 | 16.52 | 320.0 | 90.0 | 1156 |
-| 4 | 2.4053 | 2.4014 | 16.28 | 16.48 | 354.1 | 90.0 | 1192 |
-| 5 | 2.3732 | 2.3673 | 15.69 | 16.41 | 388.7 | 92.4 | 1228 |
-| 6 | 2.3434 | 2.3356 | 14.91 | 16.32 | 422.3 | 93.5 | 1264 |
-| 7 | 2.3144 | 2.3047 | 14.01 | 16.22 | 456.4 | 95.0 | 1301 |
+| 0 | 2.5492 | 2.5565 | 14.79 | 16.14 | 217.2 | 86.9 | 1044 |
+| 1 | 2.5101 | 2.5151 | 15.54 | 16.19 | 251.8 | 88.4 | 1080 |
+| 2 | 2.4736 | 2.4762 | 16.04 | 16.21 | 285.9 | 88.7 | 1117 |
+| 3 | 2.4388 | 2.4393 | 16.21 | 16.21 | 320.0 | 90.5 | 1152 |
+| 4 | 2.4057 | 2.4040 | 15.99 | 16.18 | 354.1 | 90.2 | 1189 |
+| 5 | 2.3736 | 2.3697 | 15.44 | 16.14 | 388.7 | 92.5 | 1225 |
+| 6 | 2.3437 | 2.3379 | 14.69 | 16.08 | 422.3 | 93.6 | 1261 |
+| 7 | 2.3146 | 2.3069 | 13.81 | 16.00 | 456.4 | 95.1 | 1297 |
