@@ -14,7 +14,6 @@ The waveform files are made at test time with the deck's timing (benches/blocks/
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -23,6 +22,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lnameas as m  # noqa: E402
+from tests import test_meas  # noqa: E402
 
 POST = os.path.join(ROOT, "benches", "post.py")
 PINS = list(range(-40, -4))           # the deck's 36 steps, -40 to -5 dBm
@@ -157,14 +157,8 @@ def write_run(folder, chain, t_stop=T_STOP, start_dbm=-40, garble_row=None, name
 
 
 def run_post(folder):
-    r = subprocess.run([sys.executable, POST, "compress", folder], capture_output=True,
-                       text=True, timeout=300)
-    figs = {}
-    for ln in r.stdout.splitlines():
-        name, eq, val = ln.partition(" = ")
-        if eq and not ln.startswith("Error:"):
-            figs[name] = float(val)
-    return r.returncode, figs, r.stdout
+    """post.py compress on a folder, read by test_meas's reader of printed figures"""
+    return test_meas.run_post("compress", folder)
 
 
 class StageCompression(unittest.TestCase):
