@@ -346,6 +346,29 @@ class Table(Run):
         power = [ln for ln in lines if ln.startswith("| aclg.pdc_lg_mw ")][0]
         self.assertIn("printed (mW)", power)
 
+    def test_mode_table_lists_both_transmit_ratios(self):
+        # iso with lowgain high in transmit: high gain's receive over it (rx_tx_lg_db) and low
+        # gain's (lg_rx_tx_db, one gain step less); each printed on its own line, by corner
+        for c, (hg, lg) in zip(CORNERS, [(85.0, 67.5), (82.0, 64.0), (86.0, 68.5),
+                                         (88.0, 70.5), (81.5, 63.5)]):
+            self.bench("iso", c, post_log=f"rx_tx_lg_db = {hg}\nlg_rx_tx_db = {lg}\n")
+        lines = dt.mode_table(self.run)
+        new = [ln for ln in lines if ln.startswith("| iso.lg_rx_tx_db ")]
+        old = [ln for ln in lines if ln.startswith("| iso.rx_tx_lg_db ")]
+        self.assertEqual((len(new), len(old)), (1, 1))
+        self.assertIn("| printed (dB) | 67.5 ext | 64 ext | 68.5 ext | 70.5 ext | 63.5 ext | | |",
+                      new[0])
+        self.assertIn("| printed (dB) | 85 ext | 82 ext | 86 ext | 88 ext | 81.5 ext | | |", old[0])
+
+    def test_mode_table_iso_without_the_low_gain_ratio_prints_none(self):
+        # an iso run from before design review D2 prints rx_tx_lg_db alone: lg_rx_tx_db is
+        # 'none' there, never rx_tx_lg_db's figure
+        self.bench("iso", "tt", post_log="rx_tx_lg_db = 85.0\n")
+        self.bench("iso", "ss_hot", post_log="rx_tx_lg_db = 82.0\nlg_rx_tx_db = 64.0\n")
+        self.bench("iso", "ss_cold", post_log="Error: iso: no transmit point\n")
+        new = [ln for ln in dt.mode_table(self.run) if ln.startswith("| iso.lg_rx_tx_db ")][0]
+        self.assertIn("| printed (dB) | none | 64 ext | none | none | none | | |", new)
+
     def test_corner_not_run_prints_none(self):
         self.figures("noise", "nf_db", [3.0, 4.0, 2.0, 1.0])
         cells, w, mg = dt.row_cells(self.run, self.MAX_ROW)

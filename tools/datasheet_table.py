@@ -3,7 +3,9 @@
 judged at, with its worst and margin, from one run folder; then the low-gain mode's table: the
 project's own rows of signoff/lna.toml (lg_step, lg_p1db, lg_s11, lg_nf, lg_shift, lg_settle)
 in the same form, and the mode's printed figures (its gain at 2.44 GHz, the supply power in
-each mode, isolation in transmit with lowgain high), each at every corner where it was run.
+each mode, and transmit with lowgain high over each mode's receive gain: iso's rx_tx_lg_db over
+high gain's, lg_rx_tx_db over low gain's, the low-gain model set's iso_db, design review D2),
+each at every corner where it was run.
 
 Reads the rows (figure, limit, corners, samples) from signoff/lna.limits.toml and each figure
 from RUN/spec/BENCH/CORNER/post.log through tools/rows_table.py's reading (a folder left by
@@ -33,6 +35,8 @@ MODE_PRINTED = [
     ("aclg", "pdc_hg_mw", "supply power in high gain (operating point)", "mW"),
     ("aclg", "pdc_lg_mw", "supply power in low gain (operating point)", "mW"),
     ("iso", "rx_tx_lg_db", "receive gain over transmit gain with lowgain high", "dB"),
+    ("iso", "lg_rx_tx_db", "low-gain receive gain over transmit gain, both with lowgain high "
+     "(the low-gain model set's iso_db)", "dB"),
 ]
 MARK = {"extracted": "ext", "schematic": "sch"}
 
