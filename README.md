@@ -258,9 +258,13 @@ The block benches ran at both crossings (currents, margins, bank C and Q, input 
 least margin there is the s2d tail's 0.170 V over Vdsat at the hot one.
 
 A one-off sensitivity run with the coils' metal tempco (+0.39 %/K on each coil's resistor; the
-specification and every row hold Q; `make coil-tempco`, 2026-12-23, on this tree, extracted)
-keeps every row: the thinnest are the transient gain at ss_hot_cap_low, 12.08 dB (0.08 dB over
-12), and the ac gain there, 12.37 dB (docs/notes/coil-tempco-sensitivity.md; design review C6).
+specification and every row hold Q; `make coil-tempco`, 2026-12-23, on issue 18's circuit,
+extracted) no longer keeps every row: at ss_hot_cap_low the ac gain would read 11.90 dB and the
+transient gain (main) 11.61 dB against 12 dB (13.38 and 13.08 dB with Q held), and main at ss_hot
+12.04 dB. The tempco takes 1.46-1.48 dB at the hot corners as before; the push-pull stage's
+drawing left them 0.2 dB lower to start from. It gates nothing and stands in signoff/pending as a
+figure of the project's own (docs/notes/coil-tempco-sensitivity.md; design review C6: a
+gm-holding bias).
 
 ## On a fresh machine
 

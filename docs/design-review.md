@@ -54,7 +54,7 @@ with `--schematic`, which needs the schematic's device names.
 | C3 output balance misses on the drawn core | ac at every corner | +0.04 dB / +1.4 deg (tt), +0.06 / -2.7 (ss_hot), +0.19 / -1.6 (ss_cold), -0.20 / +2.6 (ff_cold), -0.32 / -1.1 (ss_hot_cap_low); plan 1 dB / 5 deg | handled: the pair's islands end on drains, degeneration 61 ohm and loads 81 / 83 ohm give the tail cascode its headroom (docs/notes/s2d-balance-extracted.md, s2d-pair-source-area.md) |
 | C4 no views for integration | `signoff run signoff/lna_core.toml` and `signoff/lna_trsw.toml` (lef check on build/lef/CELL.lef, `make lef`); tests/test_views.py | lef passes on both cells (lna_core 12 pins, lna_trsw 6); each stub's ports equal its subcircuit's in order, and a stub with a port missing or swapped fails the test | handled |
 | C5 the receiver has one gain | the low-gain mode's rows: `make char` (aclg, noiselg, p1dblg at the five corners, extracted), lgstep and the fault in `signoff run signoff/lna.toml --release`, lgsettle and p1dblg at tt by `signoff sim` (all 2026-12-23, this layout) | lowgain high takes 17.14-18.07 dB off at 2.44 GHz over the five corners (lg_step, limit 15); low-gain P1dB -18.30 dBm at tt (limit -20; -23.38 in high gain), -16.71 to -21.35 dBm at the other corners (printed); low-gain NF 11.08-16.58 dB (limit 18), S11 -15.45 dB worst (limit -7); settling 79.1 ns at tt (lgsettle, limit 1 us); the fault mode_gates_inverted caught by lg_step (-17.1 to -18.1 dB at the five corners, release run) | handled: the pin, the finger groups and lna_mode drawn (issue 14) |
-| C6 hot-corner gain with the coils' metal tempco | `make coil-tempco` (outside CI, extracted) | with each coil's R at +0.39 %/K (2026-12-23, on this tree): main 12.08 dB at ss_hot_cap_low (0.08 dB over 12; 12.20 before the switch was drawn and the s2d reworked), ac gain 12.37 dB there; every row would hold | recorded, not a row (the specification holds Q); for a later gm-holding bias |
+| C6 hot-corner gain with the coils' metal tempco | `make coil-tempco` (outside CI, extracted), issue 18's circuit | with each coil's R at +0.39 %/K (2026-12-23): ac gain 11.90 dB and main 11.61 dB at ss_hot_cap_low (12 dB; 13.38 and 13.08 dB with Q held), main 12.04 dB at ss_hot; before the push-pull stage main was 12.08 dB there | open: recorded, not a row (the specification holds Q); in signoff/pending as coil_tempco_hot_gain, for a gm-holding bias (docs/notes/coil-tempco-sensitivity.md) |
 | C7 the drawn core breaks the antenna rules | `make antenna` in `make check` (Magic's antennacheck with its debug flag, on each drawn cell); tests/test_views.py on cells drawn at test time | the six gates over 400 (lna_bank met4 705.9, 663.0, 620.1; lna_bias met4 549.9, met3 878.3, 469.9) mended by a diode at each logic pin, XMCD's gate on its own drain, a met4 jumper on XMTCR's riser: 0 violations on lna_core and lna_trsw | handled (docs/notes/layout-antenna-c7.md, antenna-check-silent.md) |
 | Q1 steering by gate level pushes M1 out of saturation | ac and aclg at every corner (`make char`) | steered by width at one gate level: 25 um on in both modes at vcas, so M1's current and match stay put: supply power 29.49 / 29.49 mW high / low gain at tt (24.51-34.67 mW, equal within 0.01 mW, at every corner), S11 in low gain -15.45 dB worst; the step 17.14-18.07 dB over the corners, near 20 log(14/2) = 16.9 dB at each (the plan's width ratio) | handled |
 | Q2 a low-gain P1dB of -15 dBm needs attenuation ahead of M1 | p1dblg at the five corners (`make char`; the row lg_p1db is judged at tt) | -18.30 dBm at tt against the row's -20 dBm with no attenuator, and no shunt at g; the low-gain P1dB is 4.9 dB over high gain's, as the plan foresaw (M1 and the cascodes' headroom compress first) | handled: the row met without attenuation; a larger input needs the receiver's later gain steps |

@@ -68,3 +68,33 @@ Q-held runs).
   cold corners gain 19.67 (ss_cold) and 20.11 dB (ff_cold). Every row would still hold; main at
   ss_hot_cap_low is now 0.08 dB over its 12 dB (it is 13.57 dB with Q held), a thinner margin than
   before (0.20 dB): the plain mirrors still hold currents flat in temperature (design review C6).
+
+## Issue 18: the push-pull output stage (the hot corners now miss with the tempco)
+
+What failed: rerun on 2026-12-23 on issue 18's circuit (`make coil-tempco`, lna_core and lna_trsw
+extracted, -j 2), two rows that the specification judges with Q held would miss at
+ss_hot_cap_low if the coils' loss rose with the metal's tempco. Q held (the release run) -> with
+the tempco:
+
+| corner | code | gain (dB) | NF (dB) | S11 (dB) | tune_center (MHz) | main, tran gain (dB) |
+|---|---|---|---|---|---|---|
+| tt | 3 | 16.209 -> 16.209 (0) | 2.523 -> 2.523 (0) | -16.83 -> -16.83 (0) | 1.20 -> 1.20 (0) | not run |
+| ss_hot | 0 | 13.855 -> 12.395 (-1.46) | 3.473 -> 3.912 (+0.44) | -14.26 -> -14.80 | 4.20 -> 9.55 | 13.480 -> 12.035 (-1.45) |
+| ss_hot_cap_low | 7 | 13.380 -> 11.904 (-1.48) | 3.584 -> 4.032 (+0.45) | -17.58 -> -18.54 | 4.40 -> 0.25 | 13.080 -> 11.607 (-1.47) |
+| ss_cold | 0 | 17.525 -> 19.488 (+1.96) | 1.903 -> 1.639 | -15.19 -> -14.51 | 3.62 -> 1.44 | not run |
+| ff_cold | 7 | 18.163 -> 19.986 (+1.82) | 1.771 -> 1.533 | -20.12 -> -18.67 | 0.58 -> 4.05 | not run |
+
+Cause: the tempco takes the same 1.46-1.48 dB as before, all of it between the antenna and the tank
+(incident to tank 25.15 -> 23.68 dB at ss_hot_cap_low; tank to output within 0.004 dB), but the
+hot corners start lower: the push-pull stage's drawing loads the pair's drains more (d1 and d2 at
+111 fF against 61 fF; docs/notes/layout-s2d-push-pull.md), and the extracted gain at
+ss_hot_cap_low went from 13.61 to 13.38 dB (ac) and main from 13.26 to 13.08 dB. So with the
+tempco the ac gain there reads 11.90 dB (0.10 dB under 12) and main 11.61 dB (0.39 under); main
+at ss_hot holds by 0.04 dB. isolation and mu move by under 0.4 dB and 0.01%.
+
+Not a fix yet: the rows hold with Q held, as the specification states the coils, and the issue's
+budget (gain >= 13.0, main >= 12.5 dB at every corner) is met. The way out is the one design
+review C6 named, a bias that holds M1's gm up as it warms (the plain mirrors hold its current
+flat), or about 0.4 dB more from the output stage (its coupling MIM at 1.8 pF gave +0.3 dB on the
+schematic at tt: docs/notes/s2d-output-stage-choice.md). Listed in signoff/pending as a figure of
+the project's own (coil_tempco_hot_gain), gating nothing.
