@@ -237,9 +237,11 @@ the transmitter (txsig with lna_trsw extracted, `signoff run signoff/lna_trsw.to
 rows tx_swing and tx_stress) the gate's peak is at most 0.181 V (ss_hot_cap_low; plan 0.2 V) and
 no transistor sees more than 1.977 V (ff_cold: the cascode's switched tank group, drain on the
 tank at the on-chip supply's peak, gate at vss in transmit; txsig now covers the switched groups'
-gates, design review D4). Receive after transmit (rxtx, extracted, tt, issue 13's tree; not run
-again): the gain is back within 1 dB 210 ns later and within 0.05 dB after 350 ns, set by M1's
-gate recharging through its 110 kohm feed against XCS (docs/notes/rxtx-recovery.md).
+gates, design review D4). Receive after transmit (rxtx, extracted, tt, from the README's `make` on a clean clone of
+6e0b4a9, 2026-12-23): the gain is back within 1 dB 335 ns after tx falls and within 0.05 dB after
+490 ns (issue 13's tree: 210 and 350 ns; docs/notes/rxtx-recovery.md). No row judges it, and no
+run separated what slowed it since issue 13 (the low-gain mode's drivers and bypasses on vcas,
+which tx pulls to vss, came in between).
 
 ## Crossings
 

@@ -55,8 +55,10 @@ redrawn, XCT re-trimmed to 17.64 um):
 - **coil-tempco**: `make coil-tempco` on this circuit, outside CI (ac, noise, iso and stab at the
   five corners, tran at ss_hot and ss_hot_cap_low).
 
-Not run again on this circuit, and named where their figures stand: rxtx (receive after
-transmit, issue 13's tree); the drawn switch against its schematic (issue 13:
+- **make**: the README's main command on a clean clone of 6e0b4a9 (every bench at tt, extracted;
+  the schematic benches): rxtx's figures below.
+
+Not run again on this circuit, and named where their figures stand: the drawn switch against its schematic (issue 13:
 docs/notes/trsw-drawn-g-load.md); the schematic
 probe of vcas during lgsettle (docs/notes/lgsettle-first-run.md); the transmit isolation with the
 shunt switch never driven (docs/notes/trsw-fault-not-caught.md).
@@ -475,11 +477,12 @@ Supply power is judged at tt only: the locked row at most 32 mW and the project'
 most 20 mW (issue 18), 18.66 mW against both; issue 14's CI run had 29.47 mW there. The wake-up
 is the time from the supply's ramp until a -40 dBm tone's output stays within 0.05 dB of its final
 level (M1's gate RC sets it). The transient gain reads about 0.135 dB low (signoff/pending,
-transient_tone_interpolation). Receive after transmit (rxtx, extracted, tt, on issue 13's tree;
-not run again on this circuit): after tx falls, the output was within 1 dB of its settled level
-after 210 ns and within 0.05 dB after 350 ns (docs/notes/rxtx-recovery.md). Both are set by M1's
-gate recharging through its 110 kohm feed against XCS (1.8 pF since the switch is drawn), which
-issue 18 did not change.
+transient_tone_interpolation). Receive after transmit (rxtx, extracted, tt, run by the README's
+`make` on a clean clone of 6e0b4a9, this circuit): after tx falls, the output is within 1 dB of
+its settled level after 335 ns and within 0.05 dB after 490 ns. On issue 13's tree it took 210
+and 350 ns, set by M1's gate recharging through its 110 kohm feed against XCS
+(docs/notes/rxtx-recovery.md); no run separated what slowed it since (the low-gain mode's drivers
+and bypasses on vcas, which tx pulls to vss, came in between). No row judges it.
 
 ## Power budget
 

@@ -15,3 +15,12 @@
   0.05 dB after 350 ns (`signoff sim signoff/lna.toml rxtx --corner tt --samples 0`, 2026-12-23,
   lna_core and lna_trsw extracted), and the wake-up from power-up 337-1182 ns over the corners
   (tran, release run). The smaller XCS needed no more Lg: the drawn load on g took its place.
+
+## Issue 18: slower than on issue 13's tree
+
+What was seen: the README's `make` on a clean clone of 6e0b4a9 (rxtx at tt, both cells extracted,
+2026-12-23) reads recovery_1db_ns 335 and recovery_ns 490 against 210 and 350 ns above. No row
+judges it. Likely cause, not separated by a run: the low-gain mode (issue 14) put its drivers and
+two 1 pF bypasses on vcas, which tx pulls to vss through XMTX while XMPC's 20 uA recharges it
+(lgsettle's note puts vcas's own recovery near 100 ns a time constant). Not mended in issue 18; a
+run with vcas and ghg saved through a tx release would tell.
