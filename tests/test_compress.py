@@ -13,9 +13,7 @@ The waveform files are made at test time with the deck's timing (benches/blocks/
 
 import math
 import os
-import shutil
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -282,15 +280,7 @@ class StageCompression(unittest.TestCase):
             m.stage_compression(PINS, bad)
 
 
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.dir = tempfile.mkdtemp(prefix="compress-")
-
-    def tearDown(self):
-        shutil.rmtree(self.dir, ignore_errors=True)
-
-
-class PostCompress(Folder):
+class PostCompress(test_meas.Folder):
     """post.py compress on waveform files with the deck's timing."""
 
     def test_pair_first_figures(self):
